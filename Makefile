@@ -1,0 +1,37 @@
+# make: the whole mixer at one corner; make check: what CI runs
+CORNER ?= tt
+KIT ?= ihp-sg13g2
+CONFIG := signoff/mixer.toml
+CORNERS := tt ss_cold ff_hot
+
+# refuse a wrong name before anything runs, so nothing is left half written
+ifneq ($(KIT),ihp-sg13g2)
+$(error KIT=$(KIT) is not a kit of this design, which is built on ihp-sg13g2 only)
+endif
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error CORNER=$(CORNER) is not a corner of $(CONFIG); use one of: $(CORNERS))
+endif
+
+FIGURES := conversion ifbw offset stress noise compression
+BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak
+
+.PHONY: all figures devices blocks test check
+all: figures
+
+figures:
+	signoff sim $(CONFIG) $(FIGURES) --corner $(CORNER)
+
+devices:
+	signoff sim $(CONFIG) dev_nmos_ft --corner $(CORNER) --at temp=27,85
+	signoff sim $(CONFIG) dev_hbt_ft --corner $(CORNER) --at temp=27,85 --at nx=1,2,3
+	signoff sim $(CONFIG) dev_follower --corner $(CORNER) --at temp=27,85
+
+blocks:
+	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER)
+
+test:
+	tclsh tests/all.tcl
+
+check: test
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done

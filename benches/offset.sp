@@ -1,0 +1,31 @@
+* Differential IF offset with the LO running and the RF input terminated
+.include ../cells/mixer.sp
+
+.param lo_dbm=-6
+.param lo_emf={sqrt(800*1e-3*pwr(10, lo_dbm/10))}
+
+vvdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* RF source at rest, still 50 ohm a side
+vrf rfs_p rfs_n dc 0
+rrfp rfs_p rfp 50
+rrfn rfs_n rfn 50
+vlo los_p los_n dc 0 sin(0 {lo_emf} 22g)
+rlop los_p lop 50
+rlon los_n lon 50
+
+xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer
+rif ifp ifn 100
+
+* mean over eleven LO periods after 1 ns
+.tran 1p 1.5n 0.9n 1p
+
+.control
+run
+let vif = v(ifp) - v(ifn)
+meas tran vos_volts avg vif from=1n to=1.5n
+let vos_mv = vos_volts * 1000
+echo vos_mv = $&vos_mv
+.endc
+.end

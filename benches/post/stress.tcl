@@ -1,0 +1,33 @@
+# Device voltage stress of the whole mixer, from the stress bench's transient
+
+# Nothing is printed until all four figures are known, to avoid a partial set after a failure.
+if {[catch {
+    source [file join [file dirname [info script]] measure.tcl]
+
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set run_dir $::env(SIGNOFF_DIR)
+    set data [measure::read_raw [file join $run_dir stress.raw]]
+    set devices [measure::flatten [file join $run_dir run.sp]]
+
+    lassign [measure::least_vcb $devices $data quad] vcb vcb_path vcb_time
+    lassign [measure::worst_mos $devices $data] mos mos_path mos_quantity mos_time
+    lassign [measure::worst_vce $devices $data] vce vce_path vce_time
+    lassign [measure::least_vds $devices $data gm_stage xpair] vds vds_path vds_time
+
+    set report {}
+    foreach {figure value path quantity time} [list \
+            vcb_min_v $vcb $vcb_path vcb $vcb_time \
+            mos_v_max_v $mos $mos_path $mos_quantity $mos_time \
+            vce_max_v $vce $vce_path vce $vce_time \
+            vds_pair_min_v $vds $vds_path vds $vds_time] {
+        lappend report [format "%s = %.6g" $figure $value]
+        lappend report [format "  %s from %s %s at %.6g s" $figure $path $quantity $time]
+    }
+} message]} {
+    puts stderr "stress: $message"
+    exit 1
+}
+
+puts [join $report \n]

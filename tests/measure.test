@@ -1,0 +1,609 @@
+# Tests of benches/post/measure.tcl and benches/post/stress.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root benches post measure.tcl]
+
+# scratch folder, removed at the end
+set temp_root [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temp_root measure-test-[pid]]
+file delete -force $scratch
+file mkdir [file join $scratch home]
+
+# helpers
+
+proc within {expected actual} {
+    # expected holds a value and tolerance pair per element of actual; a non-numeric value must match exactly
+    if {[llength $expected] != 2 * [llength $actual]} {
+        return 0
+    }
+    foreach {value tolerance} $expected got $actual {
+        if {[string is double -strict $value]} {
+            if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
+                return 0
+            }
+        } elseif {$got ne $value} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within within
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs a deck in batch mode inside folder. HOME points at an empty folder, so no
+# user start-up file changes the run.
+proc run_ngspice {deck folder} {
+    set saved_home [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
+    set saved_dir [pwd]
+    set ::env(HOME) [file join $::scratch home]
+    cd $folder
+    try {
+        exec ngspice -b $deck >& [file join $folder ngspice.log]
+    } finally {
+        cd $saved_dir
+        set ::env(HOME) $saved_home
+    }
+}
+
+# The raw deck runs once; every read_raw test shares its output.
+proc raw_folder {} {
+    set folder [file join $::scratch raw]
+    if {![file isdirectory $folder]} {
+        file mkdir $folder
+        run_ngspice [file join $::cases raw_deck.sp] $folder
+    }
+    return $folder
+}
+
+# Copy of tran.raw with one edit applied to its text
+proc garbled {name script} {
+    set text [read_file [file join [raw_folder] tran.raw]]
+    set text [apply [list text $script] $text]
+    return [write_file [file join $::scratch $name] $text]
+}
+
+proc device {path kind nodes {cells {}}} {
+    dict create path $path kind $kind nodes $nodes cells $cells
+}
+
+# Hand-made result of read_raw, times 0, 1 and 2 ns
+proc waves {args} {
+    set columns [dict create time {0.0 1e-9 2e-9}]
+    foreach {node values} $args {
+        dict set columns v($node) $values
+    }
+    dict create names [dict keys $columns] columns $columns
+}
+
+# Jittered grid over 0 to 1.5 ns, about 1 ps a step
+proc jittered_grid {} {
+    expr {srand(20240)}
+    set times {}
+    for {set time 0.0} {$time < 1.5e-9} {set time [expr {$time + 1e-12 * (0.6 + 0.8 * rand())}]} {
+        lappend times $time
+    }
+    return $times
+}
+
+proc wave_of {times script} {
+    set pi [expr {acos(-1.0)}]
+    lmap t $times {expr $script}
+}
+
+# read_raw
+
+test read_raw-1.1 {vector names of a real file in file order, lower case} -body {
+    dict get [measure::read_raw [file join [raw_folder] tran.raw]] names
+} -result {time v(in) v(out) i(v1) v(xlad.tap)}
+
+test read_raw-1.2 {the sine source and the divider tap inside the subcircuit} -body {
+    set data [measure::read_raw [file join [raw_folder] tran.raw]]
+    set columns [dict get $data columns]
+    set worst_source 0.0
+    set worst_tap 0.0
+    foreach time [dict get $columns time] in [dict get $columns v(in)] tap [dict get $columns v(xlad.tap)] {
+        set expected [expr {sin(2.0 * acos(-1.0) * 1e9 * $time)}]
+        set worst_source [expr {max($worst_source, abs($in - $expected))}]
+        set worst_tap [expr {max($worst_tap, abs($tap - 0.75 * $in))}]
+    }
+    list [lindex [dict get $columns time] 0] [lindex [dict get $columns time] end] \
+        [expr {$worst_source < 1e-9}] [expr {$worst_tap < 1e-9}]
+} -match within -result {0 0 2e-9 1e-21 1 0 1 0}
+
+test read_raw-1.3 {hand-written fragment, values exactly as written} -body {
+    set data [measure::read_raw [file join $cases tiny.raw]]
+    list [dict get $data names] {*}[dict get $data columns time] \
+        {*}[dict get $data columns v(in)] {*}[dict get $data columns v(xdut.mid)]
+} -match within -result {
+    {time v(in) v(xdut.mid)} {}
+    0 0 1e-9 0 2e-9 0
+    1 0 -2.5 0 0.75 0
+    0.5 0 1.25 0 -0.375 0
+}
+
+test read_raw-2.1 {missing file} -body {
+    measure::read_raw [file join $scratch absent.raw]
+} -returnCodes error -match glob -result {raw file not found*}
+
+test read_raw-2.2 {AC data is complex} -body {
+    measure::read_raw [file join [raw_folder] ac.raw]
+} -returnCodes error -match glob -result {raw data is not real*}
+
+test read_raw-2.3 {a second plot} -body {
+    measure::read_raw [file join [raw_folder] two.raw]
+} -returnCodes error -match glob -result {*more than one plot*}
+
+test read_raw-2.4 {truncated inside a point} -body {
+    measure::read_raw [garbled cut_lines.raw {
+        join [lrange [split $text \n] 0 end-4] \n
+    }]
+} -returnCodes error -match glob -result {raw file truncated*}
+
+test read_raw-2.5 {truncated inside the last number} -body {
+    measure::read_raw [garbled cut_number.raw {string range [string trimright $text \n] 0 end-1}]
+} -returnCodes error -match glob -result {raw file truncated*}
+
+test read_raw-2.6 {a letter in a number} -body {
+    measure::read_raw [garbled letter.raw {
+        regsub {(\n\t-?[0-9]\.[0-9]{5})[0-9]} $text {\1x} text
+        return $text
+    }]
+} -returnCodes error -match glob -result {non-numeric value*}
+
+test read_raw-2.7 {point count one above the data} -body {
+    measure::read_raw [garbled points_above.raw {
+        regexp {No. Points: (\d+)} $text -> count
+        string map [list "No. Points: $count" "No. Points: [expr {$count + 1}]"] $text
+    }]
+} -returnCodes error -match glob -result {raw file truncated: * of * points*}
+
+test read_raw-2.8 {point count one below the data} -body {
+    measure::read_raw [garbled points_below.raw {
+        regexp {No. Points: (\d+)} $text -> count
+        string map [list "No. Points: $count" "No. Points: [expr {$count - 1}]"] $text
+    }]
+} -returnCodes error -match glob -result {data beyond the declared * points*}
+
+test read_raw-2.9 {header without Flags} -body {
+    measure::read_raw [garbled no_flags.raw {
+        regsub {Flags: real\n} $text {} text
+        return $text
+    }]
+} -returnCodes error -match glob -result {raw header lacks 'Flags'*}
+
+test read_raw-2.10 {header without the point count} -body {
+    measure::read_raw [garbled no_points.raw {
+        regsub {No. Points: \d+\n} $text {} text
+        return $text
+    }]
+} -returnCodes error -match glob -result {raw header lacks 'No. Points'*}
+
+test read_raw-2.11 {every value of a point on one line} -body {
+    measure::read_raw [file join $cases garbled.raw]
+} -returnCodes error -match glob -result {garbled line*point 0*}
+
+test read_raw-2.12 {not a raw file at all} -body {
+    measure::read_raw [file join $cases raw_deck.sp]
+} -returnCodes error -match glob -result {not an ASCII raw file*}
+
+# fourier
+
+test fourier-1.1 {DC, 2 GHz sine and 24 GHz cosine on a jittered grid} -body {
+    set times [jittered_grid]
+    set values [wave_of $times {0.3 + 0.1 * sin(2*$pi*2e9*$t) + 0.05 * cos(2*$pi*24e9*$t + $pi/6)}]
+    concat \
+        [lindex [measure::fourier $times $values 2e9 0 0.2501e-9 1.2501e-9] 0] \
+        [measure::fourier $times $values 2e9 1 0.2501e-9 1.2501e-9] \
+        [lindex [measure::fourier $times $values 2e9 2 0.2501e-9 1.2501e-9] 0] \
+        [measure::fourier $times $values 2e9 12 0.2501e-9 1.2501e-9]
+} -match within -result {0.3 1e-4  0.1 2e-4 -90 0.1  0 2e-4  0.05 2e-4 30 0.1}
+
+test fourier-1.2 {a cosine has phase 0, a negated sine +90 degrees} -body {
+    set times [jittered_grid]
+    concat \
+        [measure::fourier $times [wave_of $times {0.2 * cos(2*$pi*2e9*$t)}] 2e9 1 0.0 1e-9] \
+        [measure::fourier $times [wave_of $times {-0.2 * sin(2*$pi*2e9*$t)}] 2e9 1 0.0 1e-9]
+} -match within -result {0.2 2e-4 0 0.1 0.2 2e-4 90 0.1}
+
+test fourier-1.3 {window ends between samples are interpolated} -body {
+    # uniform 1 ps grid, window 0.4 ps off it
+    set times {}
+    for {set index 0} {$index <= 1500} {incr index} {
+        lappend times [expr {$index * 1e-12}]
+    }
+    set values [wave_of $times {1.0 + 0.5 * cos(2*$pi*2e9*$t)}]
+    concat [measure::fourier $times $values 2e9 0 0.1004e-9 0.6004e-9] \
+        [measure::fourier $times $values 2e9 1 0.1004e-9 0.6004e-9]
+} -match within -result {1.0 1e-5 0 0 0.5 1e-4 0 0.1}
+
+test fourier-1.4 {mean of a ramp is exact with both window ends between samples} -body {
+    # 25 ps grid, so a window end taken from the nearest sample moves the mean by about 1e-4
+    set times {}
+    for {set index 0} {$index <= 80} {incr index} {
+        lappend times [expr {$index * 25e-12}]
+    }
+    set values [wave_of $times {$t * 1e9}]
+    measure::fourier $times $values 1e9 0 0.0125e-9 1.0125e-9
+} -match within -result {0.5125 1e-9 0 0}
+
+test fourier-2.1 {unequal lengths} -body {
+    measure::fourier {0 1 2} {0 1} 1 1 0 1
+} -returnCodes error -match glob -result {times and values differ in length*}
+
+test fourier-2.2 {window starts before the data} -body {
+    set times [jittered_grid]
+    measure::fourier $times [wave_of $times {1.0}] 2e9 1 -0.5e-9 0.5e-9
+} -returnCodes error -match glob -result {window * outside the data*}
+
+test fourier-2.3 {window ends after the data} -body {
+    set times [jittered_grid]
+    measure::fourier $times [wave_of $times {1.0}] 2e9 1 1.0e-9 2.0e-9
+} -returnCodes error -match glob -result {window * outside the data*}
+
+test fourier-2.4 {window of one and a half periods} -body {
+    set times [jittered_grid]
+    measure::fourier $times [wave_of $times {1.0}] 2e9 1 0.0 0.75e-9
+} -returnCodes error -match glob -result {*not a whole number}
+
+test fourier-2.5 {window 1e-5 off a whole number of periods} -body {
+    set times [jittered_grid]
+    measure::fourier $times [wave_of $times {1.0}] 2e9 1 0.0 1.00001e-9
+} -returnCodes error -match glob -result {*not a whole number}
+
+test fourier-2.6 {too few samples for the harmonic} -body {
+    set times {}
+    for {set index 0} {$index <= 150} {incr index} {
+        lappend times [expr {$index * 1e-11}]
+    }
+    measure::fourier $times [wave_of $times {1.0}] 2e9 12 0.0 1e-9
+} -returnCodes error -match glob -result {* samples in the window, harmonic 12 needs 480}
+
+test fourier-2.7 {time steps back} -body {
+    set times [jittered_grid]
+    set times [lreplace $times 100 101 [lindex $times 101] [lindex $times 100]]
+    measure::fourier $times [wave_of $times {1.0}] 2e9 1 0.0 1e-9
+} -returnCodes error -match glob -result {time does not increase*}
+
+test fourier-2.8 {a garbled value} -body {
+    set times [jittered_grid]
+    set values [lreplace [wave_of $times {1.0}] 50 50 1.0x]
+    measure::fourier $times $values 2e9 1 0.0 1e-9
+} -returnCodes error -match glob -result {non-numeric sample*}
+
+# p1db
+
+test p1db-1.1 {crossing interpolated between the two steps around it} -body {
+    measure::p1db {-30 -28 -26 -24 -22 -20 -18 -16 -14 -12} \
+        {10.0 10.0 10.0 10.0 9.9 9.8 9.6 9.4 8.6 7.5}
+} -match within -result {-15.0 1e-9}
+
+test p1db-1.2 {small-signal gain is the first step, not the peak of an expansion} -body {
+    measure::p1db {-20 -15 -10 -5 0} {10.0 10.5 10.2 9.5 8.5}
+} -match within -result {-2.5 1e-9}
+
+test p1db-1.3 {first crossing wins over a later one} -body {
+    measure::p1db {-20 -18 -16 -14 -12 -10} {10.0 9.5 8.5 9.5 8.0 7.0}
+} -match within -result {-17.0 1e-9}
+
+test p1db-1.4 {a step exactly 1 dB down} -body {
+    measure::p1db {-20 -18 -16 -14} {10.0 9.5 9.0 8.0}
+} -match within -result {-16.0 1e-9}
+
+test p1db-2.1 {sweep ends before compression} -body {
+    measure::p1db {-30 -25 -20 -15 -10} {10.0 10.0 9.8 9.5 9.1}
+} -returnCodes error -match glob -result {gain never falls 1 dB below*}
+
+test p1db-2.2 {lengths differ} -body {
+    measure::p1db {-30 -25 -20} {10.0 9.0}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test p1db-2.3 {two steps only} -body {
+    measure::p1db {-30 -20} {10.0 8.0}
+} -returnCodes error -match glob -result {*at least 3 steps*}
+
+test p1db-2.4 {input powers in descending order} -body {
+    measure::p1db {-10 -20 -30} {8.0 9.5 10.0}
+} -returnCodes error -match glob -result {*not in ascending order*}
+
+test p1db-2.5 {a repeated input power} -body {
+    measure::p1db {-30 -20 -20 -10} {10.0 9.5 9.4 8.0}
+} -returnCodes error -match glob -result {*not in ascending order*}
+
+test p1db-2.6 {a garbled gain} -body {
+    measure::p1db {-30 -20 -10} {10.0 9,5 8.0}
+} -returnCodes error -match glob -result {non-numeric step*}
+
+# flatten
+
+test flatten-1.1 {two cell levels, includes, comments, continuations, case} -body {
+    # run from elsewhere, so the include resolves against the deck's own folder
+    set saved [pwd]
+    cd $scratch
+    try {
+        join [measure::flatten [file join $cases flatten_top.sp]] \n
+    } finally {
+        cd $saved
+    }
+} -result [join {
+    {path xdut.xgm.xpair_p kind nmos_lv nodes {xdut.e_p rf_p xdut.xgm.tail 0} cells {mixer gm_stage}}
+    {path xdut.xgm.xpair_n kind nmos_lv nodes {xdut.e_n rf_n xdut.xgm.tail 0} cells {mixer gm_stage}}
+    {path xdut.xgm.xtail kind nmos_hv nodes {xdut.xgm.tail xdut.xgm.bias 0 0} cells {mixer gm_stage}}
+    {path xdut.xquad.xq1 kind npn nodes {if_p lo_p xdut.e_p sub} cells {mixer quad}}
+    {path xdut.xquad.xq2 kind npn nodes {if_n lo_n xdut.e_p sub} cells {mixer quad}}
+    {path xref kind pmos_lv nodes {vdd ref 0 0} cells {}}
+} \n]
+
+test flatten-2.1 {missing deck} -body {
+    measure::flatten [file join $scratch absent.sp]
+} -returnCodes error -match glob -result {deck not found*}
+
+test flatten-2.2 {missing include} -body {
+    measure::flatten [write_file [file join $scratch lost_include.sp] \
+        "* deck\n.include lost_cells.spice\nxm1 d g s 0 sg13_lv_nmos\n.end\n"]
+} -returnCodes error -match glob -result {deck not found*lost_cells.spice}
+
+test flatten-2.3 {an undefined subcircuit} -body {
+    measure::flatten [write_file [file join $scratch undefined.sp] \
+        "* deck\nxdut a b c mystery_cell w=1u\n.end\n"]
+} -returnCodes error -match glob -result {*xdut instances mystery_cell, which is neither defined nor a kit device}
+
+test flatten-2.4 {node count against the ports} -body {
+    measure::flatten [write_file [file join $scratch node_count.sp] \
+        "* deck\n.subckt pair a b\nxm1 a b 0 0 sg13_lv_nmos\n.ends\nxp a b c pair\n.end\n"]
+} -returnCodes error -match glob -result {*xp has 3 nodes, pair has 2 ports}
+
+test flatten-2.5 {a kit device with three nodes} -body {
+    measure::flatten [write_file [file join $scratch kit_nodes.sp] \
+        "* deck\nxq1 c b e npn13G2\n.end\n"]
+} -returnCodes error -match glob -result {*xq1 has 3 nodes, npn13g2 needs 4}
+
+test flatten-2.6 {a subcircuit left open} -body {
+    measure::flatten [write_file [file join $scratch open.sp] \
+        "* deck\n.subckt pair a b\nxm1 a b 0 0 sg13_lv_nmos\nxp a b pair\n.end\n"]
+} -returnCodes error -match glob -result {*pair has no .ends}
+
+test flatten-2.7 {a library section left open} -body {
+    measure::flatten [write_file [file join $scratch open_library.sp] \
+        "* deck\n.lib models.lib\nxm1 d g s 0 sg13_lv_nmos\n.end\n"]
+} -returnCodes error -match glob -result {*library section without .endl}
+
+# device stress
+
+set mos_data [waves \
+    d1 {0.6 0.8 0.7} g1 {1.0 1.1 0.9} s1 {0.0 0.0 0.0} \
+    d2 {2.0 1.6 2.0} g2 {1.2 1.0 1.2} s2 {2.4 2.4 2.4} b2 {2.4 2.4 2.4} \
+    dh {3.0 3.0 3.0}]
+set mos_low [device xa.xm1 nmos_lv {d1 g1 s1 0} {amp}]
+set mos_high [device xb.xm2 pmos_lv {d2 g2 s2 b2} {buffer}]
+set mos_others [list [device xhv nmos_hv {dh g1 0 0}] [device xq npn {dh g1 0 0}]]
+
+test worst_mos-1.1 {worst device last} -body {
+    measure::worst_mos [list {*}$mos_others $mos_low $mos_high] $mos_data
+} -match within -result {1.4 1e-12 xb.xm2 {} vgs {} 1e-9 0}
+
+test worst_mos-1.2 {worst device first} -body {
+    measure::worst_mos [list $mos_high $mos_low {*}$mos_others] $mos_data
+} -match within -result {1.4 1e-12 xb.xm2 {} vgs {} 1e-9 0}
+
+test worst_mos-1.3 {each quantity from its own two nodes} -body {
+    set found {}
+    foreach {d g s b} {
+        1.0 1.2 -0.1 0.5
+        -0.1 1.2 0.5 0.5
+        1.3 0.6 0.0 0.2
+        0.5 0.9 0.5 -0.4
+    } {
+        set data [waves d [list 0 $d 0] g [list 0 $g 0] s [list 0 $s 0] b [list 0 $b 0]]
+        lappend found {*}[lrange [measure::worst_mos [list [device xm nmos_lv {d g s b}]] $data] 0 2]
+    }
+    set found
+} -match within -result {
+    1.3 1e-12 xm {} vgs {}
+    1.3 1e-12 xm {} vgd {}
+    1.3 1e-12 xm {} vds {}
+    1.3 1e-12 xm {} vgb {}
+}
+
+test worst_mos-2.1 {no low-voltage MOS} -body {
+    measure::worst_mos $mos_others $mos_data
+} -returnCodes error -match glob -result {no devices of kind nmos_lv or pmos_lv}
+
+test worst_mos-2.2 {a node the raw file lacks} -body {
+    measure::worst_mos [list [device xm nmos_lv {d1 g1 lost 0}]] $mos_data
+} -returnCodes error -result {raw file has no vector v(lost)}
+
+set npn_data [waves \
+    c1 {1.6 1.2 1.0} b1 {0.9 0.9 1.1} e1 {0.2 0.2 0.2} \
+    c2 {0.3 1.4 1.3} b2 {0.8 0.9 0.8} e2 {1.9 0.4 0.1} \
+    c3 {0.1 0.1 0.1} b3 {0.9 0.9 0.9}]
+set npn_one [device xdut.xquad.xq1 npn {c1 b1 e1 0} {mixer quad}]
+set npn_two [device xdut.xquad.xq2 npn {c2 b2 e2 0} {mixer quad}]
+set npn_out [device xdut.xbuf.xq3 npn {c3 b3 0 0} {mixer ef_out}]
+
+test worst_vce-1.1 {largest collector minus emitter, worst device first} -body {
+    # xq2 is reversed by 1.6 V at 0 ns, which must not count as a large VCE
+    measure::worst_vce [list $npn_one $npn_two] $npn_data
+} -match within -result {1.4 1e-12 xdut.xquad.xq1 {} 0 0}
+
+test worst_vce-1.2 {worst device last} -body {
+    set changed $npn_data
+    dict set changed columns v(c2) {0.3 1.4 1.7}
+    measure::worst_vce [list $npn_one $npn_two] $changed
+} -match within -result {1.6 1e-12 xdut.xquad.xq2 {} 2e-9 0}
+
+test worst_vce-2.1 {no npn} -body {
+    measure::worst_vce [list $mos_low] $mos_data
+} -returnCodes error -match glob -result {no devices of kind npn}
+
+test least_vcb-1.1 {least collector minus base in the quad, worst device first} -body {
+    measure::least_vcb [list $npn_two $npn_one $npn_out] $npn_data quad
+} -match within -result {-0.5 1e-12 xdut.xquad.xq2 {} 0 0}
+
+test least_vcb-1.2 {worst device last, the buffer device ignored} -body {
+    measure::least_vcb [list $npn_out $npn_two $npn_one] [waves \
+        c1 {1.6 1.2 0.5} b1 {0.9 0.9 1.1} e1 {0 0 0} \
+        c2 {0.3 1.4 1.3} b2 {0.2 0.9 0.8} e2 {0 0 0} \
+        c3 {0.1 0.1 0.1} b3 {0.9 0.9 0.9}] quad
+} -match within -result {-0.6 1e-12 xdut.xquad.xq1 {} 2e-9 0}
+
+test least_vcb-2.1 {no npn inside the cell} -body {
+    measure::least_vcb [list $npn_out] $npn_data quad
+} -returnCodes error -match glob -result {no devices of kind npn in quad}
+
+set pair_data [waves \
+    dp {0.9 0.5 0.8} dn {0.9 0.7 0.4} tail {0.3 0.2 0.3} dt {0.05 0.02 0.03} g {1 1 1}]
+set pair_p [device xdut.xgm.xpair_p nmos_lv {dp g tail 0} {mixer gm_stage}]
+set pair_n [device xdut.xgm.xpair_n nmos_lv {dn g tail 0} {mixer gm_stage}]
+set pair_others [list \
+    [device xdut.xgm.xtail nmos_lv {dt g 0 0} {mixer gm_stage}] \
+    [device xdut.xgm.xpair_pmos pmos_lv {dt g tail 0} {mixer gm_stage}] \
+    [device xdut.xlo.xpair1 nmos_lv {dt g tail 0} {mixer lo_buffer}]]
+
+test least_vds-1.1 {least VDS of the pair, worst device first} -body {
+    measure::least_vds [list $pair_n $pair_p {*}$pair_others] $pair_data gm_stage xpair
+} -match within -result {0.1 1e-12 xdut.xgm.xpair_n {} 2e-9 0}
+
+test least_vds-1.2 {worst device last} -body {
+    measure::least_vds [list {*}$pair_others $pair_n $pair_p] [waves \
+        dp {0.9 0.25 0.8} dn {0.9 0.7 0.4} tail {0.3 0.2 0.3} dt {0.05 0.02 0.03} g {1 1 1}] \
+        gm_stage xpair
+} -match within -result {0.05 1e-12 xdut.xgm.xpair_p {} 1e-9 0}
+
+test least_vds-1.3 {of two equal values the first device is kept} -body {
+    set data [waves dp {0.4 0.4 0.4} dn {0.4 0.4 0.4} tail {0 0 0} g {1 1 1}]
+    list [lindex [measure::least_vds [list $pair_n $pair_p] $data gm_stage xpair] 1] \
+        [lindex [measure::least_vds [list $pair_p $pair_n] $data gm_stage xpair] 1]
+} -result {xdut.xgm.xpair_n xdut.xgm.xpair_p}
+
+test least_vds-2.1 {no device matches the prefix} -body {
+    measure::least_vds [list $pair_p $pair_n] $pair_data gm_stage xinput
+} -returnCodes error -match glob -result {no devices of kind nmos_lv in gm_stage named xinput*}
+
+test least_vds-2.2 {an empty device list} -body {
+    measure::least_vds {} $pair_data gm_stage xpair
+} -returnCodes error -match glob -result {no devices*}
+
+# stress.tcl from end to end: the stand-in deck runs in ngspice, then the post script
+# reads the run folder as the sign-off tool leaves it
+
+proc run_stress {folder} {
+    set saved_dir [pwd]
+    set saved_signoff [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) $folder
+    cd $::root
+    set status 0
+    try {
+        exec [info nameofexecutable] [file join benches post stress.tcl] \
+            > [file join $::scratch stress.out] 2> [file join $::scratch stress.err]
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $saved_dir
+        set ::env(SIGNOFF_DIR) $saved_signoff
+    }
+    list $status [read_file [file join $::scratch stress.out]] \
+        [string trim [read_file [file join $::scratch stress.err]]]
+}
+
+# Expected figures from the waveforms in tests/cases/stress/run.sp:
+#   vcb_min_v       xq2 if_n - lo_n = 1.6 - 1.85 at 2 ns
+#   mos_v_max_v     xmp |lo_n - vdd| = |1.3 - 2.6| at 1 ns (VDS)
+#   vce_max_v       xq5 vdd - out = 2.7 - 1.8 / 2 at 0 ns (ef_out halves if_p)
+#   vds_pair_min_v  xpair_p e_p - tail = 0.8 - 0.35 at 1 ns
+test stress-1.1 {figures of the stand-in bench, worked out from its waveforms} -body {
+    set folder [file join $scratch stress_run]
+    file mkdir $folder
+    file copy -force [file join $cases stress run.sp] [file join $cases stress cells.spice] $folder
+    run_ngspice run.sp $folder
+    lassign [run_stress $folder] status output errors
+    set figures {}
+    set notes {}
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend figures $name $value
+        } elseif {[string first = $line] < 0} {
+            lappend notes [string trim $line]
+        }
+    }
+    list $status $errors {*}$figures [join $notes \n]
+} -match within -result [list \
+    0 0 {} {} \
+    vcb_min_v {} -0.25 1e-6 mos_v_max_v {} 1.3 1e-6 \
+    vce_max_v {} 1.8 1e-6 vds_pair_min_v {} 0.45 1e-6 \
+    [join {
+        {vcb_min_v from xdut.xquad.xq2 vcb at 2e-09 s}
+        {mos_v_max_v from xdut.xmp vds at 1e-09 s}
+        {vce_max_v from xdut.xbuf.xq5 vce at 0 s}
+        {vds_pair_min_v from xdut.xgm.xpair_p vds at 1e-09 s}
+    } \n] {}]
+
+test stress-2.1 {a run folder without the raw file prints no figure} -body {
+    set folder [file join $scratch stress_empty]
+    file mkdir $folder
+    file copy -force [file join $cases stress run.sp] [file join $cases stress cells.spice] $folder
+    run_stress $folder
+} -match glob -result {1 {} {stress: raw file not found*stress.raw}}
+
+test stress-2.2 {a garbled raw file prints no figure} -body {
+    set folder [file join $scratch stress_garbled]
+    file mkdir $folder
+    file copy -force [file join $cases stress run.sp] [file join $cases stress cells.spice] $folder
+    file copy -force [file join $cases garbled.raw] [file join $folder stress.raw]
+    run_stress $folder
+} -match glob -result {1 {} {stress: garbled line*}}
+
+# difference
+
+test difference-1.1 {plus minus minus, sample by sample} -body {
+    measure::difference {v(a) {1 2 3} v(b) {0.5 0.5 4}} v(a) v(b)
+} -match within -result {0.5 1e-12 1.5 1e-12 -1.0 1e-12}
+
+test difference-2.1 {a vector the record lacks} -body {
+    measure::difference {v(a) {1 2 3}} v(a) v(c)
+} -returnCodes error -match glob -result {no vector v(c)*}
+
+# plateaus
+
+test plateaus-1.1 {three levels with ramps between, the short one left out} -body {
+    set times  {0 1 2 2.1 3 4 4.1 4.5 4.6 6 8}
+    set values {1 1 1 1.5 2 2 2.5 3 3.5 4 4}
+    measure::plateaus $times $values 1.5
+} -result {{0 2 1} {6 8 4}}
+
+test plateaus-1.2 {a level held to the end of the record} -body {
+    measure::plateaus {0 1 1.1 5} {0.2 0.2 0.4 0.4} 3
+} -result {{1.1 5 0.4}}
+
+test plateaus-2.1 {no level lasts long enough} -body {
+    measure::plateaus {0 1 2 3} {0 1 2 3} 0.5
+} -returnCodes error -match glob -result {no level lasts*}
+
+test plateaus-2.2 {lengths differ} -body {
+    measure::plateaus {0 1 2} {1 1} 0.5
+} -returnCodes error -match glob -result {*differ in length*}
+
+test plateaus-2.3 {a garbled sample} -body {
+    measure::plateaus {0 1 2} {1 x 1} 0.5
+} -returnCodes error -match glob -result {non-numeric sample*}
+
+file delete -force $scratch
+cleanupTests
