@@ -15,7 +15,7 @@ xq2 QBP LON TAIL VSS npn13G2 Nx=2
 * loads and level shift
 xrlp TOP QBP VSS rppd w=6u l=2.27u b=0        ; R_LO 110 ohm, 0.17 V a side at the quad, 6 um for 1.6 mA
 xrln TOP QBN VSS rppd w=6u l=2.27u b=0
-xrcm VDD TOP VSS rppd w=12u l=9.75u b=0       ; R_CM 217 ohm sets D_LO 0.85 V, 12 um for 3.1 mA
+xrcm VDD TOP VSS rppd w=12u l=10.15u b=0      ; R_CM 226 ohm centres D_LO at 0.865 V, 12 um for 3.1 mA
 xcwqp QBP VSS cparasitic c=10f
 xcwqn QBN VSS cparasitic c=10f
 
