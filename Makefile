@@ -13,7 +13,7 @@ $(error CORNER=$(CORNER) is not a corner of $(CONFIG); use one of: $(CORNERS))
 endif
 
 FIGURES := conversion ifbw offset stress noise compression
-BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak
+BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode dc_point
 
 .PHONY: all figures devices blocks test check
 all: figures

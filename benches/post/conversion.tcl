@@ -25,6 +25,7 @@ if {[catch {
     set report [list \
         [format "gain_db = %.6g" [expr {20 * log10($if_amplitude / $rf_amplitude)}]] \
         [format "power_mw = %.6g" [expr {-$supply * $vdd * 1e3}]] \
+        [format "supply_ma = %.6g" [expr {-$supply * 1e3}]] \
         [format "rf_pin_mv = %.6g" [expr {$rf_amplitude * 1e3}]] \
         [format "if_out_mv = %.6g" [expr {$if_amplitude * 1e3}]]]
 } message]} {

@@ -44,7 +44,7 @@ each row is given.
 | IF 3 dB bandwidth, quad steered | >= 6 GHz | 13.3 GHz | ss_cold, 85 C | schematic, not yet extracted |
 | IF peaking, quad steered | <= 1.5 dB | 0.02 dB | ff_hot, -20 C | schematic, not yet extracted |
 | IF DC offset, mean plus and less 3 sigma | within 40 mV | -29.3 to 26.9 mV | tt, 30 samples | schematic, mismatch |
-| power | <= 52 mW | 47.6 mW | tt | schematic |
+| power | <= 52 mW | 47.6 mW (19.0 mA) | tt | schematic |
 | model gain against transistors | within 1 dB | not built | | model (pending) |
 | quad collector above base (quad_headroom) | >= 0 V | 0.114 V | ss_cold, 2.375 V, -20 C | schematic |
 | largest lv MOS voltage (mos_stress) | <= 1.2 V | 1.13 V | ss_cold, 2.625 V, -20 C | schematic |
