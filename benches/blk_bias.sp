@@ -92,57 +92,8 @@ echo vx_v = $&v(vx)
 echo vcm_lo_drop_v = $&lo_drop
 echo i_bias_ma = $&i_bias
 
-* lv MOS in the bias cell, terminals d g s b
-set md = ( vtail xbias.xa xbias.xb vcm_rf vbp xbias.vcp xbias.xc xbias.prf xbias.plo xbias.pef vb_lo xbias.nd xbias.xd )
-set mg = ( iref vtail vtail vcm_rf vbp iref vtail vbp vbp vbp vb_lo iref vtail )
-set ms = ( xbias.xa vss vss xbias.xb vddb xbias.xc vss vddb vddb vddb vss xbias.xd vss )
-set mb = ( vss vss vss vss vddb vss vss vddb vddb vddb vss vss vss )
-set mname = ( m2a m1a m1b mpr pbp m2c m1c prf plo pef mlo m2d m1d )
-let mos_max = 0
-let k = 1
-while k <= 13
-  set kk = "$&k"
-  set nd = $md[$kk]
-  set ng = $mg[$kk]
-  set ns = $ms[$kk]
-  set nb = $mb[$kk]
-  let vgs = abs(v($ng) - v($ns))
-  let vgd = abs(v($ng) - v($nd))
-  let vds = abs(v($nd) - v($ns))
-  let vgb = abs(v($ng) - v($nb))
-  echo row dev $mname[$kk] vgs $&vgs vgd $&vgd vds $&vds vgb $&vgb
-  if vgs > mos_max
-    let mos_max = vgs
-  end
-  if vgd > mos_max
-    let mos_max = vgd
-  end
-  if vds > mos_max
-    let mos_max = vds
-  end
-  if vgb > mos_max
-    let mos_max = vgb
-  end
-  let k = k + 1
-end
-echo mos_v_max_v = $&mos_max
-
-* every npn13G2 in the bench, collector and emitter
-set qc = ( vb_ef xef.cf xef.cf ifp ifn )
-set qe = ( xbias.eef ifp ifn xef.esp xef.esn )
-let vce_max = 0
-let k = 1
-while k <= 5
-  set kk = "$&k"
-  set nc = $qc[$kk]
-  set ne = $qe[$kk]
-  let vce = v($nc) - v($ne)
-  echo row npn $nc vce $&vce
-  if vce > vce_max
-    let vce_max = vce
-  end
-  let k = k + 1
-end
-echo vce_max_v = $&vce_max
+* every node of the operating point, for the stress scan
+set filetype=ascii
+write blk_bias.raw
 .endc
 .end

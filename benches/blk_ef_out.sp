@@ -20,22 +20,9 @@ op
 let i_vdd = -i(vdde) * 1e3
 echo i_vdd_ma = $&i_vdd
 
-* followers then sinks, collector and emitter
-set qc = ( xdut.cf xdut.cf ifp ifn )
-set qe = ( ifp ifn xdut.esp xdut.esn )
-let vce_max = 0
-let k = 1
-while k <= 4
-  set kk = "$&k"
-  set nc = $qc[$kk]
-  set ne = $qe[$kk]
-  let vce = v($nc) - v($ne)
-  if vce > vce_max
-    let vce_max = vce
-  end
-  let k = k + 1
-end
-echo vce_max_v = $&vce_max
+* every node of the operating point, for the stress scan
+set filetype=ascii
+write blk_ef_out.raw
 
 ac dec 100 1e7 2e11
 let gain = mag(v(ifp) - v(ifn))

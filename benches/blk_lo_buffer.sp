@@ -26,10 +26,7 @@ cbn block_n lon 10p
 xdut lop lon qbp qbn vcm_lo vb_lo vdd_buf 0 lo_buffer
 
 * switching quad as the load
-xq1 cp qbp ep 0 npn13G2 Nx=2
-xq2 cn qbn ep 0 npn13G2 Nx=2
-xq3 cp qbn en 0 npn13G2 Nx=2
-xq4 cn qbp en 0 npn13G2 Nx=2
+xquad qbp qbn ep en cp cn 0 quad
 iep ep 0 4m
 ien en 0 4m
 rcp vdd cp 180
@@ -48,45 +45,9 @@ echo i_tail_ma = $&i_tail
 * 66 whole LO periods from 1 ns to 4 ns
 tran 0.25p 4n 0 1p
 
-* stress over the whole transient
-let vce_pair = vecmax(v(qbn) - v(xdut.tail))
-let vce_pair = max(vce_pair, vecmax(v(qbp) - v(xdut.tail)))
-let vce_quad = max(vecmax(v(cp) - v(ep)), vecmax(v(cn) - v(ep)))
-let vce_quad = max(vce_quad, max(vecmax(v(cp) - v(en)), vecmax(v(cn) - v(en))))
-let vce_max = max(vce_pair, vce_quad)
-let mos_max = max(vecmax(abs(v(xdut.tail))), vecmax(abs(v(vb_lo))))
-let mos_max = max(mos_max, vecmax(abs(v(vb_lo) - v(xdut.tail))))
-echo vce_pair_v = $&vce_pair
-echo vce_quad_v = $&vce_quad
-echo vce_max_v = $&vce_max
-echo mos_v_max_v = $&mos_max
-
-* 22 and 44 GHz components on a uniform grid
-linearize v(qbp) v(qbn) v(vdd) i(vsense)
-let omega = 2 * pi * 22e9
-let window = (time ge 1n) * (time lt 4n)
-let span = mean(window)
-let c1 = cos(omega * time) * window
-let s1 = sin(omega * time) * window
-let c2 = cos(2 * omega * time) * window
-let s2 = sin(2 * omega * time) * window
-let vp = v(qbp)
-let vd = v(qbp) - v(qbn)
-let swing = 2 * sqrt(mean(vp * c1)^2 + mean(vp * s1)^2) / span
-let swing_diff = 2 * sqrt(mean(vd * c1)^2 + mean(vd * s1)^2) / span
-let h2_side = 2 * sqrt(mean(vp * c2)^2 + mean(vp * s2)^2) / span
-let h2_diff = 2 * sqrt(mean(vd * c2)^2 + mean(vd * s2)^2) / span
-let h2_side_dbc = db(h2_side / swing)
-let h2_diff_dbc = db(h2_diff / swing_diff)
-let dlo_tran = v(vdd)[0] - mean((v(qbp) + v(qbn)) * window) / span / 2
-let i_vdd = 1e3 * mean(i(vsense) * window) / span
-
-echo swing_pk_v = $&swing
-echo swing_diff_pk_v = $&swing_diff
-echo h2_side_dbc = $&h2_side_dbc
-echo h2_diff_dbc = $&h2_diff_dbc
-echo dlo_tran_v = $&dlo_tran
-echo i_vdd_ma = $&i_vdd
+* every node, for the stress scan
+set filetype=ascii
+write blk_lo_buffer.raw
 .endc
 
 .end

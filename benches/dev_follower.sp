@@ -23,7 +23,6 @@ rload ep en 100
 .control
 compose nx_list values 4 8 10
 compose ie_list values 2m 3m 3.5m 4m 5m
-let a_ref = 0
 let n = 0
 while n < 3
   let m = 0
@@ -40,19 +39,10 @@ while n < 3
     let cin = imag((v(sp) - v(bp)) / 190 / v(bp)) / (2 * pi * 2e9) * 1e15
     let ie_ma = $ie_text * 1e3
     echo row nx $nx_text ie_ma $&ie_ma gain $&gain cin_ff $&cin
-    if nx_now = 10
-      if ie_ma > 2.99
-        if ie_ma < 3.01
-          let const.a_ref = gain
-        end
-      end
-    end
     setplot const
     let m = const.m + 1
   end
   let n = const.n + 1
 end
-setplot const
-echo a_ef = $&a_ref
 .endc
 .end

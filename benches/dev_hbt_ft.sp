@@ -13,10 +13,6 @@ xq1 c b e 0 npn13G2 Nx={nx}
 * fT from |h21| at 20 GHz, where h21 still falls as 1/f
 let ib_list = 1u * 1.12^vector(72)
 let i = 0
-let ft_best = 0
-let knee_found = 0
-set peak = "none"
-set knee = "none"
 while i < 72
   let v = const.ib_list[i]
   set ib_now = $&v
@@ -30,24 +26,8 @@ while i < 72
   ac lin 1 20e9 20e9
   let ft = 20 * mag(i(vc))
   echo row ic_ma $ic_text vbe $vbe_text ft_ghz $&ft
-  if ft > const.ft_best
-    let const.ft_best = ft
-    set peak = ( $ic_text $&ft $vbe_text )
-  end
-  if const.ft_best > 0
-    if ft < 0.5 * const.ft_best
-      if const.knee_found = 0
-        let const.knee_found = 1
-        set knee = ( $ic_text )
-      end
-    end
-  end
   let i = const.i + 1
   setplot const
 end
-echo ic_pft_ma = $peak[1]
-echo ft_peak_ghz = $peak[2]
-echo vbe_pft_v = $peak[3]
-echo ic_knee_ma = $knee[1]
 .endc
 .end

@@ -1,4 +1,4 @@
-# Tests of benches/post/measure.tcl and benches/post/stress.tcl
+# Tests of benches/post/measure.tcl and the post scripts beside it
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -604,6 +604,435 @@ test plateaus-2.2 {lengths differ} -body {
 test plateaus-2.3 {a garbled sample} -body {
     measure::plateaus {0 1 2} {1 x 1} 0.5
 } -returnCodes error -match glob -result {non-numeric sample*}
+
+# read_rows
+
+set rows_log [write_file [file join $scratch rows.log] [join {
+    {Doing analysis at TEMP = 27.000000 and TNOM = 27.000000}
+    {row vgs 0.5 j_ma_um 0.003948 ft_ghz 8.20439 gm_id 16.2516}
+    {rows of the sweep follow}
+    {No. of Data Rows : 1}
+    {row vgs 0.85 j_ma_um 0.09972 ft_ghz 53.0896 gm_id 5.1948 extra -1e-3}
+    {  row vgs 0.9 is indented, so not a row}
+    {row vgs 1.21 j_ma_um .342445 ft_ghz 71.3846 gm_id 2.21049}
+    {}
+} \n]]
+
+proc rows_of {name text} {
+    measure::read_rows [write_file [file join $::scratch $name] $text] {vgs ft_ghz}
+}
+
+test read_rows-1.1 {rows in log order, other lines skipped, values as written} -body {
+    measure::read_rows $rows_log {vgs j_ma_um ft_ghz gm_id}
+} -result [list \
+    {vgs 0.5 j_ma_um 0.003948 ft_ghz 8.20439 gm_id 16.2516} \
+    {vgs 0.85 j_ma_um 0.09972 ft_ghz 53.0896 gm_id 5.1948 extra -1e-3} \
+    {vgs 1.21 j_ma_um .342445 ft_ghz 71.3846 gm_id 2.21049}]
+
+test read_rows-1.2 {no column asked for} -body {
+    llength [measure::read_rows $rows_log {}]
+} -result 3
+
+test read_rows-2.1 {missing log} -body {
+    measure::read_rows [file join $scratch absent.log] {vgs}
+} -returnCodes error -match glob -result {log not found*}
+
+test read_rows-2.2 {a log without rows} -body {
+    rows_of no_rows.log "Doing analysis at TEMP = 27.000000\nrowing = 3\n"
+} -returnCodes error -match glob -result {no rows in *no_rows.log}
+
+test read_rows-2.3 {a row cut after a column name} -body {
+    rows_of cut_row.log "row vgs 0.5 ft_ghz 8.2\nrow vgs 0.51 ft_ghz\n"
+} -returnCodes error -match glob -result {garbled row at line 2*}
+
+test read_rows-2.4 {a row that lacks a column} -body {
+    rows_of lacking.log "row vgs 0.5 ft_ghz 8.2\nrow vgs 0.51 gm_id 9.0\n"
+} -returnCodes error -result {row at line 2 has no column ft_ghz}
+
+test read_rows-2.5 {nan from a failed point} -body {
+    rows_of nan.log "row vgs 0.5 ft_ghz nan\n"
+} -returnCodes error -match glob -result {non-numeric ft_ghz 'nan' at line 1}
+
+test read_rows-2.6 {a column twice in one row} -body {
+    rows_of twice.log "row vgs 0.5 ft_ghz 8.2 vgs 0.6\n"
+} -returnCodes error -match glob -result {column vgs appears twice at line 1}
+
+test read_rows-2.7 {a bare row line} -body {
+    rows_of bare.log "row\n"
+} -returnCodes error -match glob -result {garbled row at line 1*}
+
+test read_rows-2.8 {values and names swapped} -body {
+    rows_of swapped.log "row 0.5 vgs 8.2 ft_ghz\n"
+} -returnCodes error -match glob -result {garbled column name '0.5'*}
+
+# row selection
+
+proc column_rows {column values} {
+    lmap value $values {dict create $column $value}
+}
+
+test largest_row-1.1 {largest first, last and in the middle} -body {
+    list [measure::largest_row [column_rows ft {71.4 53.1 8.2}] ft] \
+        [measure::largest_row [column_rows ft {8.2 53.1 71.4}] ft] \
+        [measure::largest_row [column_rows ft {8.2 71.4 53.1}] ft]
+} -result {0 2 1}
+
+test largest_row-1.2 {negative values: the largest, not the largest magnitude} -body {
+    measure::largest_row [column_rows gain {-3.0 -0.5 -2.0}] gain
+} -result 1
+
+test largest_row-1.3 {of equal values the first is kept} -body {
+    measure::largest_row [column_rows ft {5 7 7 1}] ft
+} -result 1
+
+test largest_row-2.1 {no rows} -body {
+    measure::largest_row {} ft
+} -returnCodes error -result {no rows}
+
+test largest_row-2.2 {a row without the column} -body {
+    measure::largest_row [list {ft 1} {gm 2}] ft
+} -returnCodes error -result {row 1 has no column ft}
+
+test nearest_row-1.1 {nearest above and below the target, in both orders} -body {
+    list [measure::nearest_row [column_rows j {0.08 0.0997 0.1004 0.12}] j 0.10] \
+        [measure::nearest_row [column_rows j {0.12 0.1004 0.0997 0.08}] j 0.10] \
+        [measure::nearest_row [column_rows j {0.0993 0.1002 0.2}] j 0.10] \
+        [measure::nearest_row [column_rows j {0.2 0.1002 0.0993}] j 0.10]
+} -result {1 2 1 1}
+
+test nearest_row-1.2 {half and twice the target are both farther than 0.11} -body {
+    measure::nearest_row [column_rows j {0.05 0.2 0.11}] j 0.10
+} -result 2
+
+test nearest_row-1.3 {a negative target} -body {
+    measure::nearest_row [column_rows v {0.5 -0.45 -0.6}] v -0.5
+} -result 1
+
+test nearest_row-2.1 {target not a number} -body {
+    measure::nearest_row [column_rows j {0.1}] j 0,1
+} -returnCodes error -match glob -result {target is not a number*}
+
+test nearest_row-2.2 {no rows} -body {
+    measure::nearest_row {} j 0.1
+} -returnCodes error -result {no rows}
+
+test first_row_below-1.1 {first fall below half of the peak after the peak} -body {
+    # low-current rows before the peak are below half too and must not count
+    set rows [column_rows ft {20 95 320 346.8 300 175 115.9 54}]
+    measure::first_row_below $rows ft [expr {0.5 * 346.8}] 3
+} -result 6
+
+test first_row_below-1.2 {a value equal to the threshold has not fallen below it} -body {
+    measure::first_row_below [column_rows ft {350 175 174.9}] ft 175 0
+} -result 2
+
+test first_row_below-1.3 {negative threshold} -body {
+    measure::first_row_below [column_rows v {0 -0.2 -0.1 -0.6}] v -0.5 0
+} -result 3
+
+test first_row_below-2.1 {never falls that far} -body {
+    measure::first_row_below [column_rows ft {20 346.8 300 200}] ft 173.4 1
+} -returnCodes error -result {ft never falls below 173.4 after row 1 of 4}
+
+test first_row_below-2.2 {start beyond the rows} -body {
+    measure::first_row_below [column_rows ft {1 2}] ft 0.5 2
+} -returnCodes error -result {no row 2 among 2 rows}
+
+test first_row_below-2.3 {a row without the column} -body {
+    measure::first_row_below [list {ft 3} {ft 2} {gm 0}] ft 1 0
+} -returnCodes error -result {row 2 has no column ft}
+
+# select
+
+set cell_devices [list \
+    [device xbias.xm2a nmos_lv {a b c 0} {bias}] \
+    [device xbias.xhcl nmos_hv {a b c 0} {bias}] \
+    [device xt1 nmos_lv {a b 0 0}] \
+    [device xdut.xef.xqfp npn {a b c 0} {mixer ef_out}] \
+    [device xbias.xpbp pmos_lv {a b c c} {bias}]]
+
+test select-1.1 {by cell, by kind and by both} -body {
+    list \
+        [lmap device [measure::select $cell_devices bias] {dict get $device path}] \
+        [lmap device [measure::select $cell_devices {} {nmos_lv pmos_lv}] {dict get $device path}] \
+        [lmap device [measure::select $cell_devices BIAS {nmos_lv pmos_lv}] {dict get $device path}] \
+        [lmap device [measure::select $cell_devices ef_out] {dict get $device path}]
+} -result {{xbias.xm2a xbias.xhcl xbias.xpbp} {xbias.xm2a xt1 xbias.xpbp} {xbias.xm2a xbias.xpbp} xdut.xef.xqfp}
+
+test select-1.2 {nothing matches} -body {
+    list [measure::select $cell_devices quad] [measure::select $cell_devices ef_out nmos_lv]
+} -result {{} {}}
+
+# operating_point
+
+test operating_point-1.1 {an .op record scanned by worst_vce} -body {
+    set data [measure::operating_point [dict create names {v(c) v(b) v(e)} \
+        columns {v(c) {1.4} v(b) {1.0} v(e) {0.2}}]]
+    list [dict get $data names] {*}[measure::worst_vce [list [device xq npn {c b e 0}]] $data]
+} -match within -result {{time v(c) v(b) v(e)} {} 1.2 1e-12 xq {} 0 0}
+
+test operating_point-2.1 {a transient record} -body {
+    measure::operating_point [waves c {1 2 3}]
+} -returnCodes error -match glob -result {*has a time vector already*}
+
+test operating_point-2.2 {a record of two points} -body {
+    measure::operating_point [dict create names {v(c)} columns {v(c) {1.4 1.5}}]
+} -returnCodes error -result {an operating point has one point, the record has 2}
+
+# post scripts from end to end, on run folders as the sign-off tool leaves them
+
+proc run_post {bench folder} {
+    set saved_dir [pwd]
+    set saved_signoff [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) $folder
+    cd $::root
+    set status 0
+    try {
+        exec [info nameofexecutable] [file join benches post $bench.tcl] \
+            > [file join $::scratch $bench.out] 2> [file join $::scratch $bench.err]
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $saved_dir
+        set ::env(SIGNOFF_DIR) $saved_signoff
+    }
+    list $status [read_file [file join $::scratch $bench.out]] \
+        [string trim [read_file [file join $::scratch $bench.err]]]
+}
+
+# Status, stderr, then each figure and its value, then the lines without '=' joined
+proc figures_of {result} {
+    lassign $result status output errors
+    set figures {}
+    set notes {}
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend figures $name $value
+        } elseif {[string first = $line] < 0} {
+            lappend notes [string trim $line]
+        }
+    }
+    list $status $errors {*}$figures [join $notes \n]
+}
+
+# Fresh run folder holding run.log, edited by script when one is given
+proc log_folder {name case {script {}}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set text [read_file [file join $::cases dev $case]]
+    if {$script ne ""} {
+        set text [apply [list text $script] $text]
+    }
+    write_file [file join $folder run.log] $text
+    return $folder
+}
+
+test dev_nmos_ft-1.1 {peak-fT row and the row nearest 0.10 mA/um} -body {
+    figures_of [run_post dev_nmos_ft [log_folder nmos_ft nmos_ft.log]]
+} -match within -result [list \
+    0 0 {} {} \
+    jpft_ma_um {} 0.342445 1e-9 ft_peak_ghz {} 71.3846 1e-9 gmid_peak {} 2.21049 1e-9 \
+    vgs_peak_v {} 1.21 1e-9 j_op_ma_um {} 0.1008 1e-9 ft_op_ghz {} 53.0896 1e-9 \
+    gmid_op {} 5.1948 1e-9 vgs_op_v {} 0.85 1e-9 {} {}]
+
+test dev_nmos_ft-2.1 {a garbled row prints no figure} -body {
+    run_post dev_nmos_ft [log_folder nmos_ft_garbled nmos_ft.log {
+        string map {{gm_id 2.21049} {gm_id}} $text
+    }]
+} -match glob -result {1 {} {dev_nmos_ft: garbled row at line *}}
+
+test dev_nmos_ft-2.2 {a log without rows prints no figure} -body {
+    run_post dev_nmos_ft [log_folder nmos_ft_empty nmos_ft.log {
+        regsub -all -line {^row .*$} $text {} text
+        return $text
+    }]
+} -match glob -result {1 {} {dev_nmos_ft: no rows in *run.log}}
+
+test dev_nmos_ft-2.3 {a row without gm/ID prints no figure} -body {
+    run_post dev_nmos_ft [log_folder nmos_ft_column nmos_ft.log {
+        string map {{ gm_id 4.98} {}} $text
+    }]
+} -match glob -result {1 {} {dev_nmos_ft: row at line * has no column gm_id}}
+
+test dev_hbt_ft-1.1 {peak fT, and the knee after it where fT is down to half} -body {
+    figures_of [run_post dev_hbt_ft [log_folder hbt_ft hbt_ft.log]]
+} -match within -result [list \
+    0 0 {} {} \
+    ic_pft_ma {} 2.68982 1e-9 ft_peak_ghz {} 346.834 1e-9 vbe_pft_v {} 0.94808 1e-9 \
+    ic_knee_ma {} 6.29458 1e-9 {} {}]
+
+test dev_hbt_ft-2.1 {a sweep that stops above half the peak prints no figure} -body {
+    run_post dev_hbt_ft [log_folder hbt_ft_short hbt_ft.log {
+        regsub -all -line {^row ic_ma (6\.29|7\.02|10\.).*$} $text {} text
+        return $text
+    }]
+} -match glob -result {1 {} {dev_hbt_ft: ft_ghz never falls below 173.417 after row 4 of 8}}
+
+test dev_follower-1.1 {gain at 3 mA and Nx = 10, and the table kept in the log} -body {
+    set folder [log_folder follower follower.log]
+    list {*}[figures_of [run_post dev_follower $folder]] \
+        [llength [measure::read_rows [file join $folder run.log] {nx ie_ma gain cin_ff}]]
+} -match within -result {0 0 {} {} a_ef {} 0.791592 1e-9 {} {} 15 0}
+
+test dev_follower-2.1 {no row at 3 mA and Nx = 10 prints no figure} -body {
+    run_post dev_follower [log_folder follower_lost follower.log {
+        string map {{row nx 10 ie_ma 3 } {row nx 10 ie_ma 3.2 }} $text
+    }]
+} -match glob -result {1 {} {dev_follower: no row at 3 mA and Nx = 10 (nearest 3.2 mA)}}
+
+test dev_follower-2.2 {no row at Nx = 10 at all} -body {
+    run_post dev_follower [log_folder follower_no_ten follower.log {
+        string map {{row nx 10 } {row nx 12 }} $text
+    }]
+} -result {1 {} {dev_follower: no row at Nx = 10}}
+
+# Run folder for a block bench: the stand-in deck as run.sp beside its cells, cells edited
+# by script when one is given, and the deck run when it writes its own record
+proc block_folder {name deck {script {}} {simulate 1}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    file copy -force [file join $::cases blk $deck] [file join $folder run.sp]
+    set cells [read_file [file join $::cases blk cells.spice]]
+    if {$script ne ""} {
+        set cells [apply [list text $script] $cells]
+    }
+    write_file [file join $folder cells.spice] $cells
+    if {$simulate} {
+        run_ngspice run.sp $folder
+    }
+    return $folder
+}
+
+# Expected figures from the sources of tests/cases/blk/ef_out.sp and cells.spice:
+#   vce_max_v  xdut.xqfp cf - ifp = 2.35 - 1.1; xbias.xqef has 1.5 V but is not in ef_out
+test blk_ef_out-1.1 {largest follower or sink VCE, and no MOS figure} -body {
+    figures_of [run_post blk_ef_out [block_folder ef_out ef_out.sp]]
+} -match within -result [list 0 0 {} {} vce_max_v {} 1.25 1e-9 \
+    [join {{vce_max_v from xdut.xqfp vce} {ef_out holds no lv MOS, so no MOS figure is given}} \n] {}]
+
+test blk_ef_out-1.2 {an lv MOS in the followers gets its figure} -body {
+    figures_of [run_post blk_ef_out [block_folder ef_out_mos ef_out.sp {
+        string map {"vcf cf vss 2.35" "vcf cf vss 2.35\nxmx ifp inp esp vss sg13_lv_nmos w=1u l=0.13u"} $text
+    }]]
+} -match within -result [list 0 0 {} {} vce_max_v {} 1.25 1e-9 mos_v_max_v {} 1.98 1e-9 \
+    [join {{vce_max_v from xdut.xqfp vce} {mos_v_max_v from xdut.xmx vgb}} \n] {}]
+
+test blk_ef_out-2.1 {followers without an npn print no figure} -body {
+    run_post blk_ef_out [block_folder ef_out_no_npn ef_out.sp {
+        string map {{npn13G2 Nx=8} {sg13_hv_nmos} {npn13G2 Nx=10} {sg13_hv_nmos}} $text
+    }]
+} -result {1 {} {blk_ef_out: no devices of kind npn}}
+
+test blk_ef_out-2.2 {a transient record is refused} -body {
+    set folder [block_folder ef_out_tran ef_out.sp {} 0]
+    file copy -force [file join [raw_folder] tran.raw] [file join $folder blk_ef_out.raw]
+    run_post blk_ef_out $folder
+} -match glob -result {1 {} {blk_ef_out: *has a time vector already*}}
+
+# Expected figures from the sources of tests/cases/blk/bias.sp and cells.spice:
+#   mos_v_max_v  xbias.xm2a iref - vss = 1.2; xt1 has 1.5 V VDS but is outside the cell
+#   vce_max_v    xef.xqfp cf - ifp = 2.35 - 0.6, above the 1.5 V of xbias.xqef
+test blk_bias-1.1 {lv MOS of the bias cell, VCE of every npn} -body {
+    figures_of [run_post blk_bias [block_folder bias bias.sp]]
+} -match within -result [list 0 0 {} {} mos_v_max_v {} 1.2 1e-9 vce_max_v {} 1.75 1e-9 \
+    [join {{mos_v_max_v from xbias.xm2a vgb} {vce_max_v from xef.xqfp vce}} \n] {}]
+
+test blk_bias-2.1 {a bias cell without lv MOS prints no figure} -body {
+    run_post blk_bias [block_folder bias_no_mos bias.sp {
+        string map {{vss sg13_lv_nmos w=} {vss sg13_hv_nmos w=} {vdd sg13_lv_pmos} {vdd sg13_hv_nmos}} $text
+    }]
+} -result {1 {} {blk_bias: no devices of kind nmos_lv or pmos_lv}}
+
+test blk_bias-2.2 {a run folder without the record prints no figure} -body {
+    run_post blk_bias [block_folder bias_no_raw bias.sp {} 0]
+} -match glob -result {1 {} {blk_bias: raw file not found*blk_bias.raw}}
+
+# Synthetic 4 ns record of the LO buffer bench on a 1 ps grid. Before 1 ns QBP sits 0.3 V
+# high and the supply draws 2 mA more, which the 1 to 4 ns window must leave out.
+proc lo_buffer_record {path {stop 4000} {skip {}}} {
+    set omega [expr {2.0 * acos(-1.0) * 22e9}]
+    set names {time v(qbp) v(qbn) v(lop) v(lon) v(xdut.tail) v(vb_lo) v(ep) v(en) v(cp) v(cn) v(vdd) i(vsense)}
+    set names [lsearch -all -inline -not -exact $names $skip]
+    set text "Title: * synthetic LO buffer record\nPlotname: Transient Analysis\nFlags: real\n"
+    append text "No. Variables: [llength $names]\nNo. Points: [expr {$stop + 1}]\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append text "\t$index\t$name\t[expr {$name eq "time" ? "time" : "voltage"}]\n"
+        incr index
+    }
+    append text "Values:\n"
+    for {set point 0} {$point <= $stop} {incr point} {
+        set t [expr {$point * 1e-12}]
+        set early [expr {$point < 1000}]
+        set first [expr {cos($omega * $t)}]
+        set second [expr {cos(2 * $omega * $t)}]
+        set values [dict create \
+            time $t \
+            v(qbp) [expr {1.62 + 0.17 * $first + 0.012 * $second + 0.3 * $early}] \
+            v(qbn) [expr {1.62 - 0.17 * $first + 0.010 * $second}] \
+            v(lop) [expr {1.55 + 0.2 * $first}] \
+            v(lon) [expr {1.55 - 0.2 * $first}] \
+            v(xdut.tail) 0.7 v(vb_lo) 0.6 v(ep) 0.75 v(en) 0.7 v(cp) 2.3 v(cn) 2.35 v(vdd) 2.5 \
+            i(vsense) [expr {3.1e-3 + 0.2e-3 * $second + 2e-3 * $early}]]
+        set lead " $point"
+        foreach name $names {
+            append text "$lead\t[format %.15e [dict get $values $name]]\n"
+            set lead ""
+        }
+        append text \n
+    }
+    write_file $path $text
+}
+
+# Expected figures from the synthetic record:
+#   swing 0.17 and 0.34 V, second harmonic 0.012 V a side and 0.002 V differential
+#   D_LO 2.5 - 1.62, supply 3.1 mA
+#   mos_v_max_v  xdut.xmt1 VDS 0.7, above the 0.6 V VGS of xmref
+#   vce_max_v    xquad.xq4a cn - en = 2.35 - 0.7, above the pair's 1.402 before 1 ns
+test blk_lo_buffer-1.1 {LO figures over the window, stress over the whole record} -body {
+    set folder [block_folder lo_buffer lo_buffer.sp {} 0]
+    lo_buffer_record [file join $folder blk_lo_buffer.raw]
+    figures_of [run_post blk_lo_buffer $folder]
+} -match within -result [list 0 0 {} {} \
+    swing_pk_v {} 0.17 1e-6 swing_diff_pk_v {} 0.34 1e-6 \
+    h2_side_dbc {} [expr {20 * log10(0.012 / 0.17)}] 1e-3 \
+    h2_diff_dbc {} [expr {20 * log10(0.002 / 0.34)}] 1e-3 \
+    dlo_tran_v {} 0.88 1e-6 i_vdd_ma {} 3.1 1e-6 \
+    mos_v_max_v {} 0.7 1e-9 vce_max_v {} 1.65 1e-9 \
+    [join {{mos_v_max_v from xdut.xmt1 vds at 0 s} {vce_max_v from xquad.xq4a vce at 0 s}} \n] {}]
+
+test blk_lo_buffer-2.1 {a record without the supply current prints no figure} -body {
+    set folder [block_folder lo_buffer_no_supply lo_buffer.sp {} 0]
+    lo_buffer_record [file join $folder blk_lo_buffer.raw] 4000 i(vsense)
+    run_post blk_lo_buffer $folder
+} -result {1 {} {blk_lo_buffer: raw file has no vector i(vsense)}}
+
+test blk_lo_buffer-2.2 {a record that ends before 4 ns prints no figure} -body {
+    set folder [block_folder lo_buffer_short lo_buffer.sp {} 0]
+    lo_buffer_record [file join $folder blk_lo_buffer.raw] 3500
+    run_post blk_lo_buffer $folder
+} -match glob -result {1 {} {blk_lo_buffer: window * outside the data*}}
+
+# run_file
+
+test run_file-1.1 {a file in the named run folder} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) /some/run
+} -body {
+    measure::run_file stress.raw
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result /some/run/stress.raw
+
+test run_file-2.1 {no run folder named} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    measure::run_file stress.raw
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_DIR is not set}
 
 file delete -force $scratch
 cleanupTests

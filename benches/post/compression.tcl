@@ -5,8 +5,7 @@
 if {[catch {
     source [file join [file dirname [info script]] measure.tcl]
 
-    set run_dir $::env(SIGNOFF_DIR)
-    set data [measure::read_raw [file join $run_dir compression.raw]]
+    set data [measure::read_raw [measure::run_file compression.raw]]
     set columns [dict get $data columns]
     set time [dict get $columns time]
     set rf [measure::difference $columns v(rfp) v(rfn)]

@@ -4,9 +4,8 @@
 if {[catch {
     source [file join [file dirname [info script]] measure.tcl]
 
-    set run_dir $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
-    set data [measure::read_raw [file join $run_dir conversion.raw]]
+    set data [measure::read_raw [measure::run_file conversion.raw]]
     set columns [dict get $data columns]
     set time [dict get $columns time]
 

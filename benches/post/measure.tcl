@@ -2,6 +2,8 @@
 
 namespace eval measure {
     namespace export read_raw fourier p1db flatten worst_mos worst_vce least_vcb least_vds
+    namespace export read_rows largest_row nearest_row first_row_below select operating_point
+    namespace export difference plateaus run_file
 
     # kit devices the flattener stops at, with their ports in order
     variable kit_active {
@@ -661,4 +663,162 @@ proc measure::plateaus {times values min_length} {
         error "no level lasts $min_length s"
     }
     return $runs
+}
+
+# Sweep rows echoed by a deck
+
+# Rows of a log, each echoed as "row name value name value ...". Returns one dict a row, in
+# log order, and every row must hold each of the named columns.
+proc measure::read_rows {path columns} {
+    if {![file isfile $path]} {
+        error "log not found: $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # plain decimal numbers only, so a nan or inf from a failed point is refused
+    set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    set rows {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        if {![regexp {^row(?:\s|$)} $line]} {
+            continue
+        }
+        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $words] == 0 || [llength $words] % 2 != 0} {
+            error "garbled row at line $line_number: '$line'"
+        }
+        set row [dict create]
+        foreach {name value} $words {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                error "garbled column name '$name' at line $line_number: '$line'"
+            }
+            if {[dict exists $row $name]} {
+                error "column $name appears twice at line $line_number"
+            }
+            if {![regexp $number $value]} {
+                error "non-numeric $name '$value' at line $line_number"
+            }
+            dict set row $name $value
+        }
+        foreach column $columns {
+            if {![dict exists $row $column]} {
+                error "row at line $line_number has no column $column"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "no rows in $path"
+    }
+    return $rows
+}
+
+# Index of the row with the largest value of column; the first of equal values is kept.
+proc measure::largest_row {rows column} {
+    set best -1
+    set index 0
+    foreach row $rows {
+        set value [RowValue $row $column $index]
+        if {$best < 0 || $value > $top} {
+            set best $index
+            set top $value
+        }
+        incr index
+    }
+    if {$best < 0} {
+        error "no rows"
+    }
+    return $best
+}
+
+# Index of the row whose column is nearest target; the first of equal distances is kept.
+proc measure::nearest_row {rows column target} {
+    if {![string is double -strict $target]} {
+        error "target is not a number: '$target'"
+    }
+    set best -1
+    set index 0
+    foreach row $rows {
+        set distance [expr {abs([RowValue $row $column $index] - $target)}]
+        if {$best < 0 || $distance < $gap} {
+            set best $index
+            set gap $distance
+        }
+        incr index
+    }
+    if {$best < 0} {
+        error "no rows"
+    }
+    return $best
+}
+
+# Index of the first row after row start whose column is below threshold
+proc measure::first_row_below {rows column threshold start} {
+    if {![string is double -strict $threshold]} {
+        error "threshold is not a number: '$threshold'"
+    }
+    if {![string is integer -strict $start] || $start < 0 || $start >= [llength $rows]} {
+        error "no row $start among [llength $rows] rows"
+    }
+    for {set index [expr {$start + 1}]} {$index < [llength $rows]} {incr index} {
+        if {[RowValue [lindex $rows $index] $column $index] < $threshold} {
+            return $index
+        }
+    }
+    error "$column never falls below $threshold after row $start of [llength $rows]"
+}
+
+proc measure::RowValue {row column index} {
+    if {![dict exists $row $column]} {
+        error "row $index has no column $column"
+    }
+    set value [dict get $row $column]
+    if {![string is double -strict $value]} {
+        error "row $index: $column is not a number: '$value'"
+    }
+    return $value
+}
+
+# Device sets
+
+# Devices of flatten inside cell and of one of kinds; an empty cell or kind list takes all.
+proc measure::select {devices cell {kinds {}}} {
+    set cell [string tolower $cell]
+    set chosen {}
+    foreach device $devices {
+        if {$cell ne "" && $cell ni [dict get $device cells]} {
+            continue
+        }
+        if {[llength $kinds] > 0 && [dict get $device kind] ni $kinds} {
+            continue
+        }
+        lappend chosen $device
+    }
+    return $chosen
+}
+
+# The record of an .op as a single time point at 0 s, so the device voltage procedures can scan it
+proc measure::operating_point {data} {
+    set columns [dict get $data columns]
+    if {[dict exists $columns time]} {
+        error "the record has a time vector already, so it is not an operating point"
+    }
+    set count [llength [lindex [dict values $columns] 0]]
+    if {$count != 1} {
+        error "an operating point has one point, the record has $count"
+    }
+    return [dict create names [linsert [dict get $data names] 0 time] \
+        columns [dict merge [dict create time {0.0}] $columns]]
+}
+
+# A file in the run folder that the sign-off tool names in SIGNOFF_DIR
+
+proc measure::run_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
 }

@@ -4,12 +4,8 @@
 if {[catch {
     source [file join [file dirname [info script]] measure.tcl]
 
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set run_dir $::env(SIGNOFF_DIR)
-    set data [measure::read_raw [file join $run_dir stress.raw]]
-    set devices [measure::flatten [file join $run_dir run.sp]]
+    set data [measure::read_raw [measure::run_file stress.raw]]
+    set devices [measure::flatten [measure::run_file run.sp]]
 
     lassign [measure::least_vcb $devices $data quad] vcb vcb_path vcb_time
     lassign [measure::worst_mos $devices $data] mos mos_path mos_quantity mos_time

@@ -1,0 +1,23 @@
+* Test input, not a model: blk_ef_out bench over stand-ins, every net held by a source
+.include cells.spice
+
+vss vss 0 0
+vdd vdd vss 2.5
+viref iref vss 1.2
+vtail vtail vss 0.8
+vbef vb_ef vss 0.9
+vinp inp vss 1.98
+vinn inn vss 1.98
+vifp ifp vss 1.1
+vifn ifn vss 1.15
+
+xbias iref vtail vb_ef vdd vss bias
+xdut inp inn ifp ifn vb_ef vdd vss ef_out
+
+.control
+set num_threads=1
+op
+set filetype=ascii
+write blk_ef_out.raw
+.endc
+.end
