@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first circuit. Each finding below is a case
 that the reviewers worked through by hand, with what we changed and the testbench or row that
 now covers it. Figures are from the schematic, in ``signoff run signoff/mixer.toml`` at commit
-bbc9456, unless a row says otherwise.
+bd57214, unless a row says otherwise.
 
 First review
 ------------

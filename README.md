@@ -31,7 +31,7 @@ and a mirror network biases everything from a 100 uA reference.
 ## Results
 
 Every figure is from the schematic with estimated wire loads, made by
-`signoff run signoff/mixer.toml` at commit bbc9456. Nothing is extracted yet, and the model
+`signoff run signoff/mixer.toml` at commit bd57214. Nothing is extracted yet, and the model
 is not built. The worst value over the corners (tt, ss_cold, ff_hot) and the conditions of
 each row is given.
 

@@ -2,7 +2,7 @@
 
 The mixer's sizes come from three device testbenches and one operating-point testbench. All
 figures below are from the schematic (kit models, no layout), run with the commands shown at
-commit bbc9456. `make devices` runs the three device benches at the typical corner.
+commit bd57214. `make devices` runs the three device benches at the typical corner.
 
 ## RF pair: sg13_lv_nmos, L = 0.13 um
 

@@ -8,4 +8,4 @@ gain into 50 ohm needs a low RE, which also scales with Nx.
 
 **Fix:** Nx = 8 at 3.5 mA. The higher current makes up the lost gain (0.795) with 22 fF at the
 input, for 1 mA more supply current. Power at tt is 47.6 mW against 52 mW
-(`signoff run signoff/mixer.toml` at commit bbc9456).
+(`signoff run signoff/mixer.toml` at commit bd57214).

@@ -14,4 +14,4 @@ carries the full spread.
 **Fix:** each quad switch is now two Nx = 1 units, which is also how a cross-coupled common
 centroid quad is drawn. The emitter area and current density are unchanged. The offset is now
 29.3 mV (mean plus three sigma, 30 samples, tt) in `signoff run signoff/mixer.toml` at commit
-bbc9456.
+bd57214.

@@ -9,6 +9,6 @@ that the plan assumed. The specification caps every lv MOS terminal pair at 1.2 
 
 **Fix:** the pair runs at 0.10 mA/um (W = 40 um a side), where fT is 53 GHz at tt and gm/ID is
 5.2 /V. Its VGB in the whole mixer is at most 1.13 V (stress bench, ss_cold, 2.625 V, -20 C, in
-`signoff run signoff/mixer.toml` at commit bbc9456).
+`signoff run signoff/mixer.toml` at commit bd57214).
 The higher gm/ID lets the bleed drop from k = 0.45 to 0.35. Running at J_PfT stays on the
 pending list as pair_density, since the specification names that bias.

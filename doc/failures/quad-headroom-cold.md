@@ -12,7 +12,7 @@ tail and bleed currents, so a 2% error in each moves it by about 20 mV.
 
 **Fix:** a fifth bleed unit a side lowers V_L by 47 mV at the same R_L and gain. R_LO went from
 121 to 110 ohm (swing 0.17 V a side), and R_CM now centres D_LO at 0.867 V in its measured
-window (see the device notes). In `signoff run signoff/mixer.toml` at commit bbc9456 the least VCB is 114 mV at ss_cold, and the
+window (see the device notes). In `signoff run signoff/mixer.toml` at commit bd57214 the least VCB is 114 mV at ss_cold, and the
 project row
 quad_headroom_mismatch holds the mean less three sigma of 30 mismatch samples at 62 mV there.
 The pair keeps 0.42 V of VDS against its 0.29 V VDSAT at ss_cold.
