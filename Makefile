@@ -2,7 +2,7 @@
 CORNER ?= tt
 KIT ?= ihp-sg13g2
 CONFIG := signoff/mixer.toml
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ff_hot ss_hot
 
 # refuse a wrong name before anything runs, so nothing is left half written
 ifneq ($(KIT),ihp-sg13g2)
