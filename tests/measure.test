@@ -437,7 +437,6 @@ set npn_data [waves \
     c3 {0.1 0.1 0.1} b3 {0.9 0.9 0.9}]
 set npn_one [device xdut.xquad.xq1 npn {c1 b1 e1 0} {mixer quad}]
 set npn_two [device xdut.xquad.xq2 npn {c2 b2 e2 0} {mixer quad}]
-set npn_out [device xdut.xbuf.xq3 npn {c3 b3 0 0} {mixer ef_out}]
 
 test worst_vce-1.1 {largest collector minus emitter, worst device first} -body {
     # xq2 is reversed by 1.6 V at 0 ns, which must not count as a large VCE
@@ -454,52 +453,106 @@ test worst_vce-2.1 {no npn} -body {
     measure::worst_vce [list $mos_low] $mos_data
 } -returnCodes error -match glob -result {no devices of kind npn}
 
-test least_vcb-1.1 {least collector minus base in the quad, worst device first} -body {
-    measure::least_vcb [list $npn_two $npn_one $npn_out] $npn_data quad
-} -match within -result {-0.5 1e-12 xdut.xquad.xq2 {} 0 0}
+# device selection by terminal nets
 
-test least_vcb-1.2 {worst device last, the buffer device ignored} -body {
-    measure::least_vcb [list $npn_out $npn_two $npn_one] [waves \
-        c1 {1.6 1.2 0.5} b1 {0.9 0.9 1.1} e1 {0 0 0} \
-        c2 {0.3 1.4 1.3} b2 {0.2 0.9 0.8} e2 {0 0 0} \
-        c3 {0.1 0.1 0.1} b3 {0.9 0.9 0.9}] quad
-} -match within -result {-0.6 1e-12 xdut.xquad.xq1 {} 2e-9 0}
+set quad_one [device xdut.xcore.xquad.xq1a npn {xdut.cp xdut.qbp xdut.xcore.dp 0} {mixer core quad}]
+set quad_two [device xdut.xcore.xxquad_xq4b npn {xdut.CN xdut.QBP xdut.xcore.DN 0} {mixer core}]
+set not_quad [list \
+    [device xdut.xlo.xq1 npn {xdut.qbn lop xdut.xlo.tail 0} {mixer lo_buffer}] \
+    [device xdut.xef.xqfp npn {vdd xdut.cp ifp 0} {mixer ef_out}] \
+    [device xswapped npn {xdut.qbp xdut.cp xdut.xcore.dp 0}] \
+    [device xsuffix npn {xdut.xcore.cp_1 xdut.qbp xdut.xcore.dp 0}] \
+    [device xprefix npn {xdut.xcp xdut.qbp xdut.xcore.dp 0}] \
+    [device xmos nmos_lv {xdut.cp xdut.qbp 0 0}]]
 
-test least_vcb-2.1 {no npn inside the cell} -body {
-    measure::least_vcb [list $npn_out] $npn_data quad
-} -returnCodes error -match glob -result {no devices of kind npn in quad}
+set pair_one [device xdut.xcore.xgm.xpairp nmos_lv {xdut.xcore.dp rfp xdut.xcore.xgm.x 0} {mixer core gm_stage}]
+set pair_two [device xdut.xcore.x7 nmos_lv {xdut.xcore.dn rfn xdut.xcore.xgm_x 0} {mixer core}]
+set not_pair [list \
+    [device xdut.xcore.x8 nmos_lv {xdut.xcore.dp 0 xdut.xcore.dp 0} {mixer core}] \
+    [device xdut.xcore.x9 nmos_lv {xdut.xcore.xgm_x xdut.vtail 0 0} {mixer core}] \
+    [device xpmos pmos_lv {xdut.xcore.dp rfp vdd vdd}] \
+    [device xother nmos_lv {ifp rfp 0 0}]]
+
+test on_nets-1.1 {quad switches by collector and base, in any case and at any level} -body {
+    lmap device [measure::on_nets [list {*}$not_quad $quad_one $quad_two] npn {c {cp cn} b {qbp qbn}}] {
+        dict get $device path
+    }
+} -result {xdut.xcore.xquad.xq1a xdut.xcore.xxquad_xq4b}
+
+test on_nets-1.2 {pair devices by drain and gate; dummy, tail and others left out} -body {
+    lmap device [measure::on_nets [list $pair_one {*}$not_pair $pair_two] nmos_lv {d {dp dn} g {rfp rfn}}] {
+        dict get $device path
+    }
+} -result {xdut.xcore.xgm.xpairp xdut.xcore.x7}
+
+test on_nets-1.3 {terminal and net names in upper case} -body {
+    lmap device [measure::on_nets [list $quad_two {*}$not_quad] npn {C {CP CN} B {QBP QBN}}] {
+        dict get $device path
+    }
+} -result {xdut.xcore.xxquad_xq4b}
+
+test on_nets-2.1 {no device on the nets} -body {
+    measure::on_nets $not_quad npn {c {cp cn} b {qbp qbn}}
+} -returnCodes error -result {no npn with c on cp or cn and b on qbp or qbn}
+
+test on_nets-2.2 {a terminal the kind does not have} -body {
+    measure::on_nets [list $quad_one] npn {g {rfp rfn}}
+} -returnCodes error -result {npn has no terminal g (its terminals are c, b, e, bn)}
+
+test on_nets-2.3 {a kind no kit device has} -body {
+    measure::on_nets [list $quad_one] pnp {c {cp}}
+} -returnCodes error -result {no kit device of kind pnp}
+
+test on_nets-2.4 {a terminal without its nets} -body {
+    measure::on_nets [list $quad_one] npn {c {cp cn} b}
+} -returnCodes error -match glob -result {terminals must be pairs*}
+
+# headroom
+
+set quad_data [waves \
+    xdut.cp {1.6 1.2 1.0} xdut.qbp {0.9 0.9 1.1} xdut.xcore.dp {0.2 0.2 0.2} \
+    xdut.cn {0.3 1.4 1.3} xdut.qbn {0.8 0.9 0.8} xdut.xcore.dn {0.1 0.1 0.1}]
+set quad_p [device xdut.xcore.x1 npn {xdut.cp xdut.qbp xdut.xcore.dp 0}]
+set quad_n [device xdut.xcore.x2 npn {xdut.cn xdut.qbn xdut.xcore.dn 0}]
+
+test least_vcb-1.1 {least collector minus base, worst device first} -body {
+    measure::least_vcb [list $quad_n $quad_p] $quad_data
+} -match within -result {-0.5 1e-12 xdut.xcore.x2 {} 0 0}
+
+test least_vcb-1.2 {worst device last} -body {
+    set changed $quad_data
+    dict set changed columns v(xdut.cp) {1.6 1.2 0.5}
+    measure::least_vcb [list $quad_n $quad_p] $changed
+} -match within -result {-0.6 1e-12 xdut.xcore.x1 {} 2e-9 0}
+
+test least_vcb-2.1 {no npn} -body {
+    measure::least_vcb [list $pair_one] $quad_data
+} -returnCodes error -match glob -result {no devices of kind npn}
 
 set pair_data [waves \
-    dp {0.9 0.5 0.8} dn {0.9 0.7 0.4} tail {0.3 0.2 0.3} dt {0.05 0.02 0.03} g {1 1 1}]
-set pair_p [device xdut.xgm.xpair_p nmos_lv {dp g tail 0} {mixer gm_stage}]
-set pair_n [device xdut.xgm.xpair_n nmos_lv {dn g tail 0} {mixer gm_stage}]
-set pair_others [list \
-    [device xdut.xgm.xtail nmos_lv {dt g 0 0} {mixer gm_stage}] \
-    [device xdut.xgm.xpair_pmos pmos_lv {dt g tail 0} {mixer gm_stage}] \
-    [device xdut.xlo.xpair1 nmos_lv {dt g tail 0} {mixer lo_buffer}]]
+    xdut.xcore.dp {0.9 0.5 0.8} xdut.xcore.dn {0.9 0.7 0.4} xdut.xcore.x {0.3 0.2 0.3} rfp {1 1 1} rfn {1 1 1}]
+set pair_p [device xdut.xcore.x3 nmos_lv {xdut.xcore.dp rfp xdut.xcore.x 0}]
+set pair_n [device xdut.xcore.x4 nmos_lv {xdut.xcore.dn rfn xdut.xcore.x 0}]
 
-test least_vds-1.1 {least VDS of the pair, worst device first} -body {
-    measure::least_vds [list $pair_n $pair_p {*}$pair_others] $pair_data gm_stage xpair
-} -match within -result {0.1 1e-12 xdut.xgm.xpair_n {} 2e-9 0}
+test least_vds-1.1 {least VDS, worst device first} -body {
+    measure::least_vds [list $pair_n $pair_p] $pair_data
+} -match within -result {0.1 1e-12 xdut.xcore.x4 {} 2e-9 0}
 
 test least_vds-1.2 {worst device last} -body {
-    measure::least_vds [list {*}$pair_others $pair_n $pair_p] [waves \
-        dp {0.9 0.25 0.8} dn {0.9 0.7 0.4} tail {0.3 0.2 0.3} dt {0.05 0.02 0.03} g {1 1 1}] \
-        gm_stage xpair
-} -match within -result {0.05 1e-12 xdut.xgm.xpair_p {} 1e-9 0}
+    set changed $pair_data
+    dict set changed columns v(xdut.xcore.dp) {0.9 0.25 0.8}
+    measure::least_vds [list $pair_n $pair_p] $changed
+} -match within -result {0.05 1e-12 xdut.xcore.x3 {} 1e-9 0}
 
 test least_vds-1.3 {of two equal values the first device is kept} -body {
-    set data [waves dp {0.4 0.4 0.4} dn {0.4 0.4 0.4} tail {0 0 0} g {1 1 1}]
-    list [lindex [measure::least_vds [list $pair_n $pair_p] $data gm_stage xpair] 1] \
-        [lindex [measure::least_vds [list $pair_p $pair_n] $data gm_stage xpair] 1]
-} -result {xdut.xgm.xpair_n xdut.xgm.xpair_p}
+    set data [waves xdut.xcore.dp {0.4 0.4 0.4} xdut.xcore.dn {0.4 0.4 0.4} xdut.xcore.x {0 0 0} \
+        rfp {1 1 1} rfn {1 1 1}]
+    list [lindex [measure::least_vds [list $pair_n $pair_p] $data] 1] \
+        [lindex [measure::least_vds [list $pair_p $pair_n] $data] 1]
+} -result {xdut.xcore.x4 xdut.xcore.x3}
 
-test least_vds-2.1 {no device matches the prefix} -body {
-    measure::least_vds [list $pair_p $pair_n] $pair_data gm_stage xinput
-} -returnCodes error -match glob -result {no devices of kind nmos_lv in gm_stage named xinput*}
-
-test least_vds-2.2 {an empty device list} -body {
-    measure::least_vds {} $pair_data gm_stage xpair
+test least_vds-2.1 {an empty device list} -body {
+    measure::least_vds {} $pair_data
 } -returnCodes error -match glob -result {no devices*}
 
 # stress.tcl from end to end: the stand-in deck runs in ngspice, then the post script
@@ -524,16 +577,8 @@ proc run_stress {folder} {
         [string trim [read_file [file join $::scratch stress.err]]]
 }
 
-# Expected figures from the waveforms in tests/cases/stress/run.sp:
-#   vcb_min_v       xq2 if_n - lo_n = 1.6 - 1.85 at 2 ns
-#   mos_v_max_v     xmp |lo_n - vdd| = |1.3 - 2.6| at 1 ns (VDS)
-#   vce_max_v       xq5 vdd - out = 2.7 - 1.8 / 2 at 0 ns (ef_out halves if_p)
-#   vds_pair_min_v  xpair_p e_p - tail = 0.8 - 0.35 at 1 ns
-test stress-1.1 {figures of the stand-in bench, worked out from its waveforms} -body {
-    set folder [file join $scratch stress_run]
-    file mkdir $folder
-    file copy -force [file join $cases stress run.sp] [file join $cases stress cells.spice] $folder
-    run_ngspice run.sp $folder
+# Status, stderr, each figure and its value, then the lines without '=' joined
+proc stress_figures {folder} {
     lassign [run_stress $folder] status output errors
     set figures {}
     set notes {}
@@ -545,6 +590,19 @@ test stress-1.1 {figures of the stand-in bench, worked out from its waveforms} -
         }
     }
     list $status $errors {*}$figures [join $notes \n]
+}
+
+# Expected figures from the waveforms in tests/cases/stress/run.sp:
+#   vcb_min_v       xq2 cn - qbn = 1.6 - 1.85 at 2 ns
+#   mos_v_max_v     xmp |qbn - vdd| = |1.3 - 2.6| at 1 ns (VDS)
+#   vce_max_v       xq5 vdd - out = 2.7 - 1.8 / 2 at 0 ns (ef_out halves cp)
+#   vds_pair_min_v  xpair_p dp - tail = 0.8 - 0.35 at 1 ns
+test stress-1.1 {figures of the stand-in bench, worked out from its waveforms} -body {
+    set folder [file join $scratch stress_run]
+    file mkdir $folder
+    file copy -force [file join $cases stress run.sp] [file join $cases stress cells.spice] $folder
+    run_ngspice run.sp $folder
+    stress_figures $folder
 } -match within -result [list \
     0 0 {} {} \
     vcb_min_v {} -0.25 1e-6 mos_v_max_v {} 1.3 1e-6 \
@@ -554,6 +612,7 @@ test stress-1.1 {figures of the stand-in bench, worked out from its waveforms} -
         {mos_v_max_v from xdut.xmp vds at 1e-09 s}
         {vce_max_v from xdut.xbuf.xq5 vce at 0 s}
         {vds_pair_min_v from xdut.xgm.xpair_p vds at 1e-09 s}
+        {4 quad switches and 2 pair devices found by their nets}
     } \n] {}]
 
 test stress-2.1 {a run folder without the raw file prints no figure} -body {
@@ -570,6 +629,62 @@ test stress-2.2 {a garbled raw file prints no figure} -body {
     file copy -force [file join $cases garbled.raw] [file join $folder stress.raw]
     run_stress $folder
 } -match glob -result {1 {} {stress: garbled line*}}
+
+# Run folder holding the hand-made record over the extracted core, its cells edited by script
+proc extracted_folder {name {script {}}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach file {run.sp stress.raw} {
+        file copy -force [file join $::cases extracted $file] $folder
+    }
+    set cells [read_file [file join $::cases extracted cells.spice]]
+    if {$script ne ""} {
+        set cells [apply [list text $script] $cells]
+    }
+    write_file [file join $folder cells.spice] $cells
+    return $folder
+}
+
+# Expected figures from tests/cases/extracted/stress.raw over its flat, renumbered core:
+#   vcb_min_v       Xxquad_xq4a cn - qbp = 1.92 - 1.80 at 1 ns; the LO buffer's xq1 and xq2
+#                   reach -0.30 (qbn - lop at 1 ns) and must be left out
+#   mos_v_max_v     bias xm1 VGS iref = 1.15 at 1 ns; the hv device's 2.5 V does not count
+#   vce_max_v       follower xqfp vdd - ifp = 2.5 - 0.85 at 1 ns
+#   vds_pair_min_v  X1 dn - xgm_x = 0.85 - 0.32 at 1 ns; the shorted dummy X4 (0 V) and the
+#                   tail X5 (0.28 V) are not pair devices
+test stress-3.1 {figures over the extracted core, worked out from the hand-made record} -body {
+    stress_figures [extracted_folder extracted]
+} -match within -result [list \
+    0 0 {} {} \
+    vcb_min_v {} 0.12 1e-9 mos_v_max_v {} 1.15 1e-9 \
+    vce_max_v {} 1.65 1e-9 vds_pair_min_v {} 0.53 1e-9 \
+    [join {
+        {vcb_min_v from xdut.xcore.xxquad_xq4a vcb at 1e-09 s}
+        {mos_v_max_v from xdut.xbias.xm1 vgs at 1e-09 s}
+        {vce_max_v from xdut.xef.xqfp vce at 1e-09 s}
+        {vds_pair_min_v from xdut.xcore.x1 vds at 1e-09 s}
+        {4 quad switches and 4 pair devices found by their nets}
+    } \n] {}]
+
+test stress-3.2 {an extracted core whose quad bases lost their nets prints no figure} -body {
+    run_stress [extracted_folder extracted_no_quad {
+        string map {{CP QBP DP} {CP a_n7_n90# DP} {CN QBN DP} {CN a_n7_n91# DP}
+            {CP QBN DN} {CP a_n7_n91# DN} {CN QBP DN} {CN a_n7_n90# DN}} $text
+    }]
+} -result {1 {} {stress: no npn with c on cp or cn and b on qbp or qbn}}
+
+test stress-3.3 {an extracted core whose pair gates lost their nets prints no figure} -body {
+    run_stress [extracted_folder extracted_no_pair {
+        string map {{DP RFP xgm_x} {DP a_n7_n92# xgm_x} {DN RFN xgm_x} {DN a_n7_n93# xgm_x}} $text
+    }]
+} -result {1 {} {stress: no nmos_lv with d on dp or dn and g on rfp or rfn}}
+
+test stress-3.4 {a record without a node of the extracted core prints no figure} -body {
+    set folder [extracted_folder extracted_lost_node]
+    set raw [read_file [file join $folder stress.raw]]
+    write_file [file join $folder stress.raw] [string map {v(xdut.xcore.xgm_x) v(xdut.xcore.xgm.x)} $raw]
+    run_stress $folder
+} -result {1 {} {stress: raw file has no vector v(xdut.xcore.xgm_x)}}
 
 # difference
 

@@ -1,7 +1,7 @@
 # Measurements on ngspice results, shared by the post scripts of the testbenches
 
 namespace eval measure {
-    namespace export read_raw fourier p1db flatten worst_mos worst_vce least_vcb least_vds
+    namespace export read_raw fourier p1db flatten on_nets worst_mos worst_vce least_vcb least_vds
     namespace export read_rows largest_row nearest_row first_row_below select operating_point
     namespace export difference plateaus run_file
 
@@ -514,25 +514,86 @@ proc measure::Expand {instances subckts globals prefix port_map cells devices_na
     }
 }
 
+# Device selection by terminal nets
+
+# Devices of one kind whose terminals lie on the given nets, with terminals as
+# {terminal {net ...} ...} in the kit's port names. A net matches by the last component of
+# its flattened name, in any case, so a rule needs neither the level a net lives at (xdut.cp,
+# xdut.xcore.dp) nor the device's own name, which extraction renumbers.
+proc measure::on_nets {devices kind terminals} {
+    variable kit_active
+
+    set ports {}
+    dict for {subckt entry} $kit_active {
+        if {[dict get $entry kind] eq $kind} {
+            set ports [dict get $entry ports]
+        }
+    }
+    if {[llength $ports] == 0} {
+        error "no kit device of kind $kind"
+    }
+    if {[llength $terminals] == 0 || [llength $terminals] % 2 != 0} {
+        error "terminals must be pairs of a terminal and its nets: '$terminals'"
+    }
+
+    set rules {}
+    set wanted {}
+    foreach {terminal nets} $terminals {
+        set terminal [string tolower $terminal]
+        set index [lsearch -exact $ports $terminal]
+        if {$index < 0} {
+            error "$kind has no terminal $terminal (its terminals are [join $ports {, }])"
+        }
+        if {[llength $nets] == 0} {
+            error "no nets given for terminal $terminal"
+        }
+        set nets [lmap net $nets {string tolower $net}]
+        lappend rules $index $nets
+        lappend wanted "$terminal on [join $nets { or }]"
+    }
+
+    set chosen {}
+    foreach device $devices {
+        if {[dict get $device kind] ne $kind} {
+            continue
+        }
+        set nodes [dict get $device nodes]
+        set match 1
+        foreach {index nets} $rules {
+            set last [string tolower [lindex [split [lindex $nodes $index] .] end]]
+            if {$last ni $nets} {
+                set match 0
+                break
+            }
+        }
+        if {$match} {
+            lappend chosen $device
+        }
+    }
+    if {[llength $chosen] == 0} {
+        error "no $kind with [join $wanted { and }]"
+    }
+    return $chosen
+}
+
 # Device voltages
 
 proc measure::worst_mos {devices data} {
-    Extreme $devices $data {nmos_lv pmos_lv} {} {} \
-        {{vgs 1 2} {vgd 1 0} {vds 0 2} {vgb 1 3}} magnitude
+    Extreme $devices $data {nmos_lv pmos_lv} {{vgs 1 2} {vgd 1 0} {vds 0 2} {vgb 1 3}} magnitude
 }
 
 proc measure::worst_vce {devices data} {
-    lassign [Extreme $devices $data npn {} {} {{vce 0 2}} largest] value path quantity time
+    lassign [Extreme $devices $data npn {{vce 0 2}} largest] value path quantity time
     return [list $value $path $time]
 }
 
-proc measure::least_vcb {devices data cell} {
-    lassign [Extreme $devices $data npn $cell {} {{vcb 0 1}} least] value path quantity time
+proc measure::least_vcb {devices data} {
+    lassign [Extreme $devices $data npn {{vcb 0 1}} least] value path quantity time
     return [list $value $path $time]
 }
 
-proc measure::least_vds {devices data cell prefix} {
-    lassign [Extreme $devices $data nmos_lv $cell $prefix {{vds 0 2}} least] value path quantity time
+proc measure::least_vds {devices data} {
+    lassign [Extreme $devices $data nmos_lv {{vds 0 2}} least] value path quantity time
     return [list $value $path $time]
 }
 
@@ -548,16 +609,14 @@ proc measure::Wave {data node} {
     return [dict get $columns v($node)]
 }
 
-# Scans the devices of the given kinds (inside cell and named prefix*, where given) for
-# the extreme of node differences {quantity plus minus}; sense is magnitude, largest or least.
+# Scans the devices of the given kinds for the extreme of node differences
+# {quantity plus minus}; sense is magnitude, largest or least.
 # Returns {value path quantity time}; the first of equal values is kept.
-proc measure::Extreme {devices data kinds cell prefix quantities sense} {
+proc measure::Extreme {devices data kinds quantities sense} {
     if {![dict exists $data columns time]} {
         error "raw data has no time vector"
     }
     set times [dict get $data columns time]
-    set cell [string tolower $cell]
-    set prefix [string tolower $prefix]
 
     set best {}
     set top -Inf
@@ -566,13 +625,7 @@ proc measure::Extreme {devices data kinds cell prefix quantities sense} {
         if {[dict get $device kind] ni $kinds} {
             continue
         }
-        if {$cell ne "" && $cell ni [dict get $device cells]} {
-            continue
-        }
         set path [dict get $device path]
-        if {![string match $prefix* [lindex [split $path .] end]]} {
-            continue
-        }
         incr scanned
         set waves {}
         foreach node [dict get $device nodes] {
@@ -603,9 +656,7 @@ proc measure::Extreme {devices data kinds cell prefix quantities sense} {
         }
     }
     if {$scanned == 0} {
-        set where [expr {$cell eq "" ? "" : " in $cell"}]
-        append where [expr {$prefix eq "" ? "" : " named $prefix*"}]
-        error "no devices of kind [join $kinds { or }]$where"
+        error "no devices of kind [join $kinds { or }]"
     }
     if {$best eq ""} {
         error "no time points in the raw data"

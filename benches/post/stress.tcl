@@ -1,16 +1,22 @@
 # Device voltage stress of the whole mixer, from the stress bench's transient
 
 # Nothing is printed until all four figures are known, to avoid a partial set after a failure.
+# The quad and the pair are found by their terminal nets, because the extracted core is flat
+# and its devices are renumbered. A bare npn scan would take in the LO buffer, whose own
+# collectors drop below their bases at the LO peaks.
 if {[catch {
     source [file join [file dirname [info script]] measure.tcl]
 
     set data [measure::read_raw [measure::run_file stress.raw]]
     set devices [measure::flatten [measure::run_file run.sp]]
 
-    lassign [measure::least_vcb $devices $data quad] vcb vcb_path vcb_time
+    set quad [measure::on_nets $devices npn {c {cp cn} b {qbp qbn}}]
+    set pair [measure::on_nets $devices nmos_lv {d {dp dn} g {rfp rfn}}]
+
+    lassign [measure::least_vcb $quad $data] vcb vcb_path vcb_time
     lassign [measure::worst_mos $devices $data] mos mos_path mos_quantity mos_time
     lassign [measure::worst_vce $devices $data] vce vce_path vce_time
-    lassign [measure::least_vds $devices $data gm_stage xpair] vds vds_path vds_time
+    lassign [measure::least_vds $pair $data] vds vds_path vds_time
 
     set report {}
     foreach {figure value path quantity time} [list \
@@ -21,6 +27,8 @@ if {[catch {
         lappend report [format "%s = %.6g" $figure $value]
         lappend report [format "  %s from %s %s at %.6g s" $figure $path $quantity $time]
     }
+    lappend report [format "  %d quad switches and %d pair devices found by their nets" \
+        [llength $quad] [llength $pair]]
 } message]} {
     puts stderr "stress: $message"
     exit 1

@@ -20,11 +20,11 @@ r2 b e 1e12
 r3 bn e 1e12
 .ends
 
-.subckt mixer vdd rf_p rf_n lo_p lo_n if_p if_n e_p e_n tail out
-xgm rf_p rf_n e_p e_n tail gm_stage
-xquad lo_p lo_n if_p if_n e_p e_n quad
-xbuf vdd if_p out ef_out
-xmp lo_n if_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+.subckt mixer vdd rfp rfn qbp qbn cp cn dp dn tail out
+xgm rfp rfn dp dn tail gm_stage
+xquad qbp qbn cp cn dp dn quad
+xbuf vdd cp out ef_out
+xmp qbn cn vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends
 
 .subckt gm_stage in_p in_n d_p d_n tail
