@@ -14,7 +14,15 @@ rlon los_n lon 50
 xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer
 rif ifp ifn 100
 
+* Pair replica, biased in .control at the operating point of xpairp. The extracted core
+* renumbers its devices, so the pair's own VDSAT could be probed with --schematic only.
+vrep_d rep_d 0 0
+vrep_g rep_g 0 0
+vrep_b rep_b 0 0
+xrep rep_d rep_g 0 rep_b sg13_lv_nmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+
 .control
+* inner nets go by their schematic names, which signoff maps onto the extracted core
 op
 let d_lo_v = {vdd} - (v(xdut.qbp) + v(xdut.qbn)) / 2
 let v_l_v = {vdd} - (v(xdut.cp) + v(xdut.cn)) / 2
@@ -24,8 +32,9 @@ let v_x_v = v(xdut.xcore.xgm.x)
 let vds_pair_v = v(xdut.xcore.dp) - v(xdut.xcore.xgm.x)
 let vcb_quad_v = v(xdut.cp) - v(xdut.qbp)
 let d_in_v = {vdd} - v(xdut.vcm_lo)
-let vdsat_pair_v = @n.xdut.xcore.xgm.xpairp.nsg13_lv_nmos[vdss]
 let supply_ma = -i(vvdd) * 1e3
+let vgs_pair_v = v(rfp) - v(xdut.xcore.xgm.x)
+let vbs_pair_v = -v(xdut.xcore.xgm.x)
 echo d_lo_v = $&d_lo_v
 echo v_l_v = $&v_l_v
 echo vbe_quad_v = $&vbe_quad_v
@@ -34,7 +43,14 @@ echo v_x_v = $&v_x_v
 echo vds_pair_v = $&vds_pair_v
 echo vcb_quad_v = $&vcb_quad_v
 echo d_in_v = $&d_in_v
-echo vdsat_pair_v = $&vdsat_pair_v
 echo supply_ma = $&supply_ma
+
+* second point for the replica alone
+alter vrep_d dc = $&vds_pair_v
+alter vrep_g dc = $&vgs_pair_v
+alter vrep_b dc = $&vbs_pair_v
+op
+let vdsat_pair_v = @n.xrep.nsg13_lv_nmos[vdss]
+echo vdsat_pair_v = $&vdsat_pair_v
 .endc
 .end
