@@ -3,7 +3,7 @@
 namespace eval measure {
     namespace export read_raw fourier p1db flatten on_nets worst_mos worst_vce least_vcb least_vds
     namespace export read_rows largest_row nearest_row first_row_below select operating_point
-    namespace export difference plateaus run_file
+    namespace export difference plateaus run_file noise_factor
 
     # kit devices the flattener stops at, with their ports in order
     variable kit_active {
@@ -285,6 +285,33 @@ proc measure::p1db {pins_dbm gains_db} {
     }
     error "gain never falls 1 dB below its small-signal value\
         (sweep ends at [lindex $pins_dbm end] dBm): compression not reached"
+}
+
+# Noise factor
+
+# Noise factor of an output noise density noise_v_rthz (V/sqrt(Hz), with a noiseless source)
+# against a source of source_ohm at 290 K seen through voltage gain from its EMF, once or, for
+# a DSB figure, through each of two sidebands: F = 1 + N_out / (sidebands G^2 4 k T0 R_s).
+proc measure::noise_factor {noise_v_rthz gain source_ohm sidebands} {
+    foreach {label number} [list noise $noise_v_rthz gain $gain "source resistance" $source_ohm] {
+        if {![string is double -strict $number]} {
+            error "$label is not a number: '$number'"
+        }
+    }
+    if {$noise_v_rthz < 0} {
+        error "negative noise density: $noise_v_rthz"
+    }
+    if {$gain <= 0} {
+        error "gain must be positive: $gain"
+    }
+    if {$source_ohm <= 0} {
+        error "source resistance must be positive: $source_ohm"
+    }
+    if {$sidebands ni {1 2}} {
+        error "sidebands must be 1 or 2: '$sidebands'"
+    }
+    set source_density [expr {4.0 * 1.380649e-23 * 290.0 * $source_ohm}]
+    return [expr {1.0 + $noise_v_rthz ** 2 / ($sidebands * $gain ** 2 * $source_density)}]
 }
 
 # Deck flattening
