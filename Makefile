@@ -15,7 +15,7 @@ endif
 FIGURES := conversion ifbw offset stress noise compression
 BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode dc_point
 
-.PHONY: all figures devices blocks test check
+.PHONY: all figures devices blocks offset-long test check
 all: figures
 
 figures:
@@ -28,6 +28,12 @@ devices:
 
 blocks:
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER)
+
+# 200 mismatch samples of the offset bench, too long for CI; the table and the values of
+# every sample stay in build/offset-long/spec
+JOBS ?= 2
+offset-long:
+	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset-long
 
 test:
 	tclsh tests/all.tcl
