@@ -63,7 +63,9 @@ peaking coil.
 ## D_LO
 
 `signoff sim signoff/mixer.toml dc_point --corner CORNER` prints the operating point of the
-whole mixer. PSP reports the pair's saturation voltage (VDSS) directly.
+whole mixer. The pair's saturation voltage is PSP's VDSS of a replica device that the bench
+biases at the operating point of one pair device, because the extracted core renumbers its
+devices and the pair itself can then no longer be probed by name.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
