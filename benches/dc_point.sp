@@ -21,6 +21,12 @@ vrep_g rep_g 0 0
 vrep_b rep_b 0 0
 xrep rep_d rep_g 0 rep_b sg13_lv_nmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 
+* bleed replica, one unit of if_load, biased the same way at the bleed's VSG and VDS
+vble_s ble_s 0 0
+vble_g ble_g 0 0
+vble_d ble_d 0 0
+xble ble_d ble_g ble_s ble_s sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
 .control
 * inner nets go by their schematic names, which signoff maps onto the extracted core
 op
@@ -35,6 +41,7 @@ let d_in_v = {vdd} - v(xdut.vcm_lo)
 let supply_ma = -i(vvdd) * 1e3
 let vgs_pair_v = v(rfp) - v(xdut.xcore.xgm.x)
 let vbs_pair_v = -v(xdut.xcore.xgm.x)
+let vbp_v = v(xdut.vbp)
 echo d_lo_v = $&d_lo_v
 echo v_l_v = $&v_l_v
 echo vbe_quad_v = $&vbe_quad_v
@@ -49,8 +56,17 @@ echo supply_ma = $&supply_ma
 alter vrep_d dc = $&vds_pair_v
 alter vrep_g dc = $&vgs_pair_v
 alter vrep_b dc = $&vbs_pair_v
+alter vble_s dc = {vdd}
+alter vble_g dc = $&vbp_v
+let vble_d = {vdd} - v_l_v
+alter vble_d dc = $&vble_d
+set v_l = $&v_l_v
 op
 let vdsat_pair_v = @n.xrep.nsg13_lv_nmos[vdss]
 echo vdsat_pair_v = $&vdsat_pair_v
+let vdsat_bleed_v = @n.xble.nsg13_lv_pmos[vdss]
+let bleed_margin_v = $v_l - vdsat_bleed_v
+echo vdsat_bleed_v = $&vdsat_bleed_v
+echo bleed_margin_v = $&bleed_margin_v
 .endc
 .end

@@ -9,18 +9,20 @@ xcwp LOP VSS cparasitic c=5f
 xcwn LON VSS cparasitic c=5f
 
 * switching pair
-xq1 QBN LOP TAIL VSS npn13G2 Nx=2             ; Nx=1 crowds at the 3 mA peak, Nx=3 lifts the tail VDS
-xq2 QBP LON TAIL VSS npn13G2 Nx=2
+xq1 QBN LOP TAIL VSS npn13G2 Nx=4             ; Nx=4 halves the emitter resistance, so the -6 dBm LO switches the pair harder
+xq2 QBP LON TAIL VSS npn13G2 Nx=4
 
 * loads and level shift
-xrlp TOP QBP VSS rppd w=6u l=2.27u b=0        ; R_LO 110 ohm, 0.17 V a side at the quad, 6 um for 1.6 mA
-xrln TOP QBN VSS rppd w=6u l=2.27u b=0
-xrcm VDD TOP VSS rppd w=12u l=10.15u b=0      ; R_CM 226 ohm centres D_LO at 0.865 V, 12 um for 3.1 mA
+* R_LO is silicided poly, whose +3100 ppm/K makes the swing follow the quad's thermal voltage:
+* more swing where the switches are hot and slow, less headroom spent at -20 C.
+xrlp TOP QBP VSS rsil w=2u l=34.9u b=0        ; R_LO 126 ohm, 0.19 V a side at the quad at tt, 2 um for 3.1 mA
+xrln TOP QBN VSS rsil w=2u l=34.9u b=0
+xrcm VDD TOP VSS rppd w=12u l=10.02u b=0      ; R_CM 223 ohm sets D_LO at 0.90 V, 12 um for 3.1 mA
 xcwqp QBP VSS cparasitic c=10f
 xcwqn QBN VSS cparasitic c=10f
 
 * tail
-xmt1 TAIL VB_LO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; 24 fingers of the VB_LO reference, 3 mA
+xmt1 TAIL VB_LO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; six times the VB_LO reference, 3 mA
 xmt2 TAIL VB_LO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 xmt3 TAIL VB_LO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 xmt4 TAIL VB_LO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u

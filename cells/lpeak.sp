@@ -1,16 +1,16 @@
 * Shunt-peaking coil, double-pi model with skin-effect ladder and substrate networks
 .subckt lpeak A B SUB
 
-* series branch, both halves together
-.param l_series=0.82n
-.param r_main=4.2
-.param r_skin=8.8
-.param l_skin=0.14n
-.param c_turns=2f
+* series branch, both halves together: 2.63 nH and Q = 10 at 6 GHz (blk_lpeak)
+.param l_series=2.43n
+.param r_main=10.9
+.param r_skin=22.8
+.param l_skin=0.41n
+.param c_turns=4.5f
 
-* single-pi oxide and substrate values, for a coil about 90 um across on the top metal
-.param c_ox1=10f c_ox2=10f
-.param r_sub1=800 r_sub2=800
+* single-pi oxide and substrate values, for a coil about 135 um across on the top metal
+.param c_ox1=22f c_ox2=22f
+.param r_sub1=360 r_sub2=360
 
 * substrate relaxation time, with the resistivity taken as 20 ohm cm
 .param rho_si=0.2
