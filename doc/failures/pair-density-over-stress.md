@@ -12,3 +12,17 @@ that the plan assumed. The specification caps every lv MOS terminal pair at 1.2 
 `signoff run signoff/mixer.toml` at commit bd57214).
 The higher gm/ID lets the bleed drop from k = 0.45 to 0.35. Running at J_PfT stays on the
 pending list as pair_density, since the specification names that bias.
+
+## Three attempts
+
+| # | density | pair W a side | result |
+|---|---|---|---|
+| 1 | 0.34 mA/um (J_PfT) | 12 um | VGS 1.21 V at tt and 1.28 V at ss, -20 C (dev_nmos_ft), so VGB about 1.45 V against 1.2 V; not built |
+| 2 | 0.10 mA/um | 40 um | built: mos_stress 1.12 V at worst, conversion gain 7.00 dB at tt and 3.48 dB at ss_hot (the README's run) |
+| 3 | 0.20 mA/um | 20 um | mos_stress 1.28 V (VGB of the pair at ss_cold, 85 C, 2.625 V) and 1.20 V at tt; conversion gain 3.35 dB at tt and -0.66 dB at ss_hot; pair VDS 0.44 V against VDSAT 0.37 V at ss_cold |
+
+The third attempt was run with `signoff sim` (conversion, dc_point and stress) on a copy of the
+cells at commit a6808e0 with the pair at 20 um a side and the VCM_RF replica at the same density,
+on the schematic. Halving the pair's width halves its gm/ID at the same current (5.2 to about
+2.7 /V), which costs 3.7 dB of gain, and the higher VGS pushes the gate-to-bulk voltage over the
+stress limit. The pair stays at 0.10 mA/um, and pair_density stays on the pending list.
