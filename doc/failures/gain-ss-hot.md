@@ -16,7 +16,7 @@ the cells, from commit bff394f; every figure is from the schematic.
 
 | # | change | tt gain | ss_hot gain | what else moved |
 |---|---|---|---|---|
-| 1 | bleed of seven 16/0.3 um units a side at k = 0.5 (VDSAT 0.32 V), R_L 243 ohm, the VBP mirror family at twice the width | 6.77 dB | 3.10 dB | IF bandwidth 5.4 GHz at ss_cold with the old 0.82 nH coil; least VCB 27 mV at ss_cold, and -52 mV for the mean less 3 sigma |
+| 1 | bleed of seven 16/0.3 um units a side (later four 28/0.3 um units, the same width) at k = 0.5 (VDSAT 0.32 V), R_L 243 ohm, the VBP mirror family at twice the width | 6.77 dB | 3.10 dB | IF bandwidth 5.4 GHz at ss_cold with the old 0.82 nH coil; least VCB 27 mV at ss_cold, and -52 mV for the mean less 3 sigma |
 | 2 | peaking coil 2.33 nH from the fast cold R_L and C_L (194 ohm, 123 fF) | 6.77 dB | 3.10 dB | bandwidth 6.7 GHz at ss_cold, 85 C |
 | 3 | R_LO in silicided poly (+3100 ppm/K), LO buffer pair at Nx = 4 | 6.96 dB | 3.32 dB | least VCB 82 mV at ss_cold, but the mismatch row at -2 mV (sigma 25 mV) |
 | 4 | the pair replica of the bias cell and the LO tail reference four times larger | 6.85 dB | 3.19 dB | mismatch sigma of VCB 14 mV, row at +32 mV; offset 37 mV |
