@@ -15,7 +15,7 @@ endif
 FIGURES := conversion ifbw offset stress noise compression
 BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode dc_point
 
-.PHONY: all figures devices blocks offset-long test check
+.PHONY: all figures devices blocks offset-long crossings test check
 all: figures
 
 figures:
@@ -34,6 +34,12 @@ blocks:
 JOBS ?= 2
 offset-long:
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset-long
+
+# every block bench and row bench once at the corner crossings, never in CI; the figures and
+# signoff's verdicts go to doc/crossings.md, and the runs stay in build/crossings
+crossings:
+	tclsh crossings/run.tcl build/crossings
+	tclsh crossings/report.tcl build/crossings doc/crossings.md
 
 test:
 	tclsh tests/all.tcl
