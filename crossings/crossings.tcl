@@ -368,9 +368,15 @@ proc crossings::figure_table {logs plan key} {
         foreach log [crossing_logs $logs $crossing] {
             if {[dict exists $log figures $key]} {
                 set figures [dict get $log figures $key]
-                set values [lmap name $names {
-                    expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}
-                }]
+                # not through expr, which would reformat the printed number
+                set values {}
+                foreach name $names {
+                    if {[dict exists $figures $name]} {
+                        lappend values [dict get $figures $name]
+                    } else {
+                        lappend values none
+                    }
+                }
                 lappend lines [table_row [concat [crossing_cells $crossing] $values]]
             } elseif {[dict exists $log failures $key]} {
                 set values [lrepeat [llength $names] failed]
@@ -444,8 +450,19 @@ proc crossings::markdown {run plan facts} {
         passives are the rppd sheet resistance and the MIM capacitance, crossed together and each alone." "" \
         "The run was made at commit $commit $state and took $minutes min of wall time for $calls calls of signoff sim,\
         each on at most three cores. Figures are copied as printed, and every verdict is signoff's own."
+    set schematic [expr {[llength $closings] > 0}]
     foreach closing $closings {
-        lappend lines "" "signoff sim closed its calls with \"$closing\""
+        if {![string match "*Schematic of*" $closing]} {
+            set schematic 0
+        }
+    }
+    if {$schematic} {
+        lappend lines "" "Every figure comes from the schematic, as the closing line of each call says:" ""
+    } else {
+        lappend lines "" "The closing line of each call says which netlists it simulated:" ""
+    }
+    foreach closing $closings {
+        lappend lines "- $closing"
     }
 
     lappend lines "" "## Crossings" "" \
@@ -465,7 +482,8 @@ proc crossings::markdown {run plan facts} {
         "At every crossing one call ran the block benches and the row benches with the crossing's temperature and\
         supply set by --at, and a second call ran the coil bench blk_lpeak. The coil deck has no supply, and signoff\
         refuses --at vdd for a deck that never uses it, so that call sets the temperature alone. compression ran only\
-        at the $::crossings::compression_count crossings of highest conversion gain, where the input P1dB is lowest.\
+        at the $::crossings::compression_count crossings of highest conversion gain, where the input P1dB is expected\
+        to be lowest.\
         At [label $first] the calls were:" "" "```"
     foreach log [crossing_logs $logs $first] {
         lappend lines [string range [dict get $log command] 2 end]
@@ -482,14 +500,17 @@ proc crossings::markdown {run plan facts} {
         every crossing. function_tt and power are held at typical by the specification, so their verdicts at a\
         crossing are for information." "" \
         "Not run at the crossings: offset (dc_offset, 30 mismatch samples at typical), noise (a stretch row) and\
-        the device benches."
+        the device benches. Slow transistors with high-resistance passives at 85 C and fast transistors with\
+        low-resistance passives at -20 C were not run either, because they pair transistors and passives as the\
+        locked corners do."
 
     lappend lines "" "## Misses and failures" ""
     set found [problems $logs $plan]
     if {[llength $found] == 0} {
         lappend lines "Every row was met and every bench printed its figures."
     } else {
-        lappend lines [table_row {corner {T (C)} {VDD (V)} {bench or row} {what signoff printed}}] \
+        lappend lines "Every verdict other than met, and every bench that printed no figures:" "" \
+            [table_row {corner {T (C)} {VDD (V)} {bench or row} {what signoff printed}}] \
             "|---|---|---|---|---|"
         foreach entry $found {
             lassign $entry crossing what text
