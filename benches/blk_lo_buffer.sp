@@ -12,8 +12,8 @@ vcm cm_source 0 {vdd-0.95}
 rcm cm_source vcm_lo 1k
 
 * VB_LO reference
-iref vdd vb_lo 0.125m
-xmref vb_lo vb_lo 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+iref vdd vb_lo 0.48m
+xmref vb_lo vb_lo 0 0 sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
 
 * LO source, 100 ohm differential at -6 dBm available
 vlop source_p 0 dc 0 sin(0 {emf} {f_lo})

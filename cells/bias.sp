@@ -24,10 +24,10 @@ xmpr VCM_RF VCM_RF XB VSS sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11
 xm1b XB VTAIL VSS VSS sg13_lv_nmos w=26.4u l=0.5u ng=12 as=5.676p ad=5.016p ps=35.96u pd=30.96u   $ four M1C, so XB sits at XA
 
 * LO tail reference
-* D_LO is I_LO times R_CM, so this mirror's error moves the quad bases: four times the old size
+* D_LO is I_LO times R_CM, so this mirror's error moves the quad bases: sixteen times the old area
 xplo PLO VBP VDD VDD sg13_lv_pmos w=25.6u l=0.3u ng=8 as=5.824p ad=4.864p ps=35.64u pd=28.64u      $ 480 uA, trimmed for the 0.65 V tail VDS
 xhlo VB_LO VCP PLO PLO sg13_hv_pmos w=90u l=0.5u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u        $ cascode
-xmlo VB_LO VB_LO VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u      $ four LO tail fingers, 1/6 of the tail
+xmlo VB_LO VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u      $ one LO tail unit, 1/6 of the tail
 
 * LO common mode
 xrlo VDD VCM_LO VSS rppd w=1u l=33u b=0                 $ 8.5 kohm, 0.95 V with 100 uA and the 10 uA LO base current
