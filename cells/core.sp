@@ -1,4 +1,8 @@
 * Gilbert core: transconductor, quad and load, the part that is drawn and extracted
+.include gm_stage.sp
+.include quad.sp
+.include if_load.sp
+
 .subckt core RFP RFN QBP QBN TP TN CP CN VCM_RF VTAIL VBP VDD VSS
 xgm RFP RFN DP DN VCM_RF VTAIL VSS gm_stage
 xquad QBP QBN DP DN CP CN VSS quad

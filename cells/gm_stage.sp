@@ -28,11 +28,4 @@ xtail13 X VTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u
 xtail14 X VTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xtail15 X VTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xtail16 X VTAIL VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-
-* wire loads
-xwrp RFP VSS cparasitic c=8f
-xwrn RFN VSS cparasitic c=8f
-xwdp DP VSS cparasitic c=6f
-xwdn DN VSS cparasitic c=6f
-xwx X VSS cparasitic c=10f
 .ends gm_stage

@@ -17,10 +17,4 @@ xbn2 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 xbn3 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xbn4 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xbn5 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* wire loads
-xwcp CP VSS cparasitic c=6f
-xwcn CN VSS cparasitic c=6f
-xwtp TP VSS cparasitic c=4f
-xwtn TN VSS cparasitic c=4f
 .ends if_load

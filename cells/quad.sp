@@ -12,10 +12,4 @@ xq3a CP QBN EN VSS npn13G2 Nx=1
 xq3b CP QBN EN VSS npn13G2 Nx=1
 xq4a CN QBP EN VSS npn13G2 Nx=1
 xq4b CN QBP EN VSS npn13G2 Nx=1
-
-* wire loads
-xwep EP VSS cparasitic c=5f
-xwen EN VSS cparasitic c=5f
-xwcp CP VSS cparasitic c=8f
-xwcn CN VSS cparasitic c=8f
 .ends quad

@@ -1,0 +1,515 @@
+# Gilbert core layout: klayout -zz -r layout/core.py (KLAYOUT_PATH set to the kit's klayout folder)
+import os
+import pya
+
+# device sizes, as in cells/gm_stage.sp, quad.sp and if_load.sp
+PAIR_W = 40.0                # a side, um
+PAIR_L = 0.13
+PAIR_FINGERS = 20            # a side
+PAIR_UNIT_FINGERS = 2        # fingers in one interleaved unit
+TAIL_W = 20.0                # one tail device
+TAIL_L = 0.5
+TAIL_FINGERS = 4
+TAIL_COUNT = 16
+TERM_W = 4.0                 # 50 ohm rppd a side
+TERM_L = 0.5
+CM_SIDE = 12.0               # centre-tap MIM, square
+QUAD_UNITS = 2               # npn13G2 Nx=1 units a switch, even
+LOAD_W = 8.0                 # R_L a side
+LOAD_L = 5.2
+LOAD_SEGMENTS = 2            # parallel rppd segments a side, even
+BLEED_W = 8.0                # one bleed unit
+BLEED_L = 0.3
+BLEED_FINGERS = 2
+BLEED_COUNT = 5              # units a side
+
+OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def mirror_rect(name, x1, y1, x2, y2):
+    rect(name, x1, y1, x2, y2)
+    rect(name, -x1, y1, -x2, y2)
+
+
+def cuts(name, x1, y1, x2, y2, size, space, margin):
+    x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
+    y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
+    pitch = size + space
+    nx = max(1, int((x2 - x1 + space) / pitch + 1e-6))
+    ny = max(1, int((y2 - y1 + space) / pitch + 1e-6))
+    x0 = (x1 + x2 - nx * pitch + space) / 2
+    y0 = (y1 + y2 - ny * pitch + space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            rect(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def stack(x1, y1, x2, y2, low, high):
+    # metal on every level from low to high, cut arrays between them
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], x1, y1, x2, y2)
+    for level in range(low, high):
+        cuts(VIAS[level - 1], x1, y1, x2, y2, 0.19, 0.29, 0.06)
+
+
+def label(metal, text, x, y, half=0.2):
+    pin = layout.layer(LAYERS[metal][0], 2)
+    top.shapes(pin).insert(pya.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
+    top.shapes(pin).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if cell is None:
+        raise RuntimeError("PCell %s of SG13_dev did not load; is KLAYOUT_PATH set?" % name)
+    return cell
+
+
+def shapes_of(cell, name):
+    return sorted((pya.Box(s.box) for s in cell.shapes(layer[name]).each() if s.is_box()),
+                  key=lambda b: (b.left, b.bottom))
+
+
+def place(cell, x, y, flip=False):
+    rotation = pya.Trans.M0 if flip else pya.Trans.R0
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, nm(x), nm(y))))
+
+
+def um(value):
+    return value / 1000.0
+
+
+# MOS rows: abutted units sharing their outer source columns. The PCell draws no gate contact, so
+# every unit gets a poly bar off the active, one contact and a Metal1 stub. Rows mirror in y (flip)
+# so gates face outward and drains inward. Returns the terminals for the buses.
+GATE_BAR = (0.30, 0.62)      # poly bar, distance from the active edge
+STUB = 0.13                  # half width of Metal1 stubs
+
+
+def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip):
+    assert fingers % 2 == 0, "abutted units need an even finger count"
+    cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
+    active = max(shapes_of(cell, "Activ"), key=lambda b: b.area())
+    stripes = [b for b in shapes_of(cell, "Metal1")]
+    stripes = sorted({(b.left, b.right): b for b in stripes}.values(), key=lambda b: b.left)
+    polys = sorted({(b.left, b.right): b for b in shapes_of(cell, "GatPoly")}.values(), key=lambda b: b.left)
+    pitch = um(active.width() - (stripes[0].right + stripes[0].left))
+    height = um(active.height())
+    count = len(units)
+    x_start = x_center - (count * pitch + um(stripes[0].right + stripes[0].left)) / 2
+    sign = -1 if flip else 1
+    y_far = y_edge + sign * height
+
+    def ly(local):
+        return y_edge + sign * local
+
+    row = {"gates": [], "drains": [], "sources": [], "y_gate": y_edge, "y_drain": y_far,
+           "x1": x_start, "x2": x_start + count * pitch + um(stripes[0].right + stripes[0].left)}
+    for index, net in enumerate(units):
+        x0 = x_start + index * pitch
+        place(cell, x0, y_edge, flip)
+        first, last = um(polys[0].left), um(polys[-1].right)
+        for poly in polys:
+            rect("GatPoly", x0 + um(poly.left), ly(-0.18), x0 + um(poly.right), ly(-GATE_BAR[0]))
+        rect("GatPoly", x0 + first, ly(-GATE_BAR[0]), x0 + last, ly(-GATE_BAR[1]))
+        xc = x0 + (first + last) / 2
+        cy = -(GATE_BAR[0] + GATE_BAR[1]) / 2
+        rect("Cont", xc - 0.08, ly(cy - 0.08), xc + 0.08, ly(cy + 0.08))
+        rect("Metal1", xc - STUB, ly(cy - 0.13), xc + STUB, ly(cy + 0.13))
+        gate = {"x": xc, "y": ly(cy), "net": net}
+        for k, stripe in enumerate(stripes):
+            sx = x0 + um(stripe.left + stripe.right) / 2
+            entry = {"x": sx, "net": net}
+            if k % 2 and net != "dummy":
+                row["drains"].append(entry)
+            elif (index == 0 and k == 0) or k > 0:
+                row["sources"].append(entry)
+        if net == "dummy":
+            # dummy: gate tied to its own drain, so every terminal sits on the source net
+            rect("Metal1", xc - 0.08, ly(cy), xc + 0.08, ly(0.0))
+        else:
+            row["gates"].append(gate)
+    return row
+
+
+def band(row, net, y1, y2, nets=None):
+    # Metal2 over the active, with Via1 on the named stripes
+    rect("Metal2", row["x1"], y1, row["x2"], y2)
+    for entry in row["sources"] if nets is None else row["drains"]:
+        rect("Metal1", entry["x"] - 0.105, y1, entry["x"] + 0.105, y2)
+        cuts("Via1", entry["x"] - 0.095, y1, entry["x"] + 0.095, y2, 0.19, 0.29, 0.05)
+
+
+def taps(points, y_from, buses, half=STUB, shift=0.0):
+    # Metal1 stubs from terminals to their Metal2 bus, Via1 at the bus. Facing rows share the buses
+    # between them, so each row's stubs are shifted to its own side of the stripe to pass the other's.
+    for point in points:
+        if point["net"] not in buses:
+            continue
+        y1, y2 = buses[point["net"]]
+        sign = 1 if y1 > y_from else -1
+        far = y2 if sign > 0 else y1
+        x = point["x"]
+        if shift:
+            rect("Metal1", x - 0.08, y_from, x + 0.08, y_from + sign * 0.52)
+            rect("Metal1", x, y_from + sign * 0.26, x + shift, y_from + sign * 0.52)
+            x += shift
+            y_from += sign * 0.26
+        rect("Metal1", x - half, y_from, x + half, far)
+        cuts("Via1", x - half, y1, x + half, y2, 0.19, 0.29, 0.03)
+        if shift:
+            y_from -= sign * 0.26
+
+
+def bus(net_buses, net, x1, x2, metal="Metal2"):
+    y1, y2 = net_buses[net]
+    rect(metal, x1, y1, x2, y2)
+
+
+def checkerboard(per_side, first, second):
+    row = [first if k % 2 == 0 else second for k in range(per_side)]
+    return row, [second if name == first else first for name in row]
+
+
+# floorplan, bottom up
+RING = 0.6
+y = 0.0
+ring_bottom = y
+y += RING + 1.2
+
+# centre-tap MIM with the termination beside it
+mim = pcell("cmim", w="%gu" % CM_SIDE, l="%gu" % CM_SIDE)
+mim_plate = um(max(shapes_of(mim, "Metal5"), key=lambda b: b.area()).width())
+mim_y = y + 1.6
+place(mim, -CM_SIDE / 2, mim_y)
+rect("Metal5", -mim_plate / 2, mim_y - 0.6, mim_plate / 2, mim_y - 2.0)
+for x in (-mim_plate / 2 + 0.3, mim_plate / 2 - 2.3):
+    stack(x, mim_y - 2.0, x + 2.0, mim_y - 0.9, 1, 5)
+rect("Metal1", -mim_plate / 2 + 0.3, ring_bottom, mim_plate / 2 - 0.3, mim_y - 1.4)
+mim_top = mim_y + CM_SIDE
+
+term_x = mim_plate / 2 + 0.8 + TERM_W / 2
+term = pcell("rppd", w="%gu" % TERM_W, l="%gu" % TERM_L, b=0)
+term_y = mim_top - TERM_L - 0.5
+for side in (-1, 1):
+    place(term, side * term_x - TERM_W / 2, term_y)
+vcm = (mim_top + 1.2, mim_top + 1.6)
+for side in (-1, 1):
+    x = side * term_x
+    rect("Metal1", x - 1.0, term_y + TERM_L + 0.13, x + 1.0, vcm[1])
+    stack(x - 1.0, vcm[0], x + 1.0, vcm[1], 1, 2)
+rect("Metal2", -term_x - 1.0, vcm[0], term_x + 1.0, vcm[1])
+rect("TopMetal1", -1.0, mim_top - 3.0, 1.0, vcm[1] + 1.0)
+stack(-1.0, vcm[0], 1.0, vcm[1] + 1.0, 2, 5)
+cuts("TopVia1", -1.0, mim_top + 0.4, 1.0, vcm[1] + 1.0, 0.42, 0.42, 0.42)
+label("Metal2", "VCM_RF", 0.0, (vcm[0] + vcm[1]) / 2)
+y = vcm[1] + 2.0
+
+# tail: two rows of units, all sources on VSS and drains on X
+tail_per_row = TAIL_COUNT // 2
+tail_rows = []
+for r in range(2):
+    gate_bus = {"VTAIL": (y, y + 0.4)}
+    edge = y + 0.4 + 0.5 + GATE_BAR[1]
+    row = mos_row("nmos", TAIL_W, TAIL_L, TAIL_FINGERS, ["VTAIL"] * tail_per_row, 0.0, edge, False)
+    taps(row["gates"], row["gates"][0]["y"], gate_bus)
+    bus(gate_bus, "VTAIL", row["x1"] - 1.6, row["x2"])
+    h = row["y_drain"] - edge
+    band(row, "VSS", edge + 0.2, edge + h / 2 - 0.3)
+    band(row, "X", edge + h / 2 + 0.3, row["y_drain"] - 0.2, nets="drains")
+    row["vss_band"] = (edge + 0.2, edge + h / 2 - 0.3)
+    row["x_band"] = (edge + h / 2 + 0.3, row["y_drain"] - 0.2)
+    row["gate_bus"] = gate_bus["VTAIL"]
+    tail_rows.append(row)
+    y = row["y_drain"] + 0.8
+tail_x1 = tail_rows[0]["x1"]
+vtail_x = tail_x1 - 1.2
+rect("Metal3", vtail_x - 0.2, tail_rows[0]["gate_bus"][0], vtail_x + 0.2, tail_rows[1]["gate_bus"][1])
+for row in tail_rows:
+    stack(vtail_x - 0.2, row["gate_bus"][0], vtail_x + 0.2, row["gate_bus"][1], 2, 3)
+label("Metal3", "VTAIL", vtail_x, tail_rows[0]["gate_bus"][0] + 0.2)
+
+# RF pair: two interleaved rows, gates outward and drains into the shared DP/DN buses
+units = PAIR_FINGERS // PAIR_UNIT_FINGERS
+row_a, row_b = checkerboard(units, "P", "N")
+unit_w = PAIR_W * PAIR_UNIT_FINGERS / PAIR_FINGERS
+gate_net = {"P": "RFP", "N": "RFN", "dummy": "dummy"}
+pair_rows = []
+rf_buses = []
+gap = {}
+y_row0 = y + 1.4 + GATE_BAR[1] + 0.3
+pair_row0 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_a + ["dummy"], 0.0, y_row0, False)
+h = pair_row0["y_drain"] - y_row0
+gap["DP"] = (pair_row0["y_drain"] + 0.8, pair_row0["y_drain"] + 1.2)
+gap["DN"] = (gap["DP"][1] + 0.6, gap["DP"][1] + 1.0)
+y_row1 = gap["DN"][1] + 0.8 + h
+pair_row1 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_b + ["dummy"], 0.0, y_row1, True)
+pair_rows = [pair_row0, pair_row1]
+pair_x1, pair_x2 = pair_row0["x1"], pair_row0["x2"]
+x_tap = pair_x2 + 0.8
+rf_x = x_tap + 1.2
+assert abs(rf_x - term_x) < TERM_W / 2 - 0.5, "RF line misses the termination"
+
+for row, sign, order in ((pair_row0, -1, ("RFP", "RFN")), (pair_row1, 1, ("RFN", "RFP"))):
+    g = row["y_gate"] + sign * (GATE_BAR[1] + 0.3)
+    buses = {order[0]: tuple(sorted((g, g + sign * 0.4))),
+             order[1]: tuple(sorted((g + sign * 0.9, g + sign * 1.3)))}
+    for gate in row["gates"]:
+        gate["net"] = gate_net[gate["net"]]
+    taps(row["gates"], row["gates"][0]["y"], buses)
+    bus(buses, "RFP", -rf_x - 0.2, pair_x2)
+    bus(buses, "RFN", pair_x1, rf_x + 0.2)
+    rf_buses.append(buses)
+    for drain in row["drains"]:
+        drain["net"] = {"P": "DP", "N": "DN"}.get(drain["net"])
+    taps([d for d in row["drains"] if d["net"]], row["y_drain"], gap, shift=0.25 * sign)
+    lo, hi = sorted((row["y_gate"], row["y_drain"]))
+    band(row, "X", lo + 0.3, hi - 0.3)
+    rect("Metal2", pair_x2, lo + 0.3, x_tap + 0.3, hi - 0.3)
+    rect("Metal2", pair_x1, lo + 0.3, -x_tap - 0.3, hi - 0.3)
+    row["x_band"] = (lo + 0.3, hi - 0.3)
+
+# X: Metal3 from the tail drains up through both pair rows
+for side in (-1, 1):
+    x = side * x_tap
+    top_band = pair_row1["x_band"]
+    rect("Metal3", x - 0.3, tail_rows[0]["x_band"][0], x + 0.3, top_band[1])
+    for row in tail_rows + pair_rows:
+        stack(x - 0.3, row["x_band"][0], x + 0.3, row["x_band"][1], 2, 3)
+
+# RF: Metal3 from the pins at the bottom, over the termination, to both gate buses
+rf_top = max(rf_buses[1]["RFP"][1], rf_buses[1]["RFN"][1])
+for side, net in ((-1, "RFP"), (1, "RFN")):
+    x = side * rf_x
+    rect("Metal3", x - 0.3, ring_bottom, x + 0.3, rf_top)
+    stack(x - 0.3, term_y - 0.43, x + 0.3, term_y - 0.13, 1, 3)
+    for buses in rf_buses:
+        stack(x - 0.3, buses[net][0], x + 0.3, buses[net][1], 2, 3)
+    label("Metal3", net, x, ring_bottom + 0.3)
+y = rf_top + 1.0
+
+# quad: cross-coupled rows, each switch's units on a diagonal
+QUAD_PITCH = (6.7, 7.11)
+npn_library = pya.Layout()
+npn_library.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(npn_library.cell("npn13G2"))
+switches = {"q1": ("CP", "QBP", "EP"), "q2": ("CN", "QBN", "EP"),
+            "q3": ("CP", "QBN", "EN"), "q4": ("CN", "QBP", "EN")}
+quad_row0 = ["q1", "q2", "q3", "q4"] * (QUAD_UNITS // 2)
+quad_rows = [quad_row0, quad_row0[::-1]]
+columns = len(quad_row0)
+quad_y = [y + 3.4, y + 3.4 + QUAD_PITCH[1]]
+quad_half = columns * QUAD_PITCH[0] / 2
+emitter_bus = {"EP": gap["DP"], "EN": gap["DN"]}
+base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
+collector_top = quad_y[1] + 2.35
+collector_x = []
+strap_x = {"EP": [], "EN": []}
+for r, (row, yc) in enumerate(zip(quad_rows, quad_y)):
+    for c, name in enumerate(row):
+        cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
+        side = 1 if cx > 0 else -1
+        collector, base, emitter = switches[name]
+        place(npn, cx, yc)
+
+        # substrate ring contacts
+        for x1, y1, x2, y2 in ((-3.15, -3.13, -2.65, 3.58), (2.65, -3.13, 3.15, 3.58),
+                               (-2.65, -3.13, 2.65, -2.63), (-2.65, 3.08, 2.65, 3.58)):
+            rect("Metal1", cx + x1, yc + y1, cx + x2, yc + y2)
+            cuts("Cont", cx + x1, yc + y1, cx + x2, yc + y2, 0.16, 0.34, 0.17)
+
+        # emitter: straight down on the lower row, beside the lower device on the upper row
+        stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
+        ex = cx + side * 2.0 * r
+        rect("Metal3", min(cx, ex) - 0.2, yc - 0.2, max(cx, ex) + 0.2, yc + 0.2)
+        y_bus = emitter_bus[emitter]
+        rect("Metal3", ex - 0.2, y_bus[0], ex + 0.2, yc + 0.2)
+        stack(ex - 0.2, y_bus[0], ex + 0.2, y_bus[1], 2, 3)
+        strap_x[emitter].append(ex)
+
+        # collector: up on Metal4, beside the upper device on the lower row
+        rect("Metal1", cx - 0.5, yc + 1.0, cx + 0.5, yc + 2.35)
+        stack(cx - 0.45, yc + 1.75, cx + 0.45, yc + 2.35, 1, 4)
+        kx = cx - side * 2.0 * (1 - r)
+        rect("Metal4", min(cx, kx) - 0.2, yc + 1.85, max(cx, kx) + 0.2, yc + 2.25)
+        collector_x.append((kx, collector, yc))
+
+        # base: down to the row's track
+        t1, t2 = base_track[r][base]
+        rect("Metal1", cx - 0.5, yc + t1, cx + 0.5, yc - 1.0)
+        stack(cx - 0.45, yc + t1, cx + 0.45, yc + t2, 1, 2)
+
+for net, xs in strap_x.items():
+    bus(gap, {"EP": "DP", "EN": "DN"}[net], min(xs + [pair_x1]) - 0.2, max(xs + [pair_x2]) + 0.2)
+
+qb_x = quad_half + 0.9
+for r, yc in enumerate(quad_y):
+    for net, side in (("QBP", -1), ("QBN", 1)):
+        t1, t2 = base_track[r][net]
+        lo, hi = (-qb_x - 0.3, quad_half - 1.0) if side < 0 else (-quad_half + 1.0, qb_x + 0.3)
+        rect("Metal2", lo, yc + t1, hi, yc + t2)
+        stack(side * qb_x - 0.3, yc + t1, side * qb_x + 0.3, yc + t2, 2, 3)
+for net, side in (("QBP", -1), ("QBN", 1)):
+    track = [quad_y[r] + base_track[r][net][0] for r in range(2)]
+    rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[1] + 0.4)
+    label("Metal3", net, side * qb_x, track[0] + 0.2)
+
+# the npn rings joined to each other and to the core ring
+for r, yc in enumerate(quad_y):
+    for c in range(columns + 1):
+        x = c * QUAD_PITCH[0] - quad_half
+        rect("Metal1", x - 0.5, yc - 0.2, x + 0.5, yc + 0.2)
+for c in range(columns):
+    cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
+    rect("Metal1", cx - 0.2, quad_y[0] + 3.3, cx + 0.2, quad_y[1] - 2.9)
+y = quad_y[1] + 3.78 + 1.0
+
+# bleed: PMOS units in one n-well, drains into the shared CP/CN buses
+bleed_a, bleed_b = checkerboard(BLEED_COUNT, "CP", "CN")
+well_y1 = y
+y_row0 = y + 1.6 + 1.3 + GATE_BAR[1]
+bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, y_row0, False)
+h = bleed_row0["y_drain"] - y_row0
+cgap = {"CP": (bleed_row0["y_drain"] + 0.8, bleed_row0["y_drain"] + 1.2)}
+cgap["CN"] = (cgap["CP"][1] + 0.6, cgap["CP"][1] + 1.0)
+y_row1 = cgap["CN"][1] + 0.8 + h
+bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, y_row1, True)
+vbp_x = bleed_row0["x1"] - 1.2
+for row, sign in ((bleed_row0, -1), (bleed_row1, 1)):
+    g = row["y_gate"] + sign * (GATE_BAR[1] + 0.3)
+    buses = {"VBP": tuple(sorted((g, g + sign * 0.4)))}
+    for gate in row["gates"]:
+        gate["net"] = "VBP"
+    taps(row["gates"], row["gates"][0]["y"], buses)
+    bus(buses, "VBP", vbp_x - 0.3, row["x2"])
+    stack(vbp_x - 0.3, buses["VBP"][0], vbp_x + 0.3, buses["VBP"][1], 2, 3)
+    row["vbp"] = buses["VBP"]
+    taps(row["drains"], row["y_drain"], cgap, shift=0.3 * sign)
+    lo, hi = sorted((row["y_gate"], row["y_drain"]))
+    band(row, "VDD", lo + 0.3, hi - 0.3)
+    row["vdd_band"] = (lo + 0.3, hi - 0.3)
+rect("Metal3", vbp_x - 0.3, bleed_row0["vbp"][0], vbp_x + 0.3, bleed_row1["vbp"][1])
+label("Metal3", "VBP", vbp_x, bleed_row0["vbp"][0] + 0.2)
+well_y2 = bleed_row1["y_gate"] + GATE_BAR[1] + 0.3 + 0.4 + 1.6
+bleed_x = bleed_row0["x2"] + 2.2
+rect("NWell", -bleed_x - 1.0, well_y1, bleed_x + 1.0, well_y2)
+def ring(x1, y1, x2, y2, width):
+    # four sides; cuts on the short sides stop short of the corners so no two contacts overlap
+    sides = [(x1, y1, x2, y1 + width, 0), (x1, y2 - width, x2, y2, 0),
+             (x1, y1, x1 + width, y2, width), (x2 - width, y1, x2, y2, width)]
+    for a, b, c, d, skip in sides:
+        rect("Activ", a, b, c, d)
+        rect("Metal1", a, b, c, d)
+        cuts("Cont", a, b + skip, c, d - skip, 0.16, 0.34, 0.2)
+    return sides
+
+
+ring(-bleed_x - 0.6, well_y1 + 0.4, bleed_x + 0.6, well_y2 - 0.4, 1.0)
+for row in (bleed_row0, bleed_row1):
+    rect("Metal2", -bleed_x - 0.5, row["vdd_band"][0], bleed_x + 0.5, row["vdd_band"][1])
+    for side in (-1, 1):
+        stack(side * bleed_x - 0.4, row["vdd_band"][0], side * bleed_x + 0.4, row["vdd_band"][1], 1, 2)
+label("Metal1", "VDD", bleed_x, well_y1 + 0.9)
+
+# collectors: Metal4 from the quad up to the bleed's CP/CN buses
+for kx, net, y_from in collector_x:
+    rect("Metal4", kx - 0.2, y_from + 1.85, kx + 0.2, cgap[net][1])
+    stack(kx - 0.2, cgap[net][0], kx + 0.2, cgap[net][1], 2, 4)
+for net in ("CP", "CN"):
+    xs = [kx for kx, n, _ in collector_x if n == net]
+    bus(cgap, net, min(xs) - 0.2, max(xs) + 0.2)
+y = well_y2 + 1.0
+
+# R_L: two rows of segments with dummy ends, CP/CN at the outer edges and TP/TN between the rows
+seg_w = LOAD_W / LOAD_SEGMENTS
+load = pcell("rppd", w="%gu" % seg_w, l="%gu" % LOAD_L, b=0)
+load_a, load_b = checkerboard(LOAD_SEGMENTS, "P", "N")
+seg_pitch = seg_w + 1.2
+load_y0 = y + 2.4
+load_y1 = load_y0 + LOAD_L + 0.43 + 2.6 + 0.43 + LOAD_L
+tbus = {"TP": (load_y0 + LOAD_L + 0.8, load_y0 + LOAD_L + 1.2)}
+tbus["TN"] = (tbus["TP"][1] + 0.5, tbus["TP"][1] + 0.9)
+cbus = [{"CP": (load_y0 - 1.8, load_y0 - 1.4), "CN": (load_y0 - 1.0, load_y0 - 0.6)},
+        {"CP": (load_y1 + 1.4, load_y1 + 1.8), "CN": (load_y1 + 0.6, load_y1 + 1.0)}]
+load_half = (LOAD_SEGMENTS + 2) * seg_pitch / 2
+for r, row in enumerate((["dummy"] + load_a + ["dummy"], ["dummy"] + load_b + ["dummy"])):
+    flip = r == 1
+    base = load_y0 if r == 0 else load_y1
+    sign = -1 if flip else 1
+    for k, side in enumerate(row):
+        x = k * seg_pitch - load_half + 0.6
+        place(load, x, base, flip)
+        outer = base - sign * 0.28
+        inner = base + sign * (LOAD_L + 0.28)
+        xc = x + seg_w / 2
+        if side == "dummy":
+            rect("Metal1", x, outer, x + 0.3, inner)
+            edge = -load_half - 0.4 if k == 0 else load_half + 0.4
+            rect("Metal1", min(xc, edge), outer - 0.15, max(xc, edge), outer + 0.15)
+            continue
+        taps([{"x": xc, "net": "C" + side}], outer, cbus[r], half=seg_w / 4)
+        taps([{"x": xc + sign * seg_w / 4, "net": "T" + side}], inner, tbus, half=seg_w / 8)
+for net in ("TP", "TN"):
+    bus(tbus, net, -load_half + 1.0, load_half - 1.0)
+y_top = load_y1 + 3.0
+
+# CP/CN and TP/TN leave at the top
+c_out = max(abs(kx) for kx, _, _ in collector_x) + 1.2
+for r in range(2):
+    for net in ("CP", "CN"):
+        bus(cbus[r], net, -c_out - 0.2, c_out + 0.2)
+t_out = load_half - 2.0
+for net, x in (("CP", -c_out), ("CN", c_out)):
+    rect("Metal4", x - 0.2, cgap[net][0], x + 0.2, y_top)
+    stack(x - 0.2, cgap[net][0], x + 0.2, cgap[net][1], 2, 4)
+    for buses in cbus:
+        stack(x - 0.2, buses[net][0], x + 0.2, buses[net][1], 2, 4)
+    label("Metal4", net, x, y_top - 0.3)
+    rect("Metal2", min(x, 0), cgap[net][0], max(x, 0), cgap[net][1])
+for net, x in (("TP", -t_out), ("TN", t_out)):
+    rect("Metal3", x - 0.2, tbus[net][0], x + 0.2, y_top)
+    stack(x - 0.2, tbus[net][0], x + 0.2, tbus[net][1], 2, 3)
+    label("Metal3", net, x, y_top - 0.3)
+
+# substrate ring
+half = max(quad_half + 2.0, tail_rows[0]["x2"] + 4.0, term_x + TERM_W / 2 + 1.5)
+for x1, y1, x2, y2, skip in ring(-half, ring_bottom, half, y_top + RING, RING):
+    rect("pSD", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+for row in tail_rows:
+    y1, y2 = row["vss_band"]
+    rect("Metal2", -half, y1, half, y2)
+    for side in (-1, 1):
+        stack(side * (half - RING / 2) - 0.3, y1, side * (half - RING / 2) + 0.3, y2, 1, 2)
+for r, yc in enumerate(quad_y):
+    rect("Metal1", -half, yc - 0.2, -quad_half, yc + 0.2)
+    rect("Metal1", quad_half, yc - 0.2, half, yc + 0.2)
+label("Metal1", "VSS", 0.0, ring_bottom + RING / 2)
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
+print("core: %.1f x %.1f um" % (2 * half, y_top + RING - ring_bottom))
