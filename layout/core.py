@@ -76,6 +76,11 @@ def stack(x1, y1, x2, y2, low, high):
         cuts(VIAS[level - 1], x1, y1, x2, y2, 0.19, 0.29, 0.06)
 
 
+def tap_stack(x, span, low, high):
+    # via stack onto a 0.3 um bus, grown so every metal meets the minimum area
+    stack(x - 0.2, span[0] - 0.05, x + 0.2, span[1] + 0.05, low, high)
+
+
 def label(metal, text, x, y, half=0.2):
     pin = layout.layer(LAYERS[metal][0], 2)
     top.shapes(pin).insert(pya.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
@@ -197,6 +202,40 @@ def checkerboard(per_side, first, second):
 
 # floorplan, bottom up
 RING = 0.6
+QUAD_PITCH = (5.8, 6.21)      # npn13G2 cells share their substrate rings at this pitch
+STRAP_OFFSET = 2.0            # straps that pass a device run this far from its centre
+
+# quad plan: switches by row and column, emitter and collector strap lanes
+switches = {"q1": ("CP", "QBP", "EP"), "q2": ("CN", "QBN", "EP"),
+            "q3": ("CP", "QBN", "EN"), "q4": ("CN", "QBP", "EN")}
+quad_row0 = ["q1", "q2", "q3", "q4"] * (QUAD_UNITS // 2)
+quad_rows = [quad_row0, quad_row0[::-1]]
+columns = len(quad_row0)
+quad_half = columns * QUAD_PITCH[0] / 2
+quad_units = []
+for r, row in enumerate(quad_rows):
+    for c, name in enumerate(row):
+        cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
+        inward = -STRAP_OFFSET if cx > 0 else STRAP_OFFSET
+        collector, base, emitter = switches[name]
+        quad_units.append({"row": r, "x": cx, "collector": collector, "base": base, "emitter": emitter,
+                           "emitter_x": cx + inward * r, "collector_x": cx + inward * (1 - r)})
+
+
+def lanes(taken, lo, hi):
+    # free vertical lanes between taken positions, as (low, high) pairs
+    edges = sorted(x for x in taken if lo < x < hi)
+    return list(zip([lo] + edges, edges + [hi]))
+
+
+# Metal3 lanes past the quad emitter straps: X in the widest inside the pair, RF in the next one out
+emitter_lanes = lanes([abs(u["emitter_x"]) for u in quad_units], 0.0, quad_half)
+pair_half = (PAIR_FINGERS // PAIR_UNIT_FINGERS * 1.02 + 2.4) / 2
+x_lane = max((g for g in emitter_lanes if (g[0] + g[1]) / 2 < pair_half), key=lambda g: g[1] - g[0])
+rf_lane = min((g for g in emitter_lanes if g[0] >= x_lane[1] and g[1] - g[0] >= 1.6), key=lambda g: g[0])
+x_tap = sum(x_lane) / 2
+rf_x = sum(rf_lane) / 2
+
 y = 0.0
 ring_bottom = y
 y += RING + 1.2
@@ -227,7 +266,8 @@ rect("TopMetal1", -1.0, mim_top - 3.0, 1.0, vcm[1] + 1.0)
 stack(-1.0, vcm[0], 1.0, vcm[1] + 1.0, 2, 5)
 cuts("TopVia1", -1.0, mim_top + 0.4, 1.0, vcm[1] + 1.0, 0.42, 0.42, 0.42)
 label("Metal2", "VCM_RF", 0.0, (vcm[0] + vcm[1]) / 2)
-y = vcm[1] + 2.0
+rf_jog = vcm[1] + 1.0
+y = rf_jog + 1.0
 
 # tail: two rows of units, all sources on VSS and drains on X
 tail_per_row = TAIL_COUNT // 2
@@ -246,8 +286,7 @@ for r in range(2):
     row["gate_bus"] = gate_bus["VTAIL"]
     tail_rows.append(row)
     y = row["y_drain"] + 0.8
-tail_x1 = tail_rows[0]["x1"]
-vtail_x = tail_x1 - 1.2
+vtail_x = tail_rows[0]["x1"] - 1.2
 rect("Metal3", vtail_x - 0.2, tail_rows[0]["gate_bus"][0], vtail_x + 0.2, tail_rows[1]["gate_bus"][1])
 for row in tail_rows:
     stack(vtail_x - 0.2, row["gate_bus"][0], vtail_x + 0.2, row["gate_bus"][1], 2, 3)
@@ -257,22 +296,19 @@ label("Metal3", "VTAIL", vtail_x, tail_rows[0]["gate_bus"][0] + 0.2)
 units = PAIR_FINGERS // PAIR_UNIT_FINGERS
 row_a, row_b = checkerboard(units, "P", "N")
 unit_w = PAIR_W * PAIR_UNIT_FINGERS / PAIR_FINGERS
-gate_net = {"P": "RFP", "N": "RFN", "dummy": "dummy"}
-pair_rows = []
+gate_net = {"P": "RFP", "N": "RFN"}
 rf_buses = []
 gap = {}
 y_row0 = y + 1.4 + GATE_BAR[1] + 0.3
 pair_row0 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_a + ["dummy"], 0.0, y_row0, False)
 h = pair_row0["y_drain"] - y_row0
-gap["DP"] = (pair_row0["y_drain"] + 0.8, pair_row0["y_drain"] + 1.2)
-gap["DN"] = (gap["DP"][1] + 0.6, gap["DP"][1] + 1.0)
+gap["DP"] = (pair_row0["y_drain"] + 0.8, pair_row0["y_drain"] + 1.1)
+gap["DN"] = (gap["DP"][1] + 0.9, gap["DP"][1] + 1.2)
 y_row1 = gap["DN"][1] + 0.8 + h
 pair_row1 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_b + ["dummy"], 0.0, y_row1, True)
 pair_rows = [pair_row0, pair_row1]
 pair_x1, pair_x2 = pair_row0["x1"], pair_row0["x2"]
-x_tap = pair_x2 + 0.8
-rf_x = x_tap + 1.2
-assert abs(rf_x - term_x) < TERM_W / 2 - 0.5, "RF line misses the termination"
+assert pair_x2 <= pair_half + 0.1, "pair wider than planned"
 
 for row, sign, order in ((pair_row0, -1, ("RFP", "RFN")), (pair_row1, 1, ("RFN", "RFP"))):
     g = row["y_gate"] + sign * (GATE_BAR[1] + 0.3)
@@ -281,23 +317,20 @@ for row, sign, order in ((pair_row0, -1, ("RFP", "RFN")), (pair_row1, 1, ("RFN",
     for gate in row["gates"]:
         gate["net"] = gate_net[gate["net"]]
     taps(row["gates"], row["gates"][0]["y"], buses)
-    bus(buses, "RFP", -rf_x - 0.2, pair_x2)
-    bus(buses, "RFN", pair_x1, rf_x + 0.2)
+    bus(buses, "RFP", -rf_x - 0.3, pair_x2)
+    bus(buses, "RFN", pair_x1, rf_x + 0.3)
     rf_buses.append(buses)
     for drain in row["drains"]:
-        drain["net"] = {"P": "DP", "N": "DN"}.get(drain["net"])
-    taps([d for d in row["drains"] if d["net"]], row["y_drain"], gap, shift=0.25 * sign)
-    lo, hi = sorted((row["y_gate"], row["y_drain"]))
-    band(row, "X", lo + 0.3, hi - 0.3)
-    rect("Metal2", pair_x2, lo + 0.3, x_tap + 0.3, hi - 0.3)
-    rect("Metal2", pair_x1, lo + 0.3, -x_tap - 0.3, hi - 0.3)
-    row["x_band"] = (lo + 0.3, hi - 0.3)
+        drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
+    taps(row["drains"], row["y_drain"], gap, shift=0.25 * sign)
+    middle = (row["y_gate"] + row["y_drain"]) / 2
+    row["x_band"] = (middle - 0.2, middle + 0.2)
+    band(row, "X", *row["x_band"])
 
 # X: Metal3 from the tail drains up through both pair rows
 for side in (-1, 1):
     x = side * x_tap
-    top_band = pair_row1["x_band"]
-    rect("Metal3", x - 0.3, tail_rows[0]["x_band"][0], x + 0.3, top_band[1])
+    rect("Metal3", x - 0.3, tail_rows[0]["x_band"][0], x + 0.3, pair_row1["x_band"][1])
     for row in tail_rows + pair_rows:
         stack(x - 0.3, row["x_band"][0], x + 0.3, row["x_band"][1], 2, 3)
 
@@ -305,67 +338,59 @@ for side in (-1, 1):
 rf_top = max(rf_buses[1]["RFP"][1], rf_buses[1]["RFN"][1])
 for side, net in ((-1, "RFP"), (1, "RFN")):
     x = side * rf_x
-    rect("Metal3", x - 0.3, ring_bottom, x + 0.3, rf_top)
-    stack(x - 0.3, term_y - 0.43, x + 0.3, term_y - 0.13, 1, 3)
+    rect("Metal3", side * term_x - 0.3, ring_bottom, side * term_x + 0.3, rf_jog + 0.3)
+    rect("Metal3", side * term_x, rf_jog - 0.3, x, rf_jog + 0.3)
+    rect("Metal3", x - 0.3, rf_jog - 0.3, x + 0.3, rf_top)
+    stack(side * term_x - 0.3, term_y - 0.43, side * term_x + 0.3, term_y - 0.13, 1, 3)
     for buses in rf_buses:
         stack(x - 0.3, buses[net][0], x + 0.3, buses[net][1], 2, 3)
-    label("Metal3", net, x, ring_bottom + 0.3)
-y = rf_top + 1.0
+    label("Metal3", net, side * term_x, ring_bottom + 0.3)
 
 # quad: cross-coupled rows, each switch's units on a diagonal
-QUAD_PITCH = (6.7, 7.11)
 npn_library = pya.Layout()
 npn_library.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(npn_library.cell("npn13G2"))
-switches = {"q1": ("CP", "QBP", "EP"), "q2": ("CN", "QBN", "EP"),
-            "q3": ("CP", "QBN", "EN"), "q4": ("CN", "QBP", "EN")}
-quad_row0 = ["q1", "q2", "q3", "q4"] * (QUAD_UNITS // 2)
-quad_rows = [quad_row0, quad_row0[::-1]]
-columns = len(quad_row0)
-quad_y = [y + 3.4, y + 3.4 + QUAD_PITCH[1]]
-quad_half = columns * QUAD_PITCH[0] / 2
+quad_y = [rf_top + 3.4, rf_top + 3.4 + QUAD_PITCH[1]]
 emitter_bus = {"EP": gap["DP"], "EN": gap["DN"]}
 base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
-collector_top = quad_y[1] + 2.35
-collector_x = []
-strap_x = {"EP": [], "EN": []}
-for r, (row, yc) in enumerate(zip(quad_rows, quad_y)):
-    for c, name in enumerate(row):
-        cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
-        side = 1 if cx > 0 else -1
-        collector, base, emitter = switches[name]
-        place(npn, cx, yc)
+for unit in quad_units:
+    cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
+    place(npn, cx, yc)
 
-        # substrate ring contacts
-        for x1, y1, x2, y2 in ((-3.15, -3.13, -2.65, 3.58), (2.65, -3.13, 3.15, 3.58),
-                               (-2.65, -3.13, 2.65, -2.63), (-2.65, 3.08, 2.65, 3.58)):
-            rect("Metal1", cx + x1, yc + y1, cx + x2, yc + y2)
-            cuts("Cont", cx + x1, yc + y1, cx + x2, yc + y2, 0.16, 0.34, 0.17)
+    # emitter: Metal3 down to DP or DN; the upper row's passes the lower device
+    stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
+    ex = unit["emitter_x"]
+    rect("Metal3", min(cx, ex) - 0.15, yc - 0.15, max(cx, ex) + 0.15, yc + 0.15)
+    y_bus = emitter_bus[unit["emitter"]]
+    rect("Metal3", ex - 0.15, y_bus[0], ex + 0.15, yc + 0.15)
+    tap_stack(ex, y_bus, 2, 3)
 
-        # emitter: straight down on the lower row, beside the lower device on the upper row
-        stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
-        ex = cx + side * 2.0 * r
-        rect("Metal3", min(cx, ex) - 0.2, yc - 0.2, max(cx, ex) + 0.2, yc + 0.2)
-        y_bus = emitter_bus[emitter]
-        rect("Metal3", ex - 0.2, y_bus[0], ex + 0.2, yc + 0.2)
-        stack(ex - 0.2, y_bus[0], ex + 0.2, y_bus[1], 2, 3)
-        strap_x[emitter].append(ex)
+    # collector: Metal4 up; the lower row's passes the upper device
+    rect("Metal1", cx - 0.5, yc + 1.0, cx + 0.5, yc + 2.35)
+    stack(cx - 0.45, yc + 1.75, cx + 0.45, yc + 2.35, 1, 4)
+    kx = unit["collector_x"]
+    rect("Metal4", min(cx, kx) - 0.15, yc + 1.9, max(cx, kx) + 0.15, yc + 2.2)
 
-        # collector: up on Metal4, beside the upper device on the lower row
-        rect("Metal1", cx - 0.5, yc + 1.0, cx + 0.5, yc + 2.35)
-        stack(cx - 0.45, yc + 1.75, cx + 0.45, yc + 2.35, 1, 4)
-        kx = cx - side * 2.0 * (1 - r)
-        rect("Metal4", min(cx, kx) - 0.2, yc + 1.85, max(cx, kx) + 0.2, yc + 2.25)
-        collector_x.append((kx, collector, yc))
+    # base: down to the row's track
+    t1, t2 = base_track[r][unit["base"]]
+    rect("Metal1", cx - 0.5, yc + t1, cx + 0.5, yc - 1.0)
+    stack(cx - 0.45, yc + t1, cx + 0.45, yc + t2, 1, 2)
 
-        # base: down to the row's track
-        t1, t2 = base_track[r][base]
-        rect("Metal1", cx - 0.5, yc + t1, cx + 0.5, yc - 1.0)
-        stack(cx - 0.45, yc + t1, cx + 0.45, yc + t2, 1, 2)
+# substrate ring contacts, drawn once over the rings the cells share
+ring_x = [c * QUAD_PITCH[0] - quad_half for c in range(columns + 1)]
+ring_y = [quad_y[0] - 3.13 + r * QUAD_PITCH[1] for r in range(3)]
+for x in ring_x:
+    rect("Metal1", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + 0.5)
+    cuts("Cont", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + 0.5, 0.16, 0.34, 0.17)
+for yr in ring_y:
+    rect("Metal1", ring_x[0], yr, ring_x[-1], yr + 0.5)
+    for x1, x2 in zip(ring_x, ring_x[1:]):
+        cuts("Cont", x1 + 0.25, yr, x2 - 0.25, yr + 0.5, 0.16, 0.34, 0.17)
 
-for net, xs in strap_x.items():
-    bus(gap, {"EP": "DP", "EN": "DN"}[net], min(xs + [pair_x1]) - 0.2, max(xs + [pair_x2]) + 0.2)
+for emitter, net in (("EP", "DP"), ("EN", "DN")):
+    xs = [u["emitter_x"] for u in quad_units if u["emitter"] == emitter]
+    bus(gap, net, min(xs + [pair_x1]) - 0.2, max(xs + [pair_x2]) + 0.2)
 
 qb_x = quad_half + 0.9
 for r, yc in enumerate(quad_y):
@@ -376,18 +401,17 @@ for r, yc in enumerate(quad_y):
         stack(side * qb_x - 0.3, yc + t1, side * qb_x + 0.3, yc + t2, 2, 3)
 for net, side in (("QBP", -1), ("QBN", 1)):
     track = [quad_y[r] + base_track[r][net][0] for r in range(2)]
-    rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[1] + 0.4)
-    label("Metal3", net, side * qb_x, track[0] + 0.2)
-
-# the npn rings joined to each other and to the core ring
-for r, yc in enumerate(quad_y):
-    for c in range(columns + 1):
-        x = c * QUAD_PITCH[0] - quad_half
-        rect("Metal1", x - 0.5, yc - 0.2, x + 0.5, yc + 0.2)
-for c in range(columns):
-    cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
-    rect("Metal1", cx - 0.2, quad_y[0] + 3.3, cx + 0.2, quad_y[1] - 2.9)
+    rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[1] + 0.3)
+    label("Metal3", net, side * qb_x, track[0] + 0.3)
 y = quad_y[1] + 3.78 + 1.0
+
+# CP/CN leave between the other net's collector straps
+other = {"CP": "CN", "CN": "CP"}
+c_out = {}
+for net, side in (("CP", -1), ("CN", 1)):
+    taken = [abs(u["collector_x"]) for u in quad_units if u["collector"] == other[net] and u["collector_x"] * side > 0]
+    lane = max(lanes(taken, 0.0, quad_half), key=lambda g: g[1] - g[0])
+    c_out[net] = side * sum(lane) / 2
 
 # bleed: PMOS units in one n-well, drains into the shared CP/CN buses
 bleed_a, bleed_b = checkerboard(BLEED_COUNT, "CP", "CN")
@@ -395,11 +419,15 @@ well_y1 = y
 y_row0 = y + 1.6 + 1.3 + GATE_BAR[1]
 bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, y_row0, False)
 h = bleed_row0["y_drain"] - y_row0
-cgap = {"CP": (bleed_row0["y_drain"] + 0.8, bleed_row0["y_drain"] + 1.2)}
-cgap["CN"] = (cgap["CP"][1] + 0.6, cgap["CP"][1] + 1.0)
+cgap = {"CP": (bleed_row0["y_drain"] + 0.8, bleed_row0["y_drain"] + 1.1)}
+cgap["CN"] = (cgap["CP"][1] + 0.9, cgap["CP"][1] + 1.2)
 y_row1 = cgap["CN"][1] + 0.8 + h
 bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, y_row1, True)
-vbp_x = bleed_row0["x1"] - 1.2
+# VBP rises in a free lane left of the bleed, clear of the collector straps and the CP exit
+taken = [abs(u["collector_x"]) for u in quad_units if u["collector_x"] < 0] + [abs(c_out["CP"])]
+vbp_lane = min((g for g in lanes(taken, 0.0, quad_half) if g[1] - g[0] >= 1.4),
+               key=lambda g: abs((g[0] + g[1]) / 2 + bleed_row0["x1"]))
+vbp_x = -sum(vbp_lane) / 2
 for row, sign in ((bleed_row0, -1), (bleed_row1, 1)):
     g = row["y_gate"] + sign * (GATE_BAR[1] + 0.3)
     buses = {"VBP": tuple(sorted((g, g + sign * 0.4)))}
@@ -418,6 +446,8 @@ label("Metal3", "VBP", vbp_x, bleed_row0["vbp"][0] + 0.2)
 well_y2 = bleed_row1["y_gate"] + GATE_BAR[1] + 0.3 + 0.4 + 1.6
 bleed_x = bleed_row0["x2"] + 2.2
 rect("NWell", -bleed_x - 1.0, well_y1, bleed_x + 1.0, well_y2)
+
+
 def ring(x1, y1, x2, y2, width):
     # four sides; cuts on the short sides stop short of the corners so no two contacts overlap
     sides = [(x1, y1, x2, y1 + width, 0), (x1, y2 - width, x2, y2, 0),
@@ -437,25 +467,27 @@ for row in (bleed_row0, bleed_row1):
 label("Metal1", "VDD", bleed_x, well_y1 + 0.9)
 
 # collectors: Metal4 from the quad up to the bleed's CP/CN buses
-for kx, net, y_from in collector_x:
-    rect("Metal4", kx - 0.2, y_from + 1.85, kx + 0.2, cgap[net][1])
-    stack(kx - 0.2, cgap[net][0], kx + 0.2, cgap[net][1], 2, 4)
+for unit in quad_units:
+    kx, net = unit["collector_x"], unit["collector"]
+    rect("Metal4", kx - 0.15, quad_y[unit["row"]] + 1.9, kx + 0.15, cgap[net][1])
+    tap_stack(kx, cgap[net], 2, 4)
 for net in ("CP", "CN"):
-    xs = [kx for kx, n, _ in collector_x if n == net]
+    xs = [u["collector_x"] for u in quad_units if u["collector"] == net]
     bus(cgap, net, min(xs) - 0.2, max(xs) + 0.2)
+
 y = well_y2 + 1.0
 
-# R_L: two rows of segments with dummy ends, CP/CN at the outer edges and TP/TN between the rows
+# R_L: two rows of segments with dummy ends, CP/CN between the rows and TP/TN outside
 seg_w = LOAD_W / LOAD_SEGMENTS
 load = pcell("rppd", w="%gu" % seg_w, l="%gu" % LOAD_L, b=0)
 load_a, load_b = checkerboard(LOAD_SEGMENTS, "P", "N")
 seg_pitch = seg_w + 1.2
-load_y0 = y + 2.4
-load_y1 = load_y0 + LOAD_L + 0.43 + 2.6 + 0.43 + LOAD_L
-tbus = {"TP": (load_y0 + LOAD_L + 0.8, load_y0 + LOAD_L + 1.2)}
-tbus["TN"] = (tbus["TP"][1] + 0.5, tbus["TP"][1] + 0.9)
-cbus = [{"CP": (load_y0 - 1.8, load_y0 - 1.4), "CN": (load_y0 - 1.0, load_y0 - 0.6)},
-        {"CP": (load_y1 + 1.4, load_y1 + 1.8), "CN": (load_y1 + 0.6, load_y1 + 1.0)}]
+load_y0 = y + 2.2
+cmid = {"CP": (load_y0 + LOAD_L + 0.8, load_y0 + LOAD_L + 1.1)}
+cmid["CN"] = (cmid["CP"][1] + 0.9, cmid["CP"][1] + 1.2)
+load_y1 = cmid["CN"][1] + 0.8 + LOAD_L
+tbus = [{"TP": (load_y0 - 1.7, load_y0 - 1.3), "TN": (load_y0 - 0.9, load_y0 - 0.5)},
+        {"TP": (load_y1 + 1.3, load_y1 + 1.7), "TN": (load_y1 + 0.5, load_y1 + 0.9)}]
 load_half = (LOAD_SEGMENTS + 2) * seg_pitch / 2
 for r, row in enumerate((["dummy"] + load_a + ["dummy"], ["dummy"] + load_b + ["dummy"])):
     flip = r == 1
@@ -469,35 +501,33 @@ for r, row in enumerate((["dummy"] + load_a + ["dummy"], ["dummy"] + load_b + ["
         xc = x + seg_w / 2
         if side == "dummy":
             rect("Metal1", x, outer, x + 0.3, inner)
-            edge = -load_half - 0.4 if k == 0 else load_half + 0.4
-            rect("Metal1", min(xc, edge), outer - 0.15, max(xc, edge), outer + 0.15)
             continue
-        taps([{"x": xc, "net": "C" + side}], outer, cbus[r], half=seg_w / 4)
-        taps([{"x": xc + sign * seg_w / 4, "net": "T" + side}], inner, tbus, half=seg_w / 8)
-for net in ("TP", "TN"):
-    bus(tbus, net, -load_half + 1.0, load_half - 1.0)
-y_top = load_y1 + 3.0
+        taps([{"x": xc, "net": "T" + side}], outer, tbus[r], half=seg_w / 4)
+        taps([{"x": xc + sign * seg_w / 4, "net": "C" + side}], inner, cmid, half=seg_w / 8)
+for net in ("CP", "CN"):
+    bus(cmid, net, min(-load_half + seg_pitch + 0.6, c_out[net]) - 0.2,
+        max(load_half - seg_pitch - 0.6, c_out[net]) + 0.2)
+y_top = load_y1 + 2.6
 
 # CP/CN and TP/TN leave at the top
-c_out = max(abs(kx) for kx, _, _ in collector_x) + 1.2
+t_out = load_half - seg_pitch / 2
 for r in range(2):
-    for net in ("CP", "CN"):
-        bus(cbus[r], net, -c_out - 0.2, c_out + 0.2)
-t_out = load_half - 2.0
-for net, x in (("CP", -c_out), ("CN", c_out)):
+    for net in ("TP", "TN"):
+        bus(tbus[r], net, -t_out - 0.2, t_out + 0.2)
+for net in ("CP", "CN"):
+    x = c_out[net]
     rect("Metal4", x - 0.2, cgap[net][0], x + 0.2, y_top)
-    stack(x - 0.2, cgap[net][0], x + 0.2, cgap[net][1], 2, 4)
-    for buses in cbus:
-        stack(x - 0.2, buses[net][0], x + 0.2, buses[net][1], 2, 4)
+    tap_stack(x, cgap[net], 2, 4)
+    tap_stack(x, cmid[net], 2, 4)
     label("Metal4", net, x, y_top - 0.3)
-    rect("Metal2", min(x, 0), cgap[net][0], max(x, 0), cgap[net][1])
 for net, x in (("TP", -t_out), ("TN", t_out)):
-    rect("Metal3", x - 0.2, tbus[net][0], x + 0.2, y_top)
-    stack(x - 0.2, tbus[net][0], x + 0.2, tbus[net][1], 2, 3)
+    rect("Metal3", x - 0.2, tbus[0][net][0], x + 0.2, y_top)
+    for r in range(2):
+        stack(x - 0.2, tbus[r][net][0], x + 0.2, tbus[r][net][1], 2, 3)
     label("Metal3", net, x, y_top - 0.3)
 
 # substrate ring
-half = max(quad_half + 2.0, tail_rows[0]["x2"] + 4.0, term_x + TERM_W / 2 + 1.5)
+half = max(qb_x + 1.5, tail_rows[0]["x2"] + 4.0, term_x + TERM_W / 2 + 1.5)
 for x1, y1, x2, y2, skip in ring(-half, ring_bottom, half, y_top + RING, RING):
     rect("pSD", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 for row in tail_rows:
@@ -505,7 +535,7 @@ for row in tail_rows:
     rect("Metal2", -half, y1, half, y2)
     for side in (-1, 1):
         stack(side * (half - RING / 2) - 0.3, y1, side * (half - RING / 2) + 0.3, y2, 1, 2)
-for r, yc in enumerate(quad_y):
+for yc in quad_y:
     rect("Metal1", -half, yc - 0.2, -quad_half, yc + 0.2)
     rect("Metal1", quad_half, yc - 0.2, half, yc + 0.2)
 label("Metal1", "VSS", 0.0, ring_bottom + RING / 2)
