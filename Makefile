@@ -12,11 +12,24 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error CORNER=$(CORNER) is not a corner of $(CONFIG); use one of: $(CORNERS))
 endif
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_GDS := build/gds/core.gds
+
 FIGURES := conversion ifbw offset stress noise compression
 BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode dc_point
 
-.PHONY: all figures devices blocks test check
+.PHONY: all figures devices blocks test check layout layout-png
 all: figures
+
+# the drawn core; GDS is built, never committed
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
+	$(KLAYOUT) -r layout/core.py
+
+# doc/core_layout.png is committed; this target remakes it
+layout-png: $(CORE_GDS)
+	$(KLAYOUT) -r layout/plot.py
 
 figures:
 	signoff sim $(CONFIG) $(FIGURES) --corner $(CORNER)
@@ -32,6 +45,6 @@ blocks:
 test:
 	tclsh tests/all.tcl
 
-check: test
+check: test layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
