@@ -43,7 +43,8 @@ layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
 def nm(value):
-    return int(round(value * 1000))
+    # database units, on the kit's 5 nm drawing grid
+    return 5 * int(round(value * 200))
 
 
 def rect(name, x1, y1, x2, y2):
@@ -199,6 +200,10 @@ def checkerboard(per_side, first, second):
     row = [first if k % 2 == 0 else second for k in range(per_side)]
     return row, [second if name == first else first for name in row]
 
+
+assert QUAD_UNITS % 2 == 0, "the quad rows need an even unit count a switch"
+assert LOAD_W / LOAD_SEGMENTS >= 0.5 and abs(LOAD_W / LOAD_SEGMENTS * 100 - round(LOAD_W / LOAD_SEGMENTS * 100)) < 1e-6, \
+    "R_L segments must be at least 0.5 um wide and on the 10 nm grid"
 
 # floorplan, bottom up
 RING = 0.6
