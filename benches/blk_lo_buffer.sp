@@ -1,4 +1,5 @@
 * blk_lo_buffer: LO buffer at 22 GHz into the switching quad
+.include ../cells/quad.sp
 
 .param f_lo=22e9
 .param emf=0.224
