@@ -1,20 +1,20 @@
 * IF load: poly load resistors and the PMOS current bleed
 .subckt if_load TP TN CP CN VBP VDD VSS
 
-* R_L carries 4 mA less the bleed, 2.6 mA, for a 0.47 V drop with the peaking coil
-xrlp TP CP VSS rppd w=8u l=5.2u b=0                     $ 177 ohm, wide for matching
-xrln TN CN VSS rppd w=8u l=5.2u b=0
+* R_L carries 4 mA less the bleed, 1.9 mA, for a 0.48 V drop with the peaking coil
+xrlp TP CP VSS rppd w=8u l=7.23u b=0                    $ 243 ohm, wide for matching
+xrln TN CN VSS rppd w=8u l=7.23u b=0
 
-* bleed, 1.4 mA a side (k near 0.35), 40 um at |VGS| 0.92 V so the drain adds only 25 fF;
-* the fifth unit lowers V_L by 47 mV at the same R_L, for quad headroom with mirror errors
-xbp1 CP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbp2 CP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbp3 CP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbp4 CP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbp5 CP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbn1 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbn2 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbn3 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbn4 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbn5 CN VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* bleed, 2.1 mA a side (k near 0.5), four 28 um units at the VBP density, so each side
+* takes one diagonal of a common-centroid array
+* The units run at VDSAT 0.32 V against V_L 0.48 V at tt (0.36 V against 0.43 V at ss_hot), so
+* they stay saturated where a bleed at the VDSAT of the old 0.44 V fell into triode and loaded R_L.
+xbp1 CP VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbp2 CP VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbp3 CP VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbp4 CP VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbn1 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbn2 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbn3 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xbn4 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 .ends if_load
