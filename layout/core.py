@@ -16,12 +16,12 @@ TERM_L = 0.5
 CM_SIDE = 12.0               # centre-tap MIM, square
 QUAD_UNITS = 2               # npn13G2 Nx=1 units a switch, even
 LOAD_W = 8.0                 # R_L a side
-LOAD_L = 5.2
+LOAD_L = 7.23
 LOAD_SEGMENTS = 2            # parallel rppd segments a side, even
-BLEED_W = 8.0                # one bleed unit
+BLEED_W = 28.0               # one bleed unit
 BLEED_L = 0.3
-BLEED_FINGERS = 2
-BLEED_COUNT = 5              # units a side
+BLEED_FINGERS = 8
+BLEED_COUNT = 4              # units a side
 
 OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -478,7 +478,8 @@ for unit in quad_units:
     tap_stack(kx, cgap[net], 2, 4)
 for net in ("CP", "CN"):
     xs = [u["collector_x"] for u in quad_units if u["collector"] == net]
-    bus(cgap, net, min(xs) - 0.2, max(xs) + 0.2)
+    xs += [d["x"] for row in (bleed_row0, bleed_row1) for d in row["drains"] if d["net"] == net]
+    bus(cgap, net, min(xs) - 0.45, max(xs) + 0.45)
 
 y = well_y2 + 1.0
 
@@ -494,6 +495,7 @@ load_y1 = cmid["CN"][1] + 0.8 + LOAD_L
 tbus = [{"TP": (load_y0 - 1.7, load_y0 - 1.3), "TN": (load_y0 - 0.9, load_y0 - 0.5)},
         {"TP": (load_y1 + 1.3, load_y1 + 1.7), "TN": (load_y1 + 0.5, load_y1 + 0.9)}]
 load_half = (LOAD_SEGMENTS + 2) * seg_pitch / 2
+load_dummies = []
 for r, row in enumerate((["dummy"] + load_a + ["dummy"], ["dummy"] + load_b + ["dummy"])):
     flip = r == 1
     base = load_y0 if r == 0 else load_y1
@@ -505,7 +507,9 @@ for r, row in enumerate((["dummy"] + load_a + ["dummy"], ["dummy"] + load_b + ["
         inner = base + sign * (LOAD_L + 0.28)
         xc = x + seg_w / 2
         if side == "dummy":
-            rect("Metal1", x, outer, x + 0.3, inner)
+            edge = x if k == 0 else x + seg_w - 0.3
+            rect("Metal1", edge, outer, edge + 0.3, inner)
+            load_dummies.append((edge + 0.15, (outer + inner) / 2))
             continue
         taps([{"x": xc, "net": "T" + side}], outer, tbus[r], half=seg_w / 4)
         taps([{"x": xc + sign * seg_w / 4, "net": "C" + side}], inner, cmid, half=seg_w / 8)
@@ -543,6 +547,10 @@ for row in tail_rows:
 for yc in quad_y:
     rect("Metal1", -half, yc - 0.2, -quad_half, yc + 0.2)
     rect("Metal1", quad_half, yc - 0.2, half, yc + 0.2)
+# load dummies to VSS, so their ends are not left floating
+for x, yc in load_dummies:
+    side = 1 if x > 0 else -1
+    rect("Metal1", x, yc - 0.3, side * (half - RING / 2), yc + 0.3)
 label("Metal1", "VSS", 0.0, ring_bottom + RING / 2)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
