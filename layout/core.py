@@ -22,6 +22,8 @@ BLEED_W = 28.0               # one bleed unit
 BLEED_L = 0.3
 BLEED_FINGERS = 8
 BLEED_COUNT = 4              # units a side
+PAIR_DRAIN_CONTACTS = 3      # contacts kept at the drain end of each stripe
+BLEED_DRAIN_CONTACTS = 3
 
 OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -116,13 +118,40 @@ GATE_BAR = (0.30, 0.62)      # poly bar, distance from the active edge
 STUB = 0.13                  # half width of Metal1 stubs
 
 
-def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip):
+def split_contacts(device, drain_contacts):
+    # Copy of a MOS PCell whose drain stripes keep only the contacts at the far end of the finger
+    # and whose source stripes keep the rest, so no drain stripe runs beside a source stripe. The active, poly and implants are the PCell's own.
+    cell = layout.create_cell(device.name + "_split")
+    skipped = {layer["Metal1"], layer["Cont"], layout.layer(LAYERS["Metal1"][0], 2)}
+    for index in layout.layer_indexes():
+        if index not in skipped:
+            cell.shapes(index).insert(device.shapes(index))
+    active = max(shapes_of(device, "Activ"), key=lambda b: b.area())
+    stripes = sorted({(b.left, b.right): b for b in shapes_of(device, "Metal1")}.values(), key=lambda b: b.left)
+    contacts = shapes_of(device, "Cont")
+    rows = sorted({c.bottom for c in contacts})
+    split = rows[-drain_contacts]
+    for k, stripe in enumerate(stripes):
+        kept = [c for c in contacts if stripe.left <= c.left and c.right <= stripe.right
+                and (c.bottom >= split) == bool(k % 2)]
+        for c in kept:
+            cell.shapes(layer["Cont"]).insert(c)
+        y1 = active.bottom if k % 2 == 0 else min(c.bottom for c in kept) - 50
+        y2 = active.top if k % 2 else max(c.top for c in kept) + 50
+        cell.shapes(layer["Metal1"]).insert(pya.Box(stripe.left, y1, stripe.right, y2))
+    return cell
+
+
+def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_contacts=None):
     assert fingers % 2 == 0, "abutted units need an even finger count"
     cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
     active = max(shapes_of(cell, "Activ"), key=lambda b: b.area())
     stripes = [b for b in shapes_of(cell, "Metal1")]
     stripes = sorted({(b.left, b.right): b for b in stripes}.values(), key=lambda b: b.left)
     polys = sorted({(b.left, b.right): b for b in shapes_of(cell, "GatPoly")}.values(), key=lambda b: b.left)
+    full = cell
+    if drain_contacts:
+        cell = split_contacts(full, drain_contacts)
     pitch = um(active.width() - (stripes[0].right + stripes[0].left))
     height = um(active.height())
     count = len(units)
@@ -133,11 +162,11 @@ def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip):
     def ly(local):
         return y_edge + sign * local
 
-    row = {"gates": [], "drains": [], "sources": [], "y_gate": y_edge, "y_drain": y_far,
+    row = {"gates": [], "drains": [], "sources": [], "y_gate": y_edge, "y_drain": y_far, "sign": sign,
            "x1": x_start, "x2": x_start + count * pitch + um(stripes[0].right + stripes[0].left)}
     for index, net in enumerate(units):
         x0 = x_start + index * pitch
-        place(cell, x0, y_edge, flip)
+        place(full if net == "dummy" else cell, x0, y_edge, flip)
         first, last = um(polys[0].left), um(polys[-1].right)
         for poly in polys:
             rect("GatPoly", x0 + um(poly.left), ly(-0.18), x0 + um(poly.right), ly(-GATE_BAR[0]))
@@ -305,12 +334,14 @@ gate_net = {"P": "RFP", "N": "RFN"}
 rf_buses = []
 gap = {}
 y_row0 = y + 1.4 + GATE_BAR[1] + 0.3
-pair_row0 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_a + ["dummy"], 0.0, y_row0, False)
+pair_row0 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_a + ["dummy"], 0.0, y_row0, False,
+                    PAIR_DRAIN_CONTACTS)
 h = pair_row0["y_drain"] - y_row0
 gap["DP"] = (pair_row0["y_drain"] + 0.8, pair_row0["y_drain"] + 1.1)
 gap["DN"] = (gap["DP"][1] + 0.9, gap["DP"][1] + 1.2)
 y_row1 = gap["DN"][1] + 0.8 + h
-pair_row1 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_b + ["dummy"], 0.0, y_row1, True)
+pair_row1 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_b + ["dummy"], 0.0, y_row1, True,
+                    PAIR_DRAIN_CONTACTS)
 pair_rows = [pair_row0, pair_row1]
 pair_x1, pair_x2 = pair_row0["x1"], pair_row0["x2"]
 assert pair_x2 <= pair_half + 0.1, "pair wider than planned"
@@ -328,8 +359,7 @@ for row, sign, order in ((pair_row0, -1, ("RFP", "RFN")), (pair_row1, 1, ("RFN",
     for drain in row["drains"]:
         drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
     taps(row["drains"], row["y_drain"], gap, shift=0.25 * sign)
-    middle = (row["y_gate"] + row["y_drain"]) / 2
-    row["x_band"] = (middle - 0.2, middle + 0.2)
+    row["x_band"] = tuple(sorted((row["y_gate"] + row["sign"] * 0.35, row["y_gate"] + row["sign"] * 0.75)))
     band(row, "X", *row["x_band"])
 
 # X: Metal3 from the tail drains up through both pair rows
@@ -422,12 +452,12 @@ for net, side in (("CP", -1), ("CN", 1)):
 bleed_a, bleed_b = checkerboard(BLEED_COUNT, "CP", "CN")
 well_y1 = y
 y_row0 = y + 1.6 + 1.3 + GATE_BAR[1]
-bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, y_row0, False)
+bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, y_row0, False, BLEED_DRAIN_CONTACTS)
 h = bleed_row0["y_drain"] - y_row0
 cgap = {"CP": (bleed_row0["y_drain"] + 0.8, bleed_row0["y_drain"] + 1.1)}
 cgap["CN"] = (cgap["CP"][1] + 0.9, cgap["CP"][1] + 1.2)
 y_row1 = cgap["CN"][1] + 0.8 + h
-bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, y_row1, True)
+bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, y_row1, True, BLEED_DRAIN_CONTACTS)
 # VBP rises in a free lane left of the bleed, clear of the collector straps and the CP exit
 taken = [abs(u["collector_x"]) for u in quad_units if u["collector_x"] < 0] + [abs(c_out["CP"])]
 vbp_lane = min((g for g in lanes(taken, 0.0, quad_half) if g[1] - g[0] >= 1.4),
@@ -443,9 +473,8 @@ for row, sign in ((bleed_row0, -1), (bleed_row1, 1)):
     stack(vbp_x - 0.3, buses["VBP"][0], vbp_x + 0.3, buses["VBP"][1], 2, 3)
     row["vbp"] = buses["VBP"]
     taps(row["drains"], row["y_drain"], cgap, shift=0.3 * sign)
-    lo, hi = sorted((row["y_gate"], row["y_drain"]))
-    band(row, "VDD", lo + 0.3, hi - 0.3)
-    row["vdd_band"] = (lo + 0.3, hi - 0.3)
+    row["vdd_band"] = tuple(sorted((row["y_gate"] + row["sign"] * 0.3, row["y_gate"] + row["sign"] * 2.2)))
+    band(row, "VDD", *row["vdd_band"])
 rect("Metal3", vbp_x - 0.3, bleed_row0["vbp"][0], vbp_x + 0.3, bleed_row1["vbp"][1])
 label("Metal3", "VBP", vbp_x, bleed_row0["vbp"][0] + 0.2)
 well_y2 = bleed_row1["y_gate"] + GATE_BAR[1] + 0.3 + 0.4 + 1.6
