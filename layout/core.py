@@ -7,6 +7,7 @@ PAIR_W = 40.0                # a side, um
 PAIR_L = 0.13
 PAIR_FINGERS = 20            # a side
 PAIR_UNIT_FINGERS = 2        # fingers in one interleaved unit
+PAIR_PATTERN = "PNPNPNNPNNPPNPPNPNPN"   # one row of units, P and N sides
 TAIL_W = 20.0                # one tail device
 TAIL_L = 0.5
 TAIL_FINGERS = 4
@@ -17,13 +18,15 @@ CM_SIDE = 12.0               # centre-tap MIM, square
 QUAD_UNITS = 2               # npn13G2 Nx=1 units a switch, even
 LOAD_W = 8.0                 # R_L a side
 LOAD_L = 7.23
-LOAD_SEGMENTS = 2            # parallel rppd segments a side, even
+LOAD_SEGMENTS = 4            # parallel rppd segments a side
+LOAD_PATTERN = "NPPNPNNP"    # one row of segments, P and N sides
 BLEED_W = 28.0               # one bleed unit
 BLEED_L = 0.3
 BLEED_FINGERS = 8
 BLEED_COUNT = 4              # units a side
 PAIR_DRAIN_CONTACTS = 3      # contacts kept at the drain end of each stripe
 BLEED_DRAIN_CONTACTS = 3
+TRACK_SPACE = 1.5            # between the two signal tracks of a channel
 
 OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -112,15 +115,16 @@ def um(value):
 
 
 # MOS rows: abutted units sharing their outer source columns. The PCell draws no gate contact, so
-# every unit gets a poly bar off the active, one contact and a Metal1 stub. Rows mirror in y (flip)
-# so gates face outward and drains inward. Returns the terminals for the buses.
+# every unit gets a poly bar off the active, one contact and a Metal1 stub. A flipped row has its
+# gates above the active. Returns the terminals for the buses.
 GATE_BAR = (0.30, 0.62)      # poly bar, distance from the active edge
 STUB = 0.13                  # half width of Metal1 stubs
 
 
 def split_contacts(device, drain_contacts):
     # Copy of a MOS PCell whose drain stripes keep only the contacts at the far end of the finger
-    # and whose source stripes keep the rest, so no drain stripe runs beside a source stripe. The active, poly and implants are the PCell's own.
+    # and whose source stripes keep the rest, so no drain stripe runs beside a source stripe.
+    # The active, poly and implants are the PCell's own.
     cell = layout.create_cell(device.name + "_split")
     skipped = {layer["Metal1"], layer["Cont"], layout.layer(LAYERS["Metal1"][0], 2)}
     for index in layout.layer_indexes():
@@ -131,6 +135,7 @@ def split_contacts(device, drain_contacts):
     contacts = shapes_of(device, "Cont")
     rows = sorted({c.bottom for c in contacts})
     split = rows[-drain_contacts]
+    reach = {}
     for k, stripe in enumerate(stripes):
         kept = [c for c in contacts if stripe.left <= c.left and c.right <= stripe.right
                 and (c.bottom >= split) == bool(k % 2)]
@@ -139,21 +144,21 @@ def split_contacts(device, drain_contacts):
         y1 = active.bottom if k % 2 == 0 else min(c.bottom for c in kept) - 50
         y2 = active.top if k % 2 else max(c.top for c in kept) + 50
         cell.shapes(layer["Metal1"]).insert(pya.Box(stripe.left, y1, stripe.right, y2))
-    return cell
+        reach["drain" if k % 2 else "source"] = um(y1 - active.bottom if k % 2 else y2 - active.bottom)
+    return cell, reach
 
 
 def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_contacts=None):
     assert fingers % 2 == 0, "abutted units need an even finger count"
-    cell = pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
-    active = max(shapes_of(cell, "Activ"), key=lambda b: b.area())
-    stripes = [b for b in shapes_of(cell, "Metal1")]
-    stripes = sorted({(b.left, b.right): b for b in stripes}.values(), key=lambda b: b.left)
-    polys = sorted({(b.left, b.right): b for b in shapes_of(cell, "GatPoly")}.values(), key=lambda b: b.left)
-    full = cell
-    if drain_contacts:
-        cell = split_contacts(full, drain_contacts)
+    full = pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
+    active = max(shapes_of(full, "Activ"), key=lambda b: b.area())
+    stripes = sorted({(b.left, b.right): b for b in shapes_of(full, "Metal1")}.values(), key=lambda b: b.left)
+    polys = sorted({(b.left, b.right): b for b in shapes_of(full, "GatPoly")}.values(), key=lambda b: b.left)
     pitch = um(active.width() - (stripes[0].right + stripes[0].left))
     height = um(active.height())
+    cell, reach = full, {"source": height, "drain": 0.0}
+    if drain_contacts:
+        cell, reach = split_contacts(full, drain_contacts)
     count = len(units)
     x_start = x_center - (count * pitch + um(stripes[0].right + stripes[0].left)) / 2
     sign = -1 if flip else 1
@@ -163,7 +168,7 @@ def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_c
         return y_edge + sign * local
 
     row = {"gates": [], "drains": [], "sources": [], "y_gate": y_edge, "y_drain": y_far, "sign": sign,
-           "x1": x_start, "x2": x_start + count * pitch + um(stripes[0].right + stripes[0].left)}
+           "reach": reach, "x1": x_start, "x2": x_start + count * pitch + um(stripes[0].right + stripes[0].left)}
     for index, net in enumerate(units):
         x0 = x_start + index * pitch
         place(full if net == "dummy" else cell, x0, y_edge, flip)
@@ -178,7 +183,7 @@ def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_c
         gate = {"x": xc, "y": ly(cy), "net": net}
         for k, stripe in enumerate(stripes):
             sx = x0 + um(stripe.left + stripe.right) / 2
-            entry = {"x": sx, "net": net}
+            entry = {"x": sx, "net": net, "unit": index}
             if k % 2 and net != "dummy":
                 row["drains"].append(entry)
             elif (index == 0 and k == 0) or k > 0:
@@ -191,6 +196,11 @@ def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_c
     return row
 
 
+def local(row, y1, y2):
+    # a span given from the row's gate edge into its active
+    return tuple(sorted((row["y_gate"] + row["sign"] * y1, row["y_gate"] + row["sign"] * y2)))
+
+
 def band(row, net, y1, y2, nets=None):
     # Metal2 over the active, with Via1 on the named stripes
     rect("Metal2", row["x1"], y1, row["x2"], y2)
@@ -199,25 +209,41 @@ def band(row, net, y1, y2, nets=None):
         cuts("Via1", entry["x"] - 0.095, y1, entry["x"] + 0.095, y2, 0.19, 0.29, 0.05)
 
 
-def taps(points, y_from, buses, half=STUB, shift=0.0):
-    # Metal1 stubs from terminals to their Metal2 bus, Via1 at the bus. Facing rows share the buses
-    # between them, so each row's stubs are shifted to its own side of the stripe to pass the other's.
+def taps(points, y_from, buses, half=STUB, level=2):
+    # Metal1 stubs from terminals to their bus, with a via stack up to the bus at its end
     for point in points:
         if point["net"] not in buses:
             continue
         y1, y2 = buses[point["net"]]
-        sign = 1 if y1 > y_from else -1
-        far = y2 if sign > 0 else y1
+        far = y2 if y1 > y_from else y1
         x = point["x"]
-        if shift:
-            rect("Metal1", x - 0.08, y_from, x + 0.08, y_from + sign * 0.52)
-            rect("Metal1", x, y_from + sign * 0.26, x + shift, y_from + sign * 0.52)
-            x += shift
-            y_from += sign * 0.26
         rect("Metal1", x - half, y_from, x + half, far)
-        cuts("Via1", x - half, y1, x + half, y2, 0.19, 0.29, 0.03)
-        if shift:
-            y_from -= sign * 0.26
+        if level == 2:
+            cuts("Via1", x - half, y1, x + half, y2, 0.19, 0.29, 0.03)
+        else:
+            stack(x - max(half, 0.2), y1 - 0.05, x + max(half, 0.2), y2 + 0.05, 1, level)
+
+
+def drain_bars(row, tracks):
+    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its Metal3 track;
+    # returns the stubs' x
+    span = local(row, row["reach"]["drain"] + 0.1, row["reach"]["drain"] + 0.5)
+    stubs = []
+    for unit in sorted({d["unit"] for d in row["drains"]}):
+        drains = [d for d in row["drains"] if d["unit"] == unit]
+        xs = [d["x"] for d in drains]
+        rect("Metal2", min(xs) - 0.1, span[0], max(xs) + 0.1, span[1])
+        for x in xs:
+            rect("Metal1", x - 0.105, span[0], x + 0.105, span[1])
+            cuts("Via1", x - 0.095, span[0], x + 0.095, span[1], 0.19, 0.29, 0.05)
+        x = (min(xs) + max(xs)) / 2
+        y1, y2 = tracks[drains[0]["net"]]
+        far = y1 if y1 < span[0] else y2
+        near = span[1] if y1 < span[0] else span[0]
+        rect("Metal2", x - 0.15, near, x + 0.15, far)
+        tap_stack(x, (y1, y2), 2, 3)
+        stubs.append(x)
+    return stubs
 
 
 def bus(net_buses, net, x1, x2, metal="Metal2"):
@@ -230,7 +256,25 @@ def checkerboard(per_side, first, second):
     return row, [second if name == first else first for name in row]
 
 
+def centroid_row(pattern, first, second):
+    # one row whose mirror exchanges the sides and whose sides share their centroid
+    row = [first if c == "P" else second for c in pattern]
+    n = len(row)
+    assert all(row[k] != row[n - 1 - k] for k in range(n)), "the mirror must exchange the two sides"
+    assert 4 * sum(k for k, name in enumerate(row) if name == first) == n * (n - 1), "sides off centre"
+    return row
+
+
+def strip(x1, y1, x2, y2):
+    # contacted Activ with Metal1, a well or substrate tap
+    rect("Activ", x1, y1, x2, y2)
+    rect("Metal1", x1, y1, x2, y2)
+    cuts("Cont", x1, y1, x2, y2, 0.16, 0.34, 0.2)
+
+
 assert QUAD_UNITS % 2 == 0, "the quad rows need an even unit count a switch"
+assert len(PAIR_PATTERN) == 2 * PAIR_FINGERS // PAIR_UNIT_FINGERS, "PAIR_PATTERN needs one letter a unit"
+assert len(LOAD_PATTERN) == 2 * LOAD_SEGMENTS, "LOAD_PATTERN needs one letter a segment"
 assert LOAD_W / LOAD_SEGMENTS >= 0.5 and abs(LOAD_W / LOAD_SEGMENTS * 100 - round(LOAD_W / LOAD_SEGMENTS * 100)) < 1e-6, \
     "R_L segments must be at least 0.5 um wide and on the 10 nm grid"
 
@@ -239,7 +283,8 @@ RING = 0.6
 QUAD_PITCH = (5.8, 6.21)      # npn13G2 cells share their substrate rings at this pitch
 STRAP_OFFSET = 2.0            # straps that pass a device run this far from its centre
 
-# quad plan: switches by row and column, emitter and collector strap lanes
+# quad plan: the upper row's emitters pass the lower device on its outer side and the lower row's
+# collectors pass the upper device on its inner side, so no emitter strap runs under a collector strap
 switches = {"q1": ("CP", "QBP", "EP"), "q2": ("CN", "QBN", "EP"),
             "q3": ("CP", "QBN", "EN"), "q4": ("CN", "QBP", "EN")}
 quad_row0 = ["q1", "q2", "q3", "q4"] * (QUAD_UNITS // 2)
@@ -250,25 +295,10 @@ quad_units = []
 for r, row in enumerate(quad_rows):
     for c, name in enumerate(row):
         cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
-        inward = -STRAP_OFFSET if cx > 0 else STRAP_OFFSET
+        outward = STRAP_OFFSET if cx > 0 else -STRAP_OFFSET
         collector, base, emitter = switches[name]
         quad_units.append({"row": r, "x": cx, "collector": collector, "base": base, "emitter": emitter,
-                           "emitter_x": cx + inward * r, "collector_x": cx + inward * (1 - r)})
-
-
-def lanes(taken, lo, hi):
-    # free vertical lanes between taken positions, as (low, high) pairs
-    edges = sorted(x for x in taken if lo < x < hi)
-    return list(zip([lo] + edges, edges + [hi]))
-
-
-# Metal3 lanes past the quad emitter straps: X in the widest inside the pair, RF in the next one out
-emitter_lanes = lanes([abs(u["emitter_x"]) for u in quad_units], 0.0, quad_half)
-pair_half = (PAIR_FINGERS // PAIR_UNIT_FINGERS * 1.02 + 2.4) / 2
-x_lane = max((g for g in emitter_lanes if (g[0] + g[1]) / 2 < pair_half), key=lambda g: g[1] - g[0])
-rf_lane = min((g for g in emitter_lanes if g[0] >= x_lane[1] and g[1] - g[0] >= 1.6), key=lambda g: g[0])
-x_tap = sum(x_lane) / 2
-rf_x = sum(rf_lane) / 2
+                           "emitter_x": cx + outward * r, "collector_x": cx - outward * (1 - r)})
 
 y = 0.0
 ring_bottom = y
@@ -326,59 +356,46 @@ for row in tail_rows:
     stack(vtail_x - 0.2, row["gate_bus"][0], vtail_x + 0.2, row["gate_bus"][1], 2, 3)
 label("Metal3", "VTAIL", vtail_x, tail_rows[0]["gate_bus"][0] + 0.2)
 
-# RF pair: two interleaved rows, gates outward and drains into the shared DP/DN buses
-units = PAIR_FINGERS // PAIR_UNIT_FINGERS
-row_a, row_b = checkerboard(units, "P", "N")
+# RF pair: one row with dummy ends, gates down to the RF buses and drains up to the DP/DN tracks
 unit_w = PAIR_W * PAIR_UNIT_FINGERS / PAIR_FINGERS
-gate_net = {"P": "RFP", "N": "RFN"}
-rf_buses = []
-gap = {}
-y_row0 = y + 1.4 + GATE_BAR[1] + 0.3
-pair_row0 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_a + ["dummy"], 0.0, y_row0, False,
-                    PAIR_DRAIN_CONTACTS)
-h = pair_row0["y_drain"] - y_row0
-gap["DP"] = (pair_row0["y_drain"] + 0.8, pair_row0["y_drain"] + 1.1)
-gap["DN"] = (gap["DP"][1] + 0.9, gap["DP"][1] + 1.2)
-y_row1 = gap["DN"][1] + 0.8 + h
-pair_row1 = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + row_b + ["dummy"], 0.0, y_row1, True,
-                    PAIR_DRAIN_CONTACTS)
-pair_rows = [pair_row0, pair_row1]
-pair_x1, pair_x2 = pair_row0["x1"], pair_row0["x2"]
-assert pair_x2 <= pair_half + 0.1, "pair wider than planned"
+pair = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + centroid_row(PAIR_PATTERN, "P", "N") + ["dummy"],
+               0.0, y + 1.4 + GATE_BAR[1] + 0.3, False, PAIR_DRAIN_CONTACTS)
+pair_x1, pair_x2 = pair["x1"], pair["x2"]
+rf_x = pair_x2 + 1.0
+x_tap = pair_x2 / 2
 
-for row, sign, order in ((pair_row0, -1, ("RFP", "RFN")), (pair_row1, 1, ("RFN", "RFP"))):
-    g = row["y_gate"] + sign * (GATE_BAR[1] + 0.3)
-    buses = {order[0]: tuple(sorted((g, g + sign * 0.4))),
-             order[1]: tuple(sorted((g + sign * 0.9, g + sign * 1.3)))}
-    for gate in row["gates"]:
-        gate["net"] = gate_net[gate["net"]]
-    taps(row["gates"], row["gates"][0]["y"], buses)
-    bus(buses, "RFP", -rf_x - 0.3, pair_x2)
-    bus(buses, "RFN", pair_x1, rf_x + 0.3)
-    rf_buses.append(buses)
-    for drain in row["drains"]:
-        drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
-    taps(row["drains"], row["y_drain"], gap, shift=0.25 * sign)
-    row["x_band"] = tuple(sorted((row["y_gate"] + row["sign"] * 0.35, row["y_gate"] + row["sign"] * 0.75)))
-    band(row, "X", *row["x_band"])
+g = pair["y_gate"] - (GATE_BAR[1] + 0.3)
+rf_bus = {"RFP": (g - 0.4, g), "RFN": (g - 1.3, g - 0.9)}
+for gate in pair["gates"]:
+    gate["net"] = {"P": "RFP", "N": "RFN"}[gate["net"]]
+taps(pair["gates"], pair["gates"][0]["y"], rf_bus)
+bus(rf_bus, "RFP", -rf_x - 0.3, pair_x2)
+bus(rf_bus, "RFN", pair_x1, rf_x + 0.3)
 
-# X: Metal3 from the tail drains up through both pair rows
+pair["x_band"] = local(pair, 0.35, pair["reach"]["source"] - 0.2)
+band(pair, "X", *pair["x_band"])
+
+for drain in pair["drains"]:
+    drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
+d_track = {"DP": (pair["y_drain"] + 0.8, pair["y_drain"] + 1.1)}
+d_track["DN"] = (d_track["DP"][1] + TRACK_SPACE, d_track["DP"][1] + TRACK_SPACE + 0.3)
+taps(pair["drains"], pair["y_drain"], d_track)
+
+# X: Metal3 from the tail drains up to the pair's sources
 for side in (-1, 1):
     x = side * x_tap
-    rect("Metal3", x - 0.3, tail_rows[0]["x_band"][0], x + 0.3, pair_row1["x_band"][1])
-    for row in tail_rows + pair_rows:
+    rect("Metal3", x - 0.3, tail_rows[0]["x_band"][0], x + 0.3, pair["x_band"][1])
+    for row in tail_rows + [pair]:
         stack(x - 0.3, row["x_band"][0], x + 0.3, row["x_band"][1], 2, 3)
 
-# RF: Metal3 from the pins at the bottom, over the termination, to both gate buses
-rf_top = max(rf_buses[1]["RFP"][1], rf_buses[1]["RFN"][1])
+# RF: Metal3 from the pins at the bottom, over the termination, to the gate buses
 for side, net in ((-1, "RFP"), (1, "RFN")):
     x = side * rf_x
     rect("Metal3", side * term_x - 0.3, ring_bottom, side * term_x + 0.3, rf_jog + 0.3)
     rect("Metal3", side * term_x, rf_jog - 0.3, x, rf_jog + 0.3)
-    rect("Metal3", x - 0.3, rf_jog - 0.3, x + 0.3, rf_top)
+    rect("Metal3", x - 0.3, rf_jog - 0.3, x + 0.3, rf_bus[net][1])
     stack(side * term_x - 0.3, term_y - 0.43, side * term_x + 0.3, term_y - 0.13, 1, 3)
-    for buses in rf_buses:
-        stack(x - 0.3, buses[net][0], x + 0.3, buses[net][1], 2, 3)
+    stack(x - 0.3, rf_bus[net][0], x + 0.3, rf_bus[net][1], 2, 3)
     label("Metal3", net, side * term_x, ring_bottom + 0.3)
 
 # quad: cross-coupled rows, each switch's units on a diagonal
@@ -386,26 +403,32 @@ npn_library = pya.Layout()
 npn_library.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(npn_library.cell("npn13G2"))
-quad_y = [rf_top + 3.4, rf_top + 3.4 + QUAD_PITCH[1]]
-emitter_bus = {"EP": gap["DP"], "EN": gap["DN"]}
+quad_y = [d_track["DN"][1] + 1.5 + 3.13]
+quad_y.append(quad_y[0] + QUAD_PITCH[1])
+c_track = {"CP": (quad_y[1] + 3.58 + 0.6, quad_y[1] + 3.58 + 0.9)}
+c_track["CN"] = (c_track["CP"][1] + TRACK_SPACE, c_track["CP"][1] + TRACK_SPACE + 0.3)
+emitter_track = {"EP": d_track["DP"], "EN": d_track["DN"]}
 base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
 for unit in quad_units:
     cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
     place(npn, cx, yc)
 
-    # emitter: Metal3 down to DP or DN; the upper row's passes the lower device
+    # emitter: Metal3 down to the DP or DN track
     stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
     ex = unit["emitter_x"]
     rect("Metal3", min(cx, ex) - 0.15, yc - 0.15, max(cx, ex) + 0.15, yc + 0.15)
-    y_bus = emitter_bus[unit["emitter"]]
-    rect("Metal3", ex - 0.15, y_bus[0], ex + 0.15, yc + 0.15)
-    tap_stack(ex, y_bus, 2, 3)
+    track = emitter_track[unit["emitter"]]
+    rect("Metal3", ex - 0.15, track[0], ex + 0.15, yc + 0.15)
+    tap_stack(ex, track, 2, 3)
 
-    # collector: Metal4 up; the lower row's passes the upper device
+    # collector: Metal4 up to the CP or CN track above the quad
     rect("Metal1", cx - 0.5, yc + 1.0, cx + 0.5, yc + 2.35)
     stack(cx - 0.45, yc + 1.75, cx + 0.45, yc + 2.35, 1, 4)
     kx = unit["collector_x"]
     rect("Metal4", min(cx, kx) - 0.15, yc + 1.9, max(cx, kx) + 0.15, yc + 2.2)
+    track = c_track[unit["collector"]]
+    rect("Metal4", kx - 0.15, yc + 1.9, kx + 0.15, track[1])
+    tap_stack(kx, track, 3, 4)
 
     # base: down to the row's track
     t1, t2 = base_track[r][unit["base"]]
@@ -425,7 +448,8 @@ for yr in ring_y:
 
 for emitter, net in (("EP", "DP"), ("EN", "DN")):
     xs = [u["emitter_x"] for u in quad_units if u["emitter"] == emitter]
-    bus(gap, net, min(xs + [pair_x1]) - 0.2, max(xs + [pair_x2]) + 0.2)
+    xs += [d["x"] for d in pair["drains"] if d["net"] == net]
+    bus(d_track, net, min(xs) - 0.3, max(xs) + 0.3)
 
 qb_x = quad_half + 0.9
 for r, yc in enumerate(quad_y):
@@ -438,48 +462,96 @@ for net, side in (("QBP", -1), ("QBN", 1)):
     track = [quad_y[r] + base_track[r][net][0] for r in range(2)]
     rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[1] + 0.3)
     label("Metal3", net, side * qb_x, track[0] + 0.3)
-y = quad_y[1] + 3.78 + 1.0
 
-# CP/CN leave between the other net's collector straps
-other = {"CP": "CN", "CN": "CP"}
-c_out = {}
-for net, side in (("CP", -1), ("CN", 1)):
-    taken = [abs(u["collector_x"]) for u in quad_units if u["collector"] == other[net] and u["collector_x"] * side > 0]
-    lane = max(lanes(taken, 0.0, quad_half), key=lambda g: g[1] - g[0])
-    c_out[net] = side * sum(lane) / 2
-
-# bleed: PMOS units in one n-well, drains into the shared CP/CN buses
+# bleed: PMOS units in one n-well, gates facing on a shared VBP bus, drains out to the CP/CN tracks
 bleed_a, bleed_b = checkerboard(BLEED_COUNT, "CP", "CN")
-well_y1 = y
-y_row0 = y + 1.6 + 1.3 + GATE_BAR[1]
-bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, y_row0, False, BLEED_DRAIN_CONTACTS)
-h = bleed_row0["y_drain"] - y_row0
-cgap = {"CP": (bleed_row0["y_drain"] + 0.8, bleed_row0["y_drain"] + 1.1)}
-cgap["CN"] = (cgap["CP"][1] + 0.9, cgap["CP"][1] + 1.2)
-y_row1 = cgap["CN"][1] + 0.8 + h
-bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, y_row1, True, BLEED_DRAIN_CONTACTS)
-# VBP rises in a free lane left of the bleed, clear of the collector straps and the CP exit
-taken = [abs(u["collector_x"]) for u in quad_units if u["collector_x"] < 0] + [abs(c_out["CP"])]
-vbp_lane = min((g for g in lanes(taken, 0.0, quad_half) if g[1] - g[0] >= 1.4),
-               key=lambda g: abs((g[0] + g[1]) / 2 + bleed_row0["x1"]))
-vbp_x = -sum(vbp_lane) / 2
-for row, sign in ((bleed_row0, -1), (bleed_row1, 1)):
-    g = row["y_gate"] + sign * (GATE_BAR[1] + 0.3)
-    buses = {"VBP": tuple(sorted((g, g + sign * 0.4)))}
+finger = BLEED_W / BLEED_FINGERS
+edge = c_track["CN"][1] + 0.8 + finger
+bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, edge, True, BLEED_DRAIN_CONTACTS)
+vbp = (edge + GATE_BAR[1] + 0.3, edge + GATE_BAR[1] + 0.7)
+bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, vbp[1] + 0.3 + GATE_BAR[1], False,
+                     BLEED_DRAIN_CONTACTS)
+bleed_rows = [bleed_row0, bleed_row1]
+bleed_x = bleed_row0["x2"]
+c2_track = {"CP": (bleed_row1["y_drain"] + 0.8, bleed_row1["y_drain"] + 1.1)}
+c2_track["CN"] = (c2_track["CP"][1] + TRACK_SPACE, c2_track["CP"][1] + TRACK_SPACE + 0.3)
+for row, tracks in ((bleed_row0, c_track), (bleed_row1, c2_track)):
     for gate in row["gates"]:
         gate["net"] = "VBP"
-    taps(row["gates"], row["gates"][0]["y"], buses)
-    bus(buses, "VBP", vbp_x - 0.3, row["x2"])
-    stack(vbp_x - 0.3, buses["VBP"][0], vbp_x + 0.3, buses["VBP"][1], 2, 3)
-    row["vbp"] = buses["VBP"]
-    taps(row["drains"], row["y_drain"], cgap, shift=0.3 * sign)
-    row["vdd_band"] = tuple(sorted((row["y_gate"] + row["sign"] * 0.3, row["y_gate"] + row["sign"] * 2.2)))
+    taps(row["gates"], row["gates"][0]["y"], {"VBP": vbp})
+    row["stubs"] = drain_bars(row, tracks)
+    row["vdd_band"] = local(row, 0.3, row["reach"]["source"] - 0.2)
     band(row, "VDD", *row["vdd_band"])
-rect("Metal3", vbp_x - 0.3, bleed_row0["vbp"][0], vbp_x + 0.3, bleed_row1["vbp"][1])
-label("Metal3", "VBP", vbp_x, bleed_row0["vbp"][0] + 0.2)
-well_y2 = bleed_row1["y_gate"] + GATE_BAR[1] + 0.3 + 0.4 + 1.6
-bleed_x = bleed_row0["x2"] + 2.2
-rect("NWell", -bleed_x - 1.0, well_y1, bleed_x + 1.0, well_y2)
+rect("Metal2", -bleed_x, vbp[0], bleed_x, vbp[1])
+label("Metal2", "VBP", 0.0, (vbp[0] + vbp[1]) / 2)
+
+# n-well with a tap strip at each side; the VDD bands run out to them on Metal2
+tap_x = (bleed_x + 1.6, bleed_x + 2.6)
+well = (bleed_row0["y_drain"] - 0.5, bleed_row1["y_drain"] + 0.5)
+rect("NWell", -tap_x[1] - 0.4, well[0], tap_x[1] + 0.4, well[1])
+for side in (-1, 1):
+    strip(side * tap_x[0], well[0] + 0.4, side * tap_x[1], well[1] - 0.4)
+    for row in bleed_rows:
+        rect("Metal2", side * bleed_x, row["vdd_band"][0], side * tap_x[1], row["vdd_band"][1])
+        stack(side * tap_x[0], row["vdd_band"][0], side * tap_x[1], row["vdd_band"][1], 1, 2)
+label("Metal1", "VDD", tap_x[1] - 0.5, well[0] + 0.9)
+
+# R_L: one row of segments with dummy ends, CP/CN ends down to the channel above the bleed and
+# TP/TN ends up to their buses
+seg_w = LOAD_W / LOAD_SEGMENTS
+load = pcell("rppd", w="%gu" % seg_w, l="%gu" % LOAD_L, b=0)
+load_row = ["dummy"] + centroid_row(LOAD_PATTERN, "P", "N") + ["dummy"]
+seg_pitch = seg_w + 1.2
+load_half = len(load_row) * seg_pitch / 2
+load_y = c2_track["CN"][1] + 0.8 + 0.43
+t_bus = {"TP": (load_y + LOAD_L + 0.8, load_y + LOAD_L + 1.2)}
+t_bus["TN"] = (t_bus["TP"][1] + 0.8, t_bus["TP"][1] + 1.2)
+load_dummies = []
+load_ends = []
+for k, side in enumerate(load_row):
+    x = k * seg_pitch - load_half + 0.6
+    place(load, x, load_y)
+    bottom, top_end = load_y - 0.28, load_y + LOAD_L + 0.28
+    if side == "dummy":
+        edge = x if k == 0 else x + seg_w - 0.3
+        rect("Metal1", edge, bottom, edge + 0.3, top_end)
+        load_dummies.append((edge + 0.15, load_y + LOAD_L / 2))
+        continue
+    taps([{"x": x + seg_w / 2, "net": "T" + side}], top_end, t_bus, half=0.25)
+
+    # the CP/CN stub lands on Metal3 through a Metal2 pad, clear of the bleed's Metal2 stubs
+    spots = [x + seg_w / 2 + sign * step * 0.05 for step in range(int(seg_w * 10)) for sign in (-1, 1)]
+    spot = next(v for v in spots if x + 0.27 <= v <= x + seg_w - 0.27
+                and all(abs(v - other) >= 0.75 for other in bleed_row1["stubs"]))
+    load_ends.append({"y": bottom, "net": "C" + side, "x": spot})
+taps(load_ends, load_y - 0.28, c2_track, half=0.25, level=3)
+y_top = t_bus["TN"][1] + 1.0
+
+# TP/TN leave at the top from the ends of their buses
+for net, side in (("TP", -1), ("TN", 1)):
+    xs = [x + seg_w / 2 for x in [k * seg_pitch - load_half + 0.6 for k in range(len(load_row))]]
+    bus(t_bus, net, xs[1] - 0.3, xs[-2] + 0.3)
+    x = side * (xs[-2] + 0.3 - 0.2)
+    stack(x - 0.2, t_bus[net][0], x + 0.2, t_bus[net][1], 2, 3)
+    rect("Metal3", x - 0.2, t_bus[net][0], x + 0.2, y_top)
+    label("Metal3", net, x, y_top - 0.3)
+
+# CP/CN: one Metal5 riser a side, in a gap of the load row, joins the two channels and leaves at the top
+riser = load_half - 1.2 - seg_pitch - seg_w
+for net, side in (("CP", -1), ("CN", 1)):
+    x = side * riser
+    rect("Metal5", x - 0.2, c_track[net][0] - 0.05, x + 0.2, y_top)
+    for tracks in (c_track, c2_track):
+        tap_stack(x, tracks[net], 3, 5)
+    label("Metal5", net, x, y_top - 0.3)
+for tracks, row in ((c_track, bleed_row0), (c2_track, bleed_row1)):
+    for net, side in (("CP", -1), ("CN", 1)):
+        xs = [d["x"] for d in row["drains"] if d["net"] == net] + [side * riser]
+        if tracks is c_track:
+            xs += [u["collector_x"] for u in quad_units if u["collector"] == net]
+        else:
+            xs += [e["x"] for e in load_ends if e["net"] == net]
+        bus(tracks, net, min(xs) - 0.3, max(xs) + 0.3, "Metal3")
 
 
 def ring(x1, y1, x2, y2, width):
@@ -493,79 +565,8 @@ def ring(x1, y1, x2, y2, width):
     return sides
 
 
-ring(-bleed_x - 0.6, well_y1 + 0.4, bleed_x + 0.6, well_y2 - 0.4, 1.0)
-for row in (bleed_row0, bleed_row1):
-    rect("Metal2", -bleed_x - 0.5, row["vdd_band"][0], bleed_x + 0.5, row["vdd_band"][1])
-    for side in (-1, 1):
-        stack(side * bleed_x - 0.4, row["vdd_band"][0], side * bleed_x + 0.4, row["vdd_band"][1], 1, 2)
-label("Metal1", "VDD", bleed_x, well_y1 + 0.9)
-
-# collectors: Metal4 from the quad up to the bleed's CP/CN buses
-for unit in quad_units:
-    kx, net = unit["collector_x"], unit["collector"]
-    rect("Metal4", kx - 0.15, quad_y[unit["row"]] + 1.9, kx + 0.15, cgap[net][1])
-    tap_stack(kx, cgap[net], 2, 4)
-for net in ("CP", "CN"):
-    xs = [u["collector_x"] for u in quad_units if u["collector"] == net]
-    xs += [d["x"] for row in (bleed_row0, bleed_row1) for d in row["drains"] if d["net"] == net]
-    bus(cgap, net, min(xs) - 0.45, max(xs) + 0.45)
-
-y = well_y2 + 1.0
-
-# R_L: two rows of segments with dummy ends, CP/CN between the rows and TP/TN outside
-seg_w = LOAD_W / LOAD_SEGMENTS
-load = pcell("rppd", w="%gu" % seg_w, l="%gu" % LOAD_L, b=0)
-load_a, load_b = checkerboard(LOAD_SEGMENTS, "P", "N")
-seg_pitch = seg_w + 1.2
-load_y0 = y + 2.2
-cmid = {"CP": (load_y0 + LOAD_L + 0.8, load_y0 + LOAD_L + 1.1)}
-cmid["CN"] = (cmid["CP"][1] + 0.9, cmid["CP"][1] + 1.2)
-load_y1 = cmid["CN"][1] + 0.8 + LOAD_L
-tbus = [{"TP": (load_y0 - 1.7, load_y0 - 1.3), "TN": (load_y0 - 0.9, load_y0 - 0.5)},
-        {"TP": (load_y1 + 1.3, load_y1 + 1.7), "TN": (load_y1 + 0.5, load_y1 + 0.9)}]
-load_half = (LOAD_SEGMENTS + 2) * seg_pitch / 2
-load_dummies = []
-for r, row in enumerate((["dummy"] + load_a + ["dummy"], ["dummy"] + load_b + ["dummy"])):
-    flip = r == 1
-    base = load_y0 if r == 0 else load_y1
-    sign = -1 if flip else 1
-    for k, side in enumerate(row):
-        x = k * seg_pitch - load_half + 0.6
-        place(load, x, base, flip)
-        outer = base - sign * 0.28
-        inner = base + sign * (LOAD_L + 0.28)
-        xc = x + seg_w / 2
-        if side == "dummy":
-            edge = x if k == 0 else x + seg_w - 0.3
-            rect("Metal1", edge, outer, edge + 0.3, inner)
-            load_dummies.append((edge + 0.15, (outer + inner) / 2))
-            continue
-        taps([{"x": xc, "net": "T" + side}], outer, tbus[r], half=seg_w / 4)
-        taps([{"x": xc + sign * seg_w / 4, "net": "C" + side}], inner, cmid, half=seg_w / 8)
-for net in ("CP", "CN"):
-    bus(cmid, net, min(-load_half + seg_pitch + 0.6, c_out[net]) - 0.2,
-        max(load_half - seg_pitch - 0.6, c_out[net]) + 0.2)
-y_top = load_y1 + 2.6
-
-# CP/CN and TP/TN leave at the top
-t_out = load_half - seg_pitch / 2
-for r in range(2):
-    for net in ("TP", "TN"):
-        bus(tbus[r], net, -t_out - 0.2, t_out + 0.2)
-for net in ("CP", "CN"):
-    x = c_out[net]
-    rect("Metal4", x - 0.2, cgap[net][0], x + 0.2, y_top)
-    tap_stack(x, cgap[net], 2, 4)
-    tap_stack(x, cmid[net], 2, 4)
-    label("Metal4", net, x, y_top - 0.3)
-for net, x in (("TP", -t_out), ("TN", t_out)):
-    rect("Metal3", x - 0.2, tbus[0][net][0], x + 0.2, y_top)
-    for r in range(2):
-        stack(x - 0.2, tbus[r][net][0], x + 0.2, tbus[r][net][1], 2, 3)
-    label("Metal3", net, x, y_top - 0.3)
-
 # substrate ring
-half = max(qb_x + 1.5, tail_rows[0]["x2"] + 4.0, term_x + TERM_W / 2 + 1.5)
+half = max(qb_x + 1.5, tail_rows[0]["x2"] + 4.0, term_x + TERM_W / 2 + 1.5, tap_x[1] + 2.0, load_half + 1.2)
 for x1, y1, x2, y2, skip in ring(-half, ring_bottom, half, y_top + RING, RING):
     rect("pSD", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 for row in tail_rows:
@@ -576,6 +577,7 @@ for row in tail_rows:
 for yc in quad_y:
     rect("Metal1", -half, yc - 0.2, -quad_half, yc + 0.2)
     rect("Metal1", quad_half, yc - 0.2, half, yc + 0.2)
+
 # load dummies to VSS, so their ends are not left floating
 for x, yc in load_dummies:
     side = 1 if x > 0 else -1
