@@ -25,8 +25,9 @@ BLEED_L = 0.3
 BLEED_FINGERS = 8
 BLEED_COUNT = 4              # units a side
 PAIR_DRAIN_CONTACTS = 3      # contacts kept at the drain end of each stripe
-BLEED_DRAIN_CONTACTS = 3
-TRACK_SPACE = 1.5            # between the two signal tracks of a channel
+BLEED_DRAIN_CONTACTS = 2
+BLEED_SOURCE_CONTACTS = 3    # contacts kept at the gate end of each source stripe
+TRACK_SPACE = 1.0            # between the two signal tracks of a channel
 
 OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -121,10 +122,10 @@ GATE_BAR = (0.30, 0.62)      # poly bar, distance from the active edge
 STUB = 0.13                  # half width of Metal1 stubs
 
 
-def split_contacts(device, drain_contacts):
+def split_contacts(device, drain_contacts, source_contacts=None):
     # Copy of a MOS PCell whose drain stripes keep only the contacts at the far end of the finger
-    # and whose source stripes keep the rest, so no drain stripe runs beside a source stripe.
-    # The active, poly and implants are the PCell's own.
+    # and whose source stripes keep those at the gate end, so no drain stripe runs beside a source
+    # stripe. The active, poly and implants are the PCell's own.
     cell = layout.create_cell(device.name + "_split")
     skipped = {layer["Metal1"], layer["Cont"], layout.layer(LAYERS["Metal1"][0], 2)}
     for index in layout.layer_indexes():
@@ -135,10 +136,11 @@ def split_contacts(device, drain_contacts):
     contacts = shapes_of(device, "Cont")
     rows = sorted({c.bottom for c in contacts})
     split = rows[-drain_contacts]
+    source_end = rows[source_contacts] if source_contacts else split
     reach = {}
     for k, stripe in enumerate(stripes):
         kept = [c for c in contacts if stripe.left <= c.left and c.right <= stripe.right
-                and (c.bottom >= split) == bool(k % 2)]
+                and (c.bottom >= split if k % 2 else c.bottom < source_end)]
         for c in kept:
             cell.shapes(layer["Cont"]).insert(c)
         y1 = active.bottom if k % 2 == 0 else min(c.bottom for c in kept) - 50
@@ -148,7 +150,7 @@ def split_contacts(device, drain_contacts):
     return cell, reach
 
 
-def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_contacts=None):
+def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_contacts=None, source_contacts=None):
     assert fingers % 2 == 0, "abutted units need an even finger count"
     full = pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
     active = max(shapes_of(full, "Activ"), key=lambda b: b.area())
@@ -158,7 +160,7 @@ def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_c
     height = um(active.height())
     cell, reach = full, {"source": height, "drain": 0.0}
     if drain_contacts:
-        cell, reach = split_contacts(full, drain_contacts)
+        cell, reach = split_contacts(full, drain_contacts, source_contacts)
     count = len(units)
     x_start = x_center - (count * pitch + um(stripes[0].right + stripes[0].left)) / 2
     sign = -1 if flip else 1
@@ -210,7 +212,8 @@ def band(row, net, y1, y2, nets=None):
 
 
 def taps(points, y_from, buses, half=STUB, level=2):
-    # Metal1 stubs from terminals to their bus, with a via stack up to the bus at its end
+    # Metal1 stubs from terminals to their bus, with a via stack up to the bus at its end; level is
+    # the bus metal, one for all nets or by net
     for point in points:
         if point["net"] not in buses:
             continue
@@ -218,14 +221,15 @@ def taps(points, y_from, buses, half=STUB, level=2):
         far = y2 if y1 > y_from else y1
         x = point["x"]
         rect("Metal1", x - half, y_from, x + half, far)
-        if level == 2:
+        metal = level[point["net"]] if isinstance(level, dict) else level
+        if metal == 2:
             cuts("Via1", x - half, y1, x + half, y2, 0.19, 0.29, 0.03)
         else:
-            stack(x - max(half, 0.2), y1 - 0.05, x + max(half, 0.2), y2 + 0.05, 1, level)
+            stack(x - max(half, 0.2), y1 - 0.05, x + max(half, 0.2), y2 + 0.05, 1, metal)
 
 
-def drain_bars(row, tracks):
-    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its Metal3 track;
+def drain_bars(row, tracks, levels):
+    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its track;
     # returns the stubs' x
     span = local(row, row["reach"]["drain"] + 0.1, row["reach"]["drain"] + 0.5)
     stubs = []
@@ -241,7 +245,7 @@ def drain_bars(row, tracks):
         far = y1 if y1 < span[0] else y2
         near = span[1] if y1 < span[0] else span[0]
         rect("Metal2", x - 0.15, near, x + 0.15, far)
-        tap_stack(x, (y1, y2), 2, 3)
+        tap_stack(x, (y1, y2), 2, levels[drains[0]["net"]])
         stubs.append(x)
     return stubs
 
@@ -377,9 +381,12 @@ band(pair, "X", *pair["x_band"])
 
 for drain in pair["drains"]:
     drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
-d_track = {"DP": (pair["y_drain"] + 0.8, pair["y_drain"] + 1.1)}
+# The DN stubs cross the DP track, and the DP emitter straps cross the DN track, so the two tracks
+# lie on different metals to keep the crossings and the parallel run small.
+d_track = {"DP": (pair["y_drain"] + 0.4, pair["y_drain"] + 0.7)}
 d_track["DN"] = (d_track["DP"][1] + TRACK_SPACE, d_track["DP"][1] + TRACK_SPACE + 0.3)
-taps(pair["drains"], pair["y_drain"], d_track)
+d_level = {"DP": 3, "DN": 2}
+taps(pair["drains"], pair["y_drain"], d_track, level=d_level)
 
 # X: Metal3 from the tail drains up to the pair's sources
 for side in (-1, 1):
@@ -403,23 +410,32 @@ npn_library = pya.Layout()
 npn_library.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(npn_library.cell("npn13G2"))
-quad_y = [d_track["DN"][1] + 1.5 + 3.13]
+quad_y = [d_track["DN"][1] + 1.0 + 3.13]
 quad_y.append(quad_y[0] + QUAD_PITCH[1])
-c_track = {"CP": (quad_y[1] + 3.58 + 0.6, quad_y[1] + 3.58 + 0.9)}
+# CP/CN channels: in each, the near and far tracks lie on Metal2 and Metal4, swapped between the
+# two channels so that CP and CN get the same mix
+c_track = {"CP": (quad_y[1] + 3.58 + 0.4, quad_y[1] + 3.58 + 0.7)}
 c_track["CN"] = (c_track["CP"][1] + TRACK_SPACE, c_track["CP"][1] + TRACK_SPACE + 0.3)
+c_level = {"CP": 2, "CN": 4}
 emitter_track = {"EP": d_track["DP"], "EN": d_track["DN"]}
+emitter_net = {"EP": "DP", "EN": "DN"}
 base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
 for unit in quad_units:
     cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
     place(npn, cx, yc)
 
-    # emitter: Metal3 down to the DP or DN track
+    # emitter: down to the DP or DN track, on Metal4 from the upper row so that its long strap
+    # crosses the lower row's base tracks and runs beside the lower row's emitter straps one
+    # metal further off
     stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
+    metal = 3 + r
+    if r:
+        stack(cx - 0.45, yc - 0.45, cx + 0.45, yc + 0.45, 3, 4)
     ex = unit["emitter_x"]
-    rect("Metal3", min(cx, ex) - 0.15, yc - 0.15, max(cx, ex) + 0.15, yc + 0.15)
+    rect(METALS[metal - 1], min(cx, ex) - 0.15, yc - 0.15, max(cx, ex) + 0.15, yc + 0.15)
     track = emitter_track[unit["emitter"]]
-    rect("Metal3", ex - 0.15, track[0], ex + 0.15, yc + 0.15)
-    tap_stack(ex, track, 2, 3)
+    rect(METALS[metal - 1], ex - 0.15, track[0], ex + 0.15, yc + 0.15)
+    tap_stack(ex, track, d_level[emitter_net[unit["emitter"]]], metal)
 
     # collector: Metal4 up to the CP or CN track above the quad
     rect("Metal1", cx - 0.5, yc + 1.0, cx + 0.5, yc + 2.35)
@@ -428,7 +444,7 @@ for unit in quad_units:
     rect("Metal4", min(cx, kx) - 0.15, yc + 1.9, max(cx, kx) + 0.15, yc + 2.2)
     track = c_track[unit["collector"]]
     rect("Metal4", kx - 0.15, yc + 1.9, kx + 0.15, track[1])
-    tap_stack(kx, track, 3, 4)
+    tap_stack(kx, track, c_level[unit["collector"]], 4)
 
     # base: down to the row's track
     t1, t2 = base_track[r][unit["base"]]
@@ -449,7 +465,7 @@ for yr in ring_y:
 for emitter, net in (("EP", "DP"), ("EN", "DN")):
     xs = [u["emitter_x"] for u in quad_units if u["emitter"] == emitter]
     xs += [d["x"] for d in pair["drains"] if d["net"] == net]
-    bus(d_track, net, min(xs) - 0.3, max(xs) + 0.3)
+    bus(d_track, net, min(xs) - 0.3, max(xs) + 0.3, METALS[d_level[net] - 1])
 
 qb_x = quad_half + 0.9
 for r, yc in enumerate(quad_y):
@@ -466,20 +482,22 @@ for net, side in (("QBP", -1), ("QBN", 1)):
 # bleed: PMOS units in one n-well, gates facing on a shared VBP bus, drains out to the CP/CN tracks
 bleed_a, bleed_b = checkerboard(BLEED_COUNT, "CP", "CN")
 finger = BLEED_W / BLEED_FINGERS
-edge = c_track["CN"][1] + 0.8 + finger
-bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, edge, True, BLEED_DRAIN_CONTACTS)
+edge = c_track["CN"][1] + 0.5 + finger
+bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, edge, True, BLEED_DRAIN_CONTACTS,
+                     BLEED_SOURCE_CONTACTS)
 vbp = (edge + GATE_BAR[1] + 0.3, edge + GATE_BAR[1] + 0.7)
 bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, vbp[1] + 0.3 + GATE_BAR[1], False,
-                     BLEED_DRAIN_CONTACTS)
+                     BLEED_DRAIN_CONTACTS, BLEED_SOURCE_CONTACTS)
 bleed_rows = [bleed_row0, bleed_row1]
 bleed_x = bleed_row0["x2"]
-c2_track = {"CP": (bleed_row1["y_drain"] + 0.8, bleed_row1["y_drain"] + 1.1)}
+c2_track = {"CP": (bleed_row1["y_drain"] + 0.5, bleed_row1["y_drain"] + 0.8)}
 c2_track["CN"] = (c2_track["CP"][1] + TRACK_SPACE, c2_track["CP"][1] + TRACK_SPACE + 0.3)
-for row, tracks in ((bleed_row0, c_track), (bleed_row1, c2_track)):
+c2_level = {"CP": 4, "CN": 2}
+for row, tracks, levels in ((bleed_row0, c_track, c_level), (bleed_row1, c2_track, c2_level)):
     for gate in row["gates"]:
         gate["net"] = "VBP"
     taps(row["gates"], row["gates"][0]["y"], {"VBP": vbp})
-    row["stubs"] = drain_bars(row, tracks)
+    row["stubs"] = drain_bars(row, tracks, levels)
     row["vdd_band"] = local(row, 0.3, row["reach"]["source"] - 0.2)
     band(row, "VDD", *row["vdd_band"])
 rect("Metal2", -bleed_x, vbp[0], bleed_x, vbp[1])
@@ -503,7 +521,7 @@ load = pcell("rppd", w="%gu" % seg_w, l="%gu" % LOAD_L, b=0)
 load_row = ["dummy"] + centroid_row(LOAD_PATTERN, "P", "N") + ["dummy"]
 seg_pitch = seg_w + 1.2
 load_half = len(load_row) * seg_pitch / 2
-load_y = c2_track["CN"][1] + 0.8 + 0.43
+load_y = c2_track["CN"][1] + 0.5 + 0.43
 t_bus = {"TP": (load_y + LOAD_L + 0.8, load_y + LOAD_L + 1.2)}
 t_bus["TN"] = (t_bus["TP"][1] + 0.8, t_bus["TP"][1] + 1.2)
 load_dummies = []
@@ -517,14 +535,14 @@ for k, side in enumerate(load_row):
         rect("Metal1", edge, bottom, edge + 0.3, top_end)
         load_dummies.append((edge + 0.15, load_y + LOAD_L / 2))
         continue
-    taps([{"x": x + seg_w / 2, "net": "T" + side}], top_end, t_bus, half=0.25)
+    taps([{"x": x + seg_w / 2, "net": "T" + side}], top_end, t_bus, half=0.15)
 
-    # the CP/CN stub lands on Metal3 through a Metal2 pad, clear of the bleed's Metal2 stubs
+    # the CP/CN stub reaches its track through a Metal2 pad, which must clear the bleed's Metal2 stubs
     spots = [x + seg_w / 2 + sign * step * 0.05 for step in range(int(seg_w * 10)) for sign in (-1, 1)]
     spot = next(v for v in spots if x + 0.27 <= v <= x + seg_w - 0.27
                 and all(abs(v - other) >= 0.75 for other in bleed_row1["stubs"]))
     load_ends.append({"y": bottom, "net": "C" + side, "x": spot})
-taps(load_ends, load_y - 0.28, c2_track, half=0.25, level=3)
+taps(load_ends, load_y - 0.28, c2_track, half=0.15, level=c2_level)
 y_top = t_bus["TN"][1] + 1.0
 
 # TP/TN leave at the top from the ends of their buses
@@ -541,17 +559,17 @@ riser = load_half - 1.2 - seg_pitch - seg_w
 for net, side in (("CP", -1), ("CN", 1)):
     x = side * riser
     rect("Metal5", x - 0.2, c_track[net][0] - 0.05, x + 0.2, y_top)
-    for tracks in (c_track, c2_track):
-        tap_stack(x, tracks[net], 3, 5)
+    for tracks, levels in ((c_track, c_level), (c2_track, c2_level)):
+        tap_stack(x, tracks[net], levels[net], 5)
     label("Metal5", net, x, y_top - 0.3)
-for tracks, row in ((c_track, bleed_row0), (c2_track, bleed_row1)):
+for tracks, levels, row in ((c_track, c_level, bleed_row0), (c2_track, c2_level, bleed_row1)):
     for net, side in (("CP", -1), ("CN", 1)):
         xs = [d["x"] for d in row["drains"] if d["net"] == net] + [side * riser]
         if tracks is c_track:
             xs += [u["collector_x"] for u in quad_units if u["collector"] == net]
         else:
             xs += [e["x"] for e in load_ends if e["net"] == net]
-        bus(tracks, net, min(xs) - 0.3, max(xs) + 0.3, "Metal3")
+        bus(tracks, net, min(xs) - 0.3, max(xs) + 0.3, METALS[levels[net] - 1])
 
 
 def ring(x1, y1, x2, y2, width):
