@@ -57,11 +57,6 @@ def rect(name, x1, y1, x2, y2):
     top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
 
-def mirror_rect(name, x1, y1, x2, y2):
-    rect(name, x1, y1, x2, y2)
-    rect(name, -x1, y1, -x2, y2)
-
-
 def cuts(name, x1, y1, x2, y2, size, space, margin):
     x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
     y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
