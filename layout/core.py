@@ -419,9 +419,8 @@ for unit in quad_units:
     cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
     place(npn, cx, yc)
 
-    # emitter: down to the DP or DN track, on Metal4 from the upper row so that its long strap
-    # crosses the lower row's base tracks and runs beside the lower row's emitter straps one
-    # metal further off
+    # emitter: down to the DP or DN track. The upper row's long straps run on Metal4, one metal
+    # further from the lower row's base tracks and emitter straps.
     stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
     metal = 3 + r
     if r:
@@ -541,15 +540,16 @@ taps(load_ends, load_y - 0.28, c2_track, half=0.15, level=c2_level)
 y_top = t_bus["TN"][1] + 1.0
 
 # TP/TN leave at the top from the ends of their buses
+xs = [k * seg_pitch - load_half + 0.6 + seg_w / 2 for k in range(len(load_row))]
 for net, side in (("TP", -1), ("TN", 1)):
-    xs = [x + seg_w / 2 for x in [k * seg_pitch - load_half + 0.6 for k in range(len(load_row))]]
     bus(t_bus, net, xs[1] - 0.3, xs[-2] + 0.3)
     x = side * (xs[-2] + 0.3 - 0.2)
     stack(x - 0.2, t_bus[net][0], x + 0.2, t_bus[net][1], 2, 3)
     rect("Metal3", x - 0.2, t_bus[net][0], x + 0.2, y_top)
     label("Metal3", net, x, y_top - 0.3)
 
-# CP/CN: one Metal5 riser a side, in a gap of the load row, joins the two channels and leaves at the top
+# CP/CN: one Metal5 riser a side, in a gap of the load row, joins the two channels and leaves at
+# the top
 riser = load_half - 1.2 - seg_pitch - seg_w
 for net, side in (("CP", -1), ("CN", 1)):
     x = side * riser

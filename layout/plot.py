@@ -16,9 +16,9 @@ for props in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
-width, height = int(os.environ.get("CORE_PNG_WIDTH", "480")), 0
-box = view.box()
+box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+width = int(os.environ.get("CORE_PNG_WIDTH", "480"))
 height = int(width * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(PNG, width, height)
 print("wrote", PNG)
