@@ -17,10 +17,4 @@ xbn1 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u p
 xbn2 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 xbn3 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 xbn4 CN VBP VDD VDD sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
-
-* wire loads
-xwcp CP VSS cparasitic c=6f
-xwcn CN VSS cparasitic c=6f
-xwtp TP VSS cparasitic c=4f
-xwtn TN VSS cparasitic c=4f
 .ends if_load
