@@ -28,19 +28,19 @@ vble_d ble_d 0 0
 xble ble_d ble_g ble_s ble_s sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 
 .control
-* inner nets go by their schematic names, which signoff maps onto the extracted core
+* only core-level nets keep their names in the extracted core, so the tail node X is a net of core
 op
 let d_lo_v = {vdd} - (v(xdut.qbp) + v(xdut.qbn)) / 2
 let v_l_v = {vdd} - (v(xdut.cp) + v(xdut.cn)) / 2
 let vbe_quad_v = v(xdut.qbp) - v(xdut.xcore.dp)
 let vcm_rf_v = v(xdut.vcm_rf)
-let v_x_v = v(xdut.xcore.xgm.x)
-let vds_pair_v = v(xdut.xcore.dp) - v(xdut.xcore.xgm.x)
+let v_x_v = v(xdut.xcore.x)
+let vds_pair_v = v(xdut.xcore.dp) - v(xdut.xcore.x)
 let vcb_quad_v = v(xdut.cp) - v(xdut.qbp)
 let d_in_v = {vdd} - v(xdut.vcm_lo)
 let supply_ma = -i(vvdd) * 1e3
-let vgs_pair_v = v(rfp) - v(xdut.xcore.xgm.x)
-let vbs_pair_v = -v(xdut.xcore.xgm.x)
+let vgs_pair_v = v(rfp) - v(xdut.xcore.x)
+let vbs_pair_v = -v(xdut.xcore.x)
 let vbp_v = v(xdut.vbp)
 echo d_lo_v = $&d_lo_v
 echo v_l_v = $&v_l_v

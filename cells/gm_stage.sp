@@ -1,5 +1,5 @@
 * RF transconductor: NMOS pair with its tail and the RF input termination
-.subckt gm_stage RFP RFN DP DN VCM_RF VTAIL VSS
+.subckt gm_stage RFP RFN DP DN X VCM_RF VTAIL VSS
 
 * termination to the centre tap
 xrtp RFP VCM_RF VSS rppd w=4u l=0.5u b=0                $ 50 ohm, 100 ohm differential
