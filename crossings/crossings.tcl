@@ -449,18 +449,9 @@ proc crossings::markdown {run plan facts} {
         A transistor corner is the MOS process with its HBT corner (ss with wcs HBT, ff with bcs HBT), and the\
         passives are the rppd sheet resistance and the MIM capacitance, crossed together and each alone." "" \
         "The run was made at commit $commit $state and took $minutes min of wall time for $calls calls of signoff sim,\
-        each on at most three cores. Figures are copied as printed, and every verdict is signoff's own."
-    set schematic [expr {[llength $closings] > 0}]
-    foreach closing $closings {
-        if {![string match "*Schematic of*" $closing]} {
-            set schematic 0
-        }
-    }
-    if {$schematic} {
-        lappend lines "" "Every figure comes from the schematic, as the closing line of each call says:" ""
-    } else {
-        lappend lines "" "The closing line of each call says which netlists it simulated:" ""
-    }
+        with the -j each command shows. Figures are copied as printed, and every verdict is signoff's own."
+    lappend lines "" "The closing line of each call names the blocks that it simulated from their schematics. A drawn\
+        block (the core: gm_stage, quad and if_load) that a line does not name ran as its extracted layout:" ""
     foreach closing $closings {
         lappend lines "- $closing"
     }

@@ -32,6 +32,11 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set folder [lindex $argv 0]
+set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 3}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "crossings: JOBS must be a whole number of at least 1, not '$jobs'"
+    exit 2
+}
 file delete -force $folder
 file mkdir $folder
 
@@ -47,9 +52,9 @@ foreach crossing $crossings::plan {
     file mkdir $place
     simulate [file join $place benches.log] [list \
         {*}$crossings::block_benches {*}$crossings::row_benches \
-        --corner $corner --at temp=$temp --at vdd=$vdd -j 3 --out [file join $place benches]]
+        --corner $corner --at temp=$temp --at vdd=$vdd -j $jobs --out [file join $place benches]]
     simulate [file join $place coil.log] [list \
-        blk_lpeak --corner $corner --at temp=$temp -j 3 --out [file join $place coil]]
+        blk_lpeak --corner $corner --at temp=$temp -j $jobs --out [file join $place coil]]
 }
 
 # compression where the gain is highest
@@ -62,7 +67,7 @@ foreach crossing [crossings::highest_gain $logs $crossings::plan $crossings::com
     lassign $crossing corner temp vdd
     set place [file join $folder [crossings::folder $crossing]]
     simulate [file join $place compression.log] [list \
-        compression --corner $corner --at temp=$temp --at vdd=$vdd -j 3 --out [file join $place compression]]
+        compression --corner $corner --at temp=$temp --at vdd=$vdd -j $jobs --out [file join $place compression]]
 }
 
 set channel [open [file join $folder run.txt] w]
