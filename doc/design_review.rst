@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit. Each finding below is a case
-that the reviewers worked through by hand, with what we changed and the testbench or row that
-now covers it. Figures are from the schematic, in ``signoff run signoff/mixer.toml`` at commit
-bd57214, unless a row says otherwise.
+The plan was reviewed twice before and during the first circuit, and a third time after the
+first circuit had run at its corners and at crossings of them. Each finding below is a case
+that the reviewers worked through, with what we changed and the testbench or row that now
+covers it. In the first two tables, figures are from the schematic in ``signoff run
+signoff/mixer.toml`` at commit bd57214, unless a row says otherwise. The third table gives its
+own runs.
 
 First review
 ------------
@@ -26,7 +28,7 @@ First review
      - The follower gain is budgeted at 0.78 and the bleed is part of the load. The device
        benches gave gm/ID = 5.2 /V (tt) and 4.75 /V (85 C) at the pair's density, more than
        planned, so k = 0.35 is enough. The follower is Nx = 8 at 3.5 mA (0.795).
-     - dev_nmos_ft and dev_follower (doc/devices.md); conv_gain is 3.29 dB at ff_hot.
+     - dev_nmos_ft and dev_follower (the device figures page); conv_gain was 3.29 dB at ff_hot.
    * - R2
      - Bias branches from VDD to VSS span over 2.4 V across two lv devices, so mos_stress and
        hbt_stress fail at every corner.
@@ -80,10 +82,9 @@ Both cases held for the plan.
        bandwidth could then fall below 6 GHz while the row still passes.
      - high
      - gm_stage, quad and if_load are wrapped in one cell (cells/core.sp), which the top cell
-       instantiates. An extracted netlist can then replace it in the whole mixer. The drawn
-       core and its configuration of kind analog are not built yet. Until they are, the
-       extracted-core condition of these rows stays on the pending list (core_drawn).
-     - conversion and ifbw on the extracted core, once drawn.
+       instantiates. An extracted netlist can then replace it in the whole mixer. The core
+       is now drawn (layout/core.py), and every whole-mixer bench runs its extraction.
+     - conversion and ifbw on the extracted core (third table, C1 and C7).
    * - S2
      - Ordinary mirror errors use up the quad's headroom margin. V_L is the difference of the
        tail and bleed currents, so a tail 2% high and a bleed 2% low raise it by about 30 mV,
@@ -93,3 +94,101 @@ Both cases held for the plan.
        R_L and gain. D_LO is centred in its measured window. Mismatch is now part of the check.
      - project row quad_headroom_mismatch: the mean less three sigma of 30 samples is 62 mV
        at ss_cold, 2.375 V, -20 C.
+
+Third review
+------------
+
+This round started from the first circuit run at its three corners and at eight crossings of
+process, passives, supply and temperature. It added the fourth locked corner, ss_hot (slow MOS
+and HBT with low-resistance poly, 85 C, 2.375 V). Figures marked "extracted" are from ``signoff
+run signoff/mixer.toml`` at commit 4091eaf, with the core as its extracted layout and the other
+blocks from their schematics. The attempts named below are in the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ss_hot the first circuit gave 0.10 dB of conversion gain against 1.5 dB. The three
+       old corners paired slow transistors with slow poly, so no row saw that the poly, the
+       LO swing at the quad, g_m and the followers all lose together when slow transistors
+       meet low-resistance poly.
+     - high
+     - The load was reworked (C8): bleed at k = 0.5 in saturation, R_L 243 ohm, coil 2.63 nH.
+       The LO buffer pair went to Nx = 4 and half of R_LO to silicided poly, so the swing grows
+       with temperature. Six attempts are recorded in the note "Conversion gain at ss_hot".
+     - conv_gain at ss_hot: 3.04 dB extracted (3.5 dB on the schematic).
+   * - C2
+     - Making I_LO track the poly to hold the LO swing would move the quad bases too, because
+       D_LO is I_LO times R_CM plus half of R_LO, about five times the swing. At ss_cold that
+       empties the quad's headroom, and a temperature-tracking I_LO breaks even the nominal row.
+     - high
+     - I_LO stays a plain mirror. Only R_LO carries a temperature coefficient, and only half of
+       it is silicided poly: all of it lifted D_LO by 150 mV at fast transistors with
+       high-resistance poly and 85 C, where the quad VCE reached 1.48 V. The pair replica and
+       the LO tail reference were made four and sixteen times larger, which took the mismatch
+       spread of the quad VCB from 25 to about 15 mV.
+     - quad_headroom 89 mV and quad_headroom_mismatch 56 mV (ss_cold) extracted; the stress
+       bench prints the pair's least VDS (0.39 V at ss_cold, 0.54 V at ss_hot); hbt_stress
+       1.43 V; make crossings.
+   * - C3
+     - A model whose switching term is fitted to the whole mixer's gain and then compared with
+       that same gain cannot fail the gain-agreement row.
+     - high
+     - Not built in this round. The model and its bench are listed as pending (model,
+       mixer:spec:model_gain), and must take their parameters from block runs only.
+     - model bench, model_gain (pending).
+   * - C4
+     - The extracted core is flat and renumbered, so a stress scan that picks the quad and the
+       pair by subcircuit finds nothing there, and dropping the filter takes in the LO buffer,
+       whose own collectors fall below their bases at the LO peaks.
+     - medium
+     - The quad is every npn with its collector on CP or CN and its base on QBP or QBN, the pair
+       every lv NMOS with its drain on DP or DN and its gate on RFP or RFN. dc_point takes the
+       pair's VDSAT from a replica, and the tail node is a net of core, so its name survives.
+     - tests on a flat renumbered netlist with a known answer and on one where nothing matches;
+       the stress rows on the extracted core.
+   * - C5
+     - Offset scales with R_L over the LO swing. The larger R_L alone took the 30-sample offset
+       toward 40 mV, and a 30-sample figure scatters by about 5 mV.
+     - medium
+     - A larger LO swing at every corner (0.19 V a side at tt), and each follower split into
+       two units. Four quad units a switch would halve the quad's share, but the quad would
+       then run at 0.38 of its peak-fT current instead of the specification's 0.7, so we did
+       not.
+     - dc_offset 31.9 mV extracted (30 samples); make offset-long gives 31.3 mV and sigma
+       10.5 mV over 200 samples.
+   * - C6
+     - The noise estimate scaled the steered noise by pi^2/8, which assumes the conversion gain
+       is 2/pi of the steered gain. The measured ratio is 4.7 to 5.7 dB, not 3.9 dB.
+     - medium
+     - The noise bench now measures the conversion gain in the same run and refers the steered
+       output noise to it. The estimate still takes the mixer's noise while switching to be
+       its steered noise, and leaves out the quad's noise during the LO edges.
+     - nf_dsb (stretch): 11.0 to 14.3 dB extracted, listed as missed at ff_hot and ss_hot.
+   * - C7
+     - The layout key points at a GDS that is never committed, so in a clean clone no
+       whole-mixer bench could run.
+     - medium
+     - ``make check`` builds the layout before ``signoff run``.
+     - .ci/run on a clean clone.
+   * - C8
+     - The bleed ran at VDSAT 0.44 V with V_L 0.47 V across it (0.48 against 0.42 V at ss_hot),
+       so it sat in triode and turned 177 ohm of poly into 159 ohm at tt and 139 ohm at ss_hot.
+     - high
+     - Four 28/0.3 um units a side at VDSAT 0.32 V. dc_point prints the bleed's VDS less VDSAT,
+       67 mV at ss_hot on the schematic.
+     - blk_ifnode (189 ohm across the IF node at ss_hot, schematic); conv_gain at ss_hot.
+   * - C9
+     - At fast transistors with high-resistance poly and 85 C, D_LO rose to 1.01 V while the
+       quad VBE fell to 0.81 V, so the quad VCE reached 1.48 V at 2.625 V and the pair kept only
+       43 mV over its VDSAT at 2.375 V. No locked corner has that crossing.
+     - medium
+     - Half of R_LO back to rppd, and the LO tail at L = 1 um, so its current moves less. The
+       crossing now gives 1.42 V and 66 mV.
+     - make crossings (the generated page "Corner crossings").

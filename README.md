@@ -30,48 +30,84 @@ and a mirror network biases everything from a 100 uA reference.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, made by
-`signoff run signoff/mixer.toml` at commit bd57214. Nothing is extracted yet, and the model
-is not built. The worst value over the corners (tt, ss_cold, ff_hot) and the conditions of
-each row is given.
+The whole mixer runs its Gilbert core as the extracted layout of `layout/core.py` (Magic, C only),
+and the LO buffer, followers, bias and peaking coils from their schematics, which are never
+drawn. Every figure below is from `signoff run signoff/mixer.toml` at commit 4091eaf, so "extracted"
+here means that extracted core in the whole mixer. The signoff table labels these figures
+"schematic", which is listed as a tool row in signoff/pending. A row with conditions gives its worst
+value over them at each corner.
 
-| row | limit | result | where | source |
-|---|---|---|---|---|
-| conversion gain, typical (function_tt) | >= 1.5 dB | 4.29 dB | tt | schematic |
-| conversion gain | >= 1.5 dB | 3.29 dB | ff_hot | schematic, not yet extracted |
-| input P1dB | >= -18 dBm | -6.5 dBm | ss_cold | schematic |
-| IIP3, two tones 10 MHz apart | >= -9 dBm | not built | | model (pending) |
-| IF 3 dB bandwidth, quad steered | >= 6 GHz | 13.3 GHz | ss_cold, 85 C | schematic, not yet extracted |
-| IF peaking, quad steered | <= 1.5 dB | 0.02 dB | ff_hot, -20 C | schematic, not yet extracted |
-| IF DC offset, mean plus and less 3 sigma | within 40 mV | -29.3 to 26.9 mV | tt, 30 samples | schematic, mismatch |
-| power | <= 52 mW | 47.6 mW (19.0 mA) | tt | schematic |
-| model gain against transistors | within 1 dB | not built | | model (pending) |
-| quad collector above base (quad_headroom) | >= 0 V | 0.114 V | ss_cold, 2.375 V, -20 C | schematic |
-| largest lv MOS voltage (mos_stress) | <= 1.2 V | 1.13 V | ss_cold, 2.625 V, -20 C | schematic |
-| largest HBT VCE (hbt_stress) | <= 1.5 V | 1.42 V | ss_cold, 2.625 V, -20 C | schematic |
-| DSB noise figure, stretch | <= 12 dB | 11.4 dB | ff_hot | schematic, .noise estimate with switching factor pi^2/8 |
-| quad headroom, mean less 3 sigma (project row) | >= 0 V | 0.062 V | ss_cold, 2.375 V, -20 C, 30 samples | schematic, mismatch |
+| row | limit | tt | ss_cold | ff_hot | ss_hot | source |
+|---|---|---|---|---|---|---|
+| conversion gain (conv_gain, function_tt at tt) | >= 1.5 dB | 6.83 dB | 7.06 dB | 6.01 dB | 3.04 dB | extracted |
+| input P1dB (ip1db) | >= -18 dBm | -7.7 dBm | -8.0 dBm | -6.5 dBm | -5.1 dBm | extracted |
+| IIP3, two tones 10 MHz apart | >= -9 dBm | not built | | | | model (pending) |
+| IF 3 dB bandwidth, quad steered, -20/27/85 C (if_bw) | >= 6 GHz | 9.18 GHz | 7.46 GHz | 10.96 GHz | 9.98 GHz | extracted |
+| IF peaking, quad steered, -20/27/85 C (if_peaking) | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.046 dB | 0.014 dB | extracted |
+| IF DC offset, mean plus and less 3 sigma, 30 samples (dc_offset) | within 40 mV | -28.3 to 31.9 mV | | | | extracted, mismatch |
+| power (power) | <= 52 mW | 49.7 mW (19.9 mA) | | | | extracted |
+| model gain against transistors | within 1 dB | not built | | | | model (pending) |
+| quad collector above base, 2.375 V, -20 C (quad_headroom) | >= 0 V | 99 mV | 101 mV | 98 mV | 89 mV | extracted |
+| largest lv MOS voltage, 2.625 V, -20/85 C (mos_stress) | <= 1.2 V | 1.06 V | 1.12 V | 1.08 V | 1.08 V | extracted |
+| largest HBT VCE, 2.625 V, -20/85 C (hbt_stress) | <= 1.5 V | 1.40 V | 1.43 V | 1.36 V | 1.34 V | extracted |
+| DSB noise figure, stretch (nf_dsb) | <= 12 dB | 11.5 dB | 11.0 dB | 12.5 dB | 14.3 dB | extracted, .noise estimate |
+| quad headroom, mean less 3 sigma of 30 samples (quad_headroom_mismatch, project row) | >= 0 V | | 56 mV | | | extracted, mismatch |
 
-What is still open, with its reason, is listed in signoff/pending. The RF pair runs at
-0.10 mA/um rather than at its peak-fT density, because the kit's NMOS reaches that peak only
-above the 1.2 V stress limit (doc/devices.md).
+The pair's least VDS at rated input and 2.375 V, printed beside the stress rows, is 0.46 V at tt,
+0.39 V at ss_cold (VDSAT 0.29 V), 0.54 V at ff_hot and 0.54 V at ss_hot. The noise figure is an
+estimate: the steered output noise of `.noise` is referred to the conversion gain that the same
+bench measures at that corner, so the mixer's noise while switching is taken as its steered
+noise, and the quad's noise during the LO edges is left out. It misses the 12 dB stretch row at
+ff_hot and ss_hot, which gates nothing.
+
+The drawn core alone is judged by `signoff run signoff/core.toml` at commit 4091eaf, all from the
+extracted layout:
+
+| row | limit | result |
+|---|---|---|
+| DRC (kit deck) and LVS | zero errors, match | pass |
+| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.53 V/V at worst |
+| wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 15.87 fF and 14.87 fF |
+| wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 10.64 fF and 11.24 fF |
+| area (core.area_um2) | reported only | 2959 um2 (36.5 um x 79.9 um) |
+
+The wiring rows of CP, DP and DN are missed after three recorded attempts and stay open (failure
+note "Wiring capacitance of the drawn core over budget"). The page "Drawn Gilbert core" describes
+the floorplan and matching, with its picture. The corner crossings, the 200-sample offset run, the
+design review and the notes on each design failure are in doc/, each under its own title.
+
+What is still open, with its reason, is listed in signoff/pending: the Verilog-A model with its
+two rows and its planted fault, the datasheet, the three wiring rows, the noise stretch row, and
+the RF pair's density. The pair runs at 0.10 mA/um rather than at its peak-fT density, because
+the kit's NMOS reaches that peak only above the 1.2 V stress limit (the device figures page,
+section "RF pair").
+
+The mixer has no logic, so the logic bench, reset test and OpenROAD flow of the specification do
+not apply. It has no feedback loop and no self-biased block (every bias is a mirror of IREF), so
+no stability or start-up row applies.
 
 ## Commands
 
-    make            # the whole mixer at the typical corner; CORNER=ss_cold or ff_hot for the others
-    make check      # the tests of our own measurements, then signoff run on each configuration
+    make              # the whole mixer at the typical corner; CORNER=ss_cold, ff_hot or ss_hot
+    make check        # tests of our own measurements, the layout, then signoff run on each configuration
+    make layout       # build/gds/core.gds from layout/core.py (GDS is never committed)
+    make layout-png   # redraw doc/core_layout.png from the GDS
+    make crossings    # every block bench at the corner crossings, about 30 min, writes doc/crossings.md
+    make offset-long  # the offset bench on 200 mismatch samples at tt, about 8 min
 
 `make devices` and `make blocks` run the design testbenches. CI runs `.ci/run`, which installs
-what it needs and calls `make check`.
+what it needs and calls `make check`; `make crossings` and `make offset-long` are too long for CI
+and were run once, as their pages say.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off. `signoff run signoff/mixer.toml` runs every testbench at every corner and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| signoff | the project's sign-off. `signoff run signoff/mixer.toml` runs every testbench at every corner and holds each figure to its row; `signoff run signoff/core.toml` runs DRC, LVS and the extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | all simulation, with the PDK's OSDI models |
+| KLayout | draws the core with the PDK's PCells (layout/core.py) and its picture |
 | IHP SG13G2 PDK | under $PDK_ROOT/ihp-sg13g2 |
-| tclsh 8.6 with tcltest | the post scripts in benches/post and their tests |
+| tclsh 8.6 with tcltest | the post scripts in benches/post, the crossings report and their tests |
 | make, patch | the entry points, and the planted faults |
 
 ## Layout of the project
@@ -80,6 +116,8 @@ what it needs and calls `make check`.
 |---|---|
 | cells/ | one block a file; core.sp and mixer.sp wire them |
 | benches/ | ngspice testbenches; post/ holds the Tcl measurements |
-| signoff/ | mixer.toml, the locked mixer.limits.toml, pending |
+| layout/ | the core's layout script and its picture script |
+| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, pending |
+| crossings/ | the configuration and scripts of make crossings |
 | tests/ | tests of the measurements, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | device figures, the design review, notes on design failures |
+| doc/ | device figures, the layout, crossings, offset, the design review, notes on design failures |

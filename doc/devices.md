@@ -54,32 +54,39 @@ follower is Nx = 8 at 3.5 mA, which gives 0.795 with 22 fF (blk_ef_out, tt).
 
 ## Bleed ratio k and load
 
-With gm/ID = 4.75 at 85 C instead of the 3 to 4 of the plan, the gain needs far less bleed
-than k = 0.45. The bleed is five units of `sg13_lv_pmos w=8u l=0.3u ng=2` a side at 1.42 mA,
-so k = 1.42 / 4 = 0.35. The fifth unit was added for quad headroom (see the failure notes),
-and it lowers V_L at the same R_L. R_L is 177 ohm of rppd, in series with the 2.8 ohm of the
-peaking coil.
+The first circuit ran the bleed at k = 0.35 (five 8/0.3 um units a side, 1.42 mA) and R_L at
+177 ohm. Its VDSAT of 0.44 V was too close to the 0.47 V across it, so it loaded R_L from the
+edge of triode (failure note "Conversion gain at ss_hot"). The bleed is now four units of
+`sg13_lv_pmos w=28u l=0.3u ng=8` a side at 2.1 mA, so k = 2.1 / 4 = 0.5, at half the current
+density of the old units and a VDSAT of 0.32 V. R_L is 243 ohm of rppd, in series with the
+7.4 ohm of the peaking coil, and V_L stays near 0.47 V. The VBP master and the PMOS mirrors
+that copy it were widened with the bleed, so they keep its density.
 
 ## D_LO
 
 `signoff sim signoff/mixer.toml dc_point --corner CORNER` prints the operating point of the
 whole mixer. The pair's saturation voltage is PSP's VDSS of a replica device that the bench
 biases at the operating point of one pair device, because the extracted core renumbers its
-devices and the pair itself can then no longer be probed by name.
+devices and the pair itself can then no longer be probed by name. The bleed's VDSAT comes from a
+replica of one bleed unit in the same way. The table is from the extracted core, at commit
+4091eaf.
 
-| | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| D_LO (V) | 0.867 | 0.854 | 0.861 |
-| V_L (V) | 0.468 | 0.501 | 0.447 |
-| quad VBE (V) | 0.874 | 0.924 | 0.815 |
-| VCM_RF (V) | 1.007 | 1.075 | 0.936 |
-| tail node V_X (V) | 0.175 | 0.166 | 0.183 |
-| pair VDS (V) | 0.585 | 0.431 | 0.766 |
-| pair VDSAT (V) | 0.305 | 0.291 | 0.323 |
+| | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| D_LO (V) | 0.883 | 0.875 | 0.875 | 0.785 |
+| V_L (V) | 0.475 | 0.516 | 0.450 | 0.421 |
+| quad VBE (V) | 0.873 | 0.924 | 0.814 | 0.842 |
+| VCM_RF (V) | 1.003 | 1.074 | 0.931 | 1.029 |
+| tail node V_X (V) | 0.172 | 0.165 | 0.180 | 0.158 |
+| pair VDS (V) | 0.572 | 0.412 | 0.756 | 0.590 |
+| pair VDSAT (V) | 0.305 | 0.292 | 0.323 | 0.308 |
+| bleed VDSAT (V) | 0.324 | 0.296 | 0.354 | 0.355 |
+| supply current (mA) | 19.8 | 19.2 | 20.6 | 18.7 |
 
 The window for D_LO, in typical terms, has two ends. The quad collectors must stay above their
-bases at 2.375 V and -20 C with three sigma of mismatch, which needs about 0.81 V. The pair
-must keep VDSAT + 50 mV at ss_cold with the RF swing, which allows up to about 0.93 V. We
-centred D_LO at 0.867 V. The plan's window of 0.75 to 0.80 V assumed a 0.15 V LO swing and a
-pair at J_PfT. The LO buffer gives 0.17 V a side, and the pair at 0.10 mA/um saturates at a
-lower VDS, so the window moved up.
+bases at 2.375 V and -20 C with three sigma of mismatch, and the pair must keep VDSAT + 50 mV at
+ss_cold with the RF swing. The first circuit centred D_LO at 0.867 V with an LO swing of 0.17 V a
+side. The reworked LO buffer swings 0.19 V a side at tt, and D_LO went up to 0.883 V with it. The
+quad VCB at ss_cold, -20 C and rated input is 101 mV (56 mV for the mean less three sigma), and
+the pair keeps 0.39 V of VDS against 0.29 V of VDSAT there (stress bench, extracted core, commit
+4091eaf).

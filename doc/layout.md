@@ -96,7 +96,7 @@ change breaks one of these.
 ## Results
 
 Every figure in this table is from the extracted layout (Magic, C only), from `signoff run
-signoff/core.toml -j 3` at commit e2e7ae0.
+signoff/core.toml -j 3` at commit e2e7ae0, and unchanged at commit 4091eaf.
 
 | figure | value | limit |
 |---|---|---|
@@ -114,28 +114,27 @@ bring all four within budget are recorded in the failure note "Wiring capacitanc
 over budget", which lists what is left.
 
 The whole mixer runs the extracted core in place of gm_stage, quad and if_load. The next table
-compares it with the schematic core (`signoff sim -j 3 signoff/mixer.toml conversion ifbw --corner
-C`, and the same with `--schematic`, at commit e2e7ae0). The bandwidth is the worst over -20, 27
-and 85 C, which is 85 C at every corner.
+compares it with the schematic core, which has no wire loads of its own since the core is drawn.
+The extracted figures are from `signoff run signoff/mixer.toml` at commit 4091eaf, the schematic
+ones from `signoff sim signoff/mixer.toml conversion ifbw --corner C --schematic` at the same
+commit. The bandwidth is the worst over -20, 27 and 85 C, which is 85 C at every corner.
 
 | corner | conversion gain, extracted | schematic | IF bandwidth, extracted | schematic | IF peaking, extracted |
 |---|---|---|---|---|---|
-| tt | 6.73 dB | 7.12 dB | 9.18 GHz | 10.28 GHz | 0.013 dB |
-| ss_cold | 6.87 dB | 7.43 dB | 7.46 GHz | 8.48 GHz | 0.011 dB |
-| ff_hot | 5.93 dB | not run | 10.96 GHz | not run | 0.046 dB |
-| ss_hot | 2.81 dB | 3.60 dB | 9.98 GHz | 11.00 GHz | 0.014 dB |
+| tt | 6.83 dB | 7.15 dB | 9.18 GHz | 10.28 GHz | 0.013 dB |
+| ss_cold | 7.06 dB | 7.51 dB | 7.46 GHz | 8.48 GHz | 0.011 dB |
+| ff_hot | 6.01 dB | 6.27 dB | 10.96 GHz | 12.09 GHz | 0.046 dB |
+| ss_hot | 3.04 dB | 3.69 dB | 9.98 GHz | 11.00 GHz | 0.014 dB |
 
 The rows conv_gain (at least 1.5 dB), if_bw (at least 6 GHz) and if_peaking (at most 1.5 dB) hold
-at every corner on the extracted core. The drawn wiring costs 0.4 to 0.8 dB of gain, the most at
-ss_hot, and about 1 GHz of bandwidth.
+at every corner on the extracted core. The drawn wiring costs 0.3 to 0.65 dB of gain, the most at
+ss_hot, and 1 to 1.1 GHz of bandwidth.
 
-The stress bench on the extracted core (`signoff sim -j 3 signoff/mixer.toml stress dc_point
---corner C` at commit e2e7ae0) gives a least quad VCB of 91 mV at tt and at ss_cold (86 mV on the
-schematic at tt), a largest lv MOS voltage of 1.056 V at tt and 1.123 V at ss_cold, and a largest
-HBT VCE of 1.407 V at tt and 1.444 V at ss_cold. The quad_headroom_mismatch figure (mean less three
-sigma of 30 samples) is 41 mV at tt and 33 mV at ss_cold. dc_point gives no figures on the
-extracted core, because its probe of the tail node xdut.xcore.xgm.x does not reach the extracted
-net, which is named xgm_x.
+The same run gives, on the extracted core, a least quad VCB of 89 mV (ss_hot) to 101 mV
+(ss_cold) at 2.375 V and -20 C, 56 mV for the mean less three sigma of 30 samples at ss_cold, a
+largest lv MOS voltage of 1.12 V and a largest HBT VCE of 1.43 V (both at ss_cold, 2.625 V). The
+operating point (dc_point) reads the tail node as the core-level net X, whose name the extraction
+keeps.
 
 ## Kit traps and how the script handles them
 

@@ -33,4 +33,8 @@ More quad units a switch would halve the quad's share of the offset, but the qua
 0.38 of its peak-fT current instead of the 0.7 that the specification names, so the offset was
 lowered with the LO swing and the follower split instead.
 
-The final figures are in the README, from `signoff run signoff/mixer.toml` on the schematic.
+After the crossings, half of R_LO went back to rppd and the LO tail to L = 1 um (failure note
+"Quad VCE and pair VDS at fast transistors with high-resistance poly, hot"), and the core was
+drawn. With the core as its extracted layout, `signoff run signoff/mixer.toml` at commit 4091eaf
+gives 3.04 dB at ss_hot and 6.83 dB at tt (3.69 and 7.15 dB on the schematic core, which has no
+wire loads of its own once the core is drawn). The README holds the other figures of that run.
