@@ -16,6 +16,10 @@ drains, and raises the VCE of the switch that is off.
 temperature tracking, and the LO tail and its reference went to L = 1 um at twice the width. On
 the schematic (`signoff sim` of dc_point and stress at that crossing, on the cells of commit
 5b4291f) the largest quad VCE is now 1.424 V at 2.625 V, and the pair keeps 66 mV over VDSAT at
-2.375 V. The gain at ss_hot moved by less than 0.1 dB, and the offset stayed at 32 mV. The second
-run of `make crossings` on the extracted core gives the figures at every crossing (page "Corner
-crossings").
+2.375 V. The gain at ss_hot moved by less than 0.1 dB, and the offset stayed at 32 mV.
+
+The second run of `make crossings` (commit 326ad88, extracted core, page "Corner crossings") met
+every row at all 27 crossings but power, which the specification holds at typical only. Its
+largest quad VCE is 1.456 V (ff with wcs poly and cap, -20 C, 2.625 V), 1.49 V for the largest of
+30 mismatch samples, and the pair keeps at least 65 mV over its VDSAT at the operating point (ff
+with wcs poly, 85 C, 2.375 V).
