@@ -1,6 +1,7 @@
 * Steered gain of the drawn core alone, RF pins to the collectors at 2 GHz
 .include ../cells/core.sp
 .include ../cells/bias.sp
+.include ../cells/lo_buffer.sp
 
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -10,9 +11,11 @@ vrf rfs_p rfs_n dc 0 ac 1
 rrfp rfs_p rfp 50
 rrfn rfs_n rfn 50
 
-* quad held steered: QBP 0.2 V above QBN, about the LO buffer's common mode
-vqbp qbp 0 {vdd - 0.77}
-vqbn qbn 0 {vdd - 0.97}
+* quad held steered through the LO buffer, 0.4 V of LO offset at the pins as in the ifbw bench
+vlo los_p los_n dc 0.4
+rlop los_p lop 50
+rlon los_n lon 50
+xlo lop lon qbp qbn vcm_lo vb_lo vdd 0 lo_buffer
 
 * load tops on VDD in place of the peaking coils, which are off the core
 xcore rfp rfn qbp qbn vdd vdd cp cn vcm_rf vtail vbp vdd 0 core
