@@ -60,13 +60,13 @@ bench measures at that corner, so the mixer's noise while switching is taken as 
 noise, and the quad's noise during the LO edges is left out. It misses the 12 dB stretch row at
 ff_hot and ss_hot, which gates nothing.
 
-The drawn core alone is judged by `signoff run signoff/core.toml` at commit 4091eaf, all from the
+The drawn core alone is judged by `signoff run signoff/core.toml` at commit 32ad976, all from the
 extracted layout:
 
 | row | limit | result |
 |---|---|---|
 | DRC (kit deck) and LVS | zero errors, match | pass |
-| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.53 V/V at worst |
+| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.70 V/V at worst |
 | wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 15.87 fF and 14.87 fF |
 | wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 10.64 fF and 11.24 fF |
 | area (core.area_um2) | reported only | 2959 um2 (36.5 um x 79.9 um) |

@@ -96,7 +96,7 @@ change breaks one of these.
 ## Results
 
 Every figure in this table is from the extracted layout (Magic, C only), from `signoff run
-signoff/core.toml -j 3` at commit e2e7ae0, and unchanged at commit 4091eaf.
+signoff/core.toml` at commit 32ad976 (the wiring and the area are unchanged since commit e2e7ae0).
 
 | figure | value | limit |
 |---|---|---|
@@ -105,10 +105,10 @@ signoff/core.toml -j 3` at commit e2e7ae0, and unchanged at commit 4091eaf.
 | wiring capacitance on CN (row wiring_cn) | 14.87 fF | at most 15 fF |
 | wiring capacitance on DP (row wiring_dp) | 10.64 fF | at most 10 fF, missed |
 | wiring capacitance on DN (row wiring_dn) | 11.24 fF | at most 10 fF, missed |
-| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 3.96 V/V at tt, 4.21 at ss_cold, 3.53 at ff_hot | at least 2.0 V/V |
+| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.12 V/V at tt, 4.40 at ss_cold, 3.70 at ff_hot | at least 2.0 V/V |
 
-The schematic gives 4.05 V/V of steered gain at tt (`signoff sim signoff/core.toml core_gain
---corner tt --schematic`). The wiring figure is every capacitor of the extracted core with one
+The schematic gives 4.21 V/V of steered gain at tt (`signoff sim signoff/core.toml core_gain
+--corner tt --schematic` at the same commit). The wiring figure is every capacitor of the extracted core with one
 plate on the net, to ground and to other nets alike (benches/post/wiring.tcl). Three attempts to
 bring all four within budget are recorded in the failure note "Wiring capacitance of the drawn core
 over budget", which lists what is left.
