@@ -191,6 +191,6 @@ blocks from their schematics. The attempts named below are in the failure notes.
      - medium
      - Half of R_LO back to rppd, and the LO tail at L = 1 um, so its current moves less. The
        crossing now gives 1.42 V and 66 mV on the schematic.
-     - make crossings (the generated page "Corner crossings", commit 326ad88, extracted core):
+     - make crossings (the generated page "Corner crossings", commit e5f3094, extracted core):
        every row met at 27 crossings but power, which is held at typical only; largest quad VCE
        1.456 V, least pair margin over VDSAT 65 mV.

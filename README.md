@@ -92,7 +92,7 @@ no stability or start-up row applies.
     make check        # tests of our own measurements, the layout, then signoff run on each configuration
     make layout       # build/gds/core.gds from layout/core.py (GDS is never committed)
     make layout-png   # redraw doc/core_layout.png from the GDS
-    make crossings    # every block bench at the corner crossings, 35 min with JOBS=7, writes doc/crossings.md
+    make crossings    # every block bench at the corner crossings, 40 min with JOBS=7, writes doc/crossings.md
     make offset-long  # the offset bench on 200 mismatch samples at tt, about 8 min
 
 `make devices` and `make blocks` run the design testbenches. CI runs `.ci/run`, which installs
