@@ -18,7 +18,7 @@ the schematic (`signoff sim` of dc_point and stress at that crossing, on the cel
 5b4291f) the largest quad VCE is now 1.424 V at 2.625 V, and the pair keeps 66 mV over VDSAT at
 2.375 V. The gain at ss_hot moved by less than 0.1 dB, and the offset stayed at 32 mV.
 
-The second run of `make crossings` (commit e5f3094, extracted core, page "Corner crossings") met
+The last run of `make crossings` (commit e5f3094, extracted core, page "Corner crossings") met
 every row at all 27 crossings but power, which the specification holds at typical only. Its
 largest quad VCE is 1.456 V (ff with wcs poly and cap, -20 C, 2.625 V), 1.49 V for the largest of
 30 mismatch samples, and the pair keeps at least 65 mV over its VDSAT at the operating point (ff
