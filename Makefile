@@ -18,7 +18,7 @@ CORE_GDS := build/gds/core.gds
 FIGURES := conversion ifbw offset stress noise compression
 BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode dc_point
 
-.PHONY: all figures devices blocks offset-long crossings test check layout layout-png
+.PHONY: all figures devices blocks offset-long crossings model-records datasheet test check layout layout-png
 all: figures
 
 # the drawn core; GDS is built, never committed
@@ -53,6 +53,22 @@ offset-long:
 crossings:
 	tclsh crossings/run.tcl build/crossings
 	tclsh crossings/report.tcl build/crossings doc/crossings.md
+
+# the fitted model swept from -40 to 0 dBm and its IF response against the transistors', at
+# every corner, too long for CI; the tables go to doc/model-records.md, the data to build/records
+RECORDS := build/records
+model-records:
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model compression -j $(JOBS) --out $(RECORDS)/sim
+	tclsh benches/model/records.tcl $(RECORDS) doc/model-records.md
+
+# the datasheet's plots from the records (made first if missing) with gnuplot, installed here
+# from Debian's gnuplot-nox, and the core's layout from KLayout
+datasheet: layout-png
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	test -f $(RECORDS)/done || $(MAKE) model-records
+	gnuplot -e "records='$(RECORDS)'" doc/plots/gain.gp
+	gnuplot -e "records='$(RECORDS)'" doc/plots/ifresp.gp
 
 test:
 	tclsh tests/all.tcl

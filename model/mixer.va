@@ -1,8 +1,4 @@
-// asapeak-mixer: behavioural model of the 24 GHz Gilbert-cell downconversion mixer
-//
-// Continuous time, no events. Pin for pin the mixer subcircuit, so the same benches run on
-// either. Signals are differential; every parameter is fitted at one corner by the model
-// bench from simulations of the blocks alone, never from the mixer's conversion gain.
+// Behavioural model of the 24 GHz downconversion mixer, pin for pin the mixer subcircuit
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -1,12 +1,5 @@
-# Records of the fitted model, too long for CI (make model-records):
-#   - a single-tone sweep of the model from -40 to 0 dBm: output power and conversion gain,
-#     beside the compression bench's steps on the transistors;
-#   - a two-tone sweep of the model over the same range: IF tone and IM3 output power;
-#   - the IF response with the quad steered, model against transistors (extracted core).
+# Records of the fitted model at every corner (make model-records)
 # Usage: tclsh benches/model/records.tcl RECORDS DOC
-# RECORDS holds sim/, made by signoff sim ... model compression --out RECORDS/sim; each corner's
-# model run folder there holds the fitted model, the header and the netlist. The tables go to
-# RECORDS/CORNER/*.dat, for the datasheet's plots, and the summary to DOC.
 
 source [file join [file dirname [info script]] run.tcl]
 
@@ -40,6 +33,8 @@ proc records::corner {sim out corner} {
         file copy -force [file join $run model $name] [file join $model $name]
     }
     file copy -force [file join $run mixer top.spice] [file join $mixer top.spice]
+    # the model's start-up file also loads the kit's models, which the mixer runs need too
+    file copy -force [file join $run model .spiceinit] [file join $mixer .spiceinit]
     # the conversion post script reads the supply from the environment, as under signoff
     if {![regexp -line {^\.param vdd=(\S+)$} [bench::read_file $header] -> vdd]} {
         error "no supply in $header"
@@ -151,6 +146,7 @@ proc records::compression_point {rows} {
 }
 
 proc records::main {out doc} {
+    set out [file normalize $out]
     set sim [file join $out sim]
     set corners {}
     foreach path [lsort [glob -nocomplain -directory [file join $sim spec model] -type d *]] {
@@ -183,6 +179,28 @@ proc records::main {out doc} {
             lassign $t tpin tone im3 tgain iip3
             append text [format "| %g | %.2f | %.2f | %.2f | %.2f | %.2f |\n" $pin $pout $gain $tone $im3 $iip3]
         }
+    }
+    append text "\n## Fitted parameters\n\nAs the model bench printed them in the same run, SI units.\n\n"
+    set fits [dict create]
+    foreach corner $corners {
+        set log [file join $sim spec model $corner command.log]
+        foreach line [split [bench::read_file $log] \n] {
+            if {[regexp {^\s+fit\s+(\w+)\s+(\S+)$} $line -> name value]} {
+                dict set fits $name $corner $value
+            } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+                dict set fits "= $name" $corner $value
+            }
+        }
+    }
+    if {[dict size $fits] == 0} {
+        error "no fitted parameters in the model runs' logs"
+    }
+    append text "| parameter | [join $corners { | }] |\n|[string repeat ---| [expr {[llength $corners] + 1}]]\n"
+    dict for {name by_corner} $fits {
+        set label [expr {[string match "= *" $name] ? "[string range $name 2 end] (figure)" : $name}]
+        append text "| $label | [join [lmap corner $corners {
+            expr {[dict exists $by_corner $corner] ? [format %.4g [dict get $by_corner $corner]] : "-"}
+        }] { | }] |\n"
     }
     append text "\n## Summary\n\nP1dB is where the gain has fallen 1 dB from its value at the lowest level (model: -40 dBm;\ntransistors: the compression bench's first step, -24 dBm). IIP3 is the model's at -40 dBm a\ntone. Bandwidth and peaking are read from the steered IF response as the ifbw bench reads them,\nat the corner's own temperature only.\n\n"
     append text "| corner | P1dB model (dBm) | P1dB transistors (dBm) | IIP3 model (dBm) | IF bandwidth model (GHz) | IF bandwidth transistors (GHz) | peaking model (dB) | peaking transistors (dB) |\n|---|---|---|---|---|---|---|---|\n"

@@ -1,19 +1,4 @@
-# The model bench: fits model/mixer.va at the corner from simulations of the blocks alone,
-# compiles it with OpenVAF, runs a two-tone on it and compares its conversion gain with the
-# whole mixer's conversion bench on the transistors.
-#
-# Block runs (benches/model/*.sp, every cell from $SIGNOFF_NETLIST):
-#   load       IF node impedance, quad steered, with the coils and followers: R_L, L_P, C_L;
-#              and the operating levels that the other runs hold
-#   pair       the core's transconductance, quad steered, collectors held: g1 at 24 GHz, g3 from
-#              the static transfer, the RF input admittance
-#   switching  the LO buffer at -6 dBm drives the quad, the pair gives it a DC emitter current
-#              and a small 24 GHz current, collectors held: the LO amplitude at the quad bases and
-#              the conversion ratio, IF current over steered RF current, hence V_sw; the LO input
-#   follower   the followers alone into 100 ohm and into an open output: a_EF, output
-#              resistance, and the sinks' current, which limits the swing
-# None of them is the compared figure: the conversion bench runs only on the finished model and
-# on the whole mixer.
+# Model bench: fit, compile, two-tone, and gain against the whole mixer
 
 source [file join [file dirname [info script]] .. post measure.tcl]
 source [file join [file dirname [info script]] fit.tcl]

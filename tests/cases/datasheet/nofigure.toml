@@ -1,0 +1,3 @@
+[[spec]]
+name = "gain"
+min = 1.5
