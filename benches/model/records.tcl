@@ -65,16 +65,20 @@ proc records::corner {sim out corner} {
         set data [measure::read_raw [file join $model twotone.raw]]
         set columns [dict get $data columns]
         set time [dict get $columns time]
+        set filtered [dict get $columns v(ifm)]
         set if [measure::difference $columns v(ifp) v(ifn)]
         set rf [measure::difference $columns v(rfp) v(rfn)]
         set tones {}
         foreach f {2.000e9 2.010e9 1.990e9 2.020e9} {
-            lappend tones [lindex [measure::fourier $time $if $f 1 10e-9 110e-9] 0]
+            lappend tones [lindex [measure::fourier $time $filtered $f 1 10e-9 110e-9] 0]
         }
-        set pin_amplitude [lindex [measure::fourier $time $rf 24.000e9 1 10e-9 110e-9] 0]
         lassign [fit::two_tone $level {*}$tones] fundamental im3 iip3
-        lappend lines [format "%g %.4f %.4f %.4f %.4f" $level [records::dbm $fundamental] \
-            [records::dbm $im3] [expr {20 * log10($fundamental / $pin_amplitude)}] $iip3]
+        # output powers at the load: the measurement filter's loss taken out with the tone's
+        set tone [lindex [measure::fourier $time $if 2.000e9 1 10e-9 110e-9] 0]
+        set loss [expr {[lindex $tones 0] / $tone}]
+        set pin_amplitude [lindex [measure::fourier $time $rf 24.000e9 1 10e-9 110e-9] 0]
+        lappend lines [format "%g %.4f %.4f %.4f %.4f" $level [records::dbm $tone] \
+            [records::dbm [expr {$im3 / $loss}]] [expr {20 * log10($tone / $pin_amplitude)}] $iip3]
     }
     bench::write_file [file join $out $corner twotone.dat] \
         "# pin_dbm_per_tone tone_dbm im3_dbm gain_db iip3_dbm (model, two tones)\n[join $lines \n]\n"
@@ -114,15 +118,24 @@ proc records::corner {sim out corner} {
     return [list $single $two [list $model_curve $mixer_curve] $steps]
 }
 
-# 3 dB bandwidth and peaking of a response, as the ifbw bench reads them
+# 3 dB bandwidth and peaking of a response, as the ifbw bench reads them: the last fall through
+# 3 dB under the first point, interpolated in log frequency
 proc records::bandwidth {freqs gains} {
     set low [lindex $gains 0]
     set top [tcl::mathfunc::max {*}$gains]
     set edge {}
-    foreach f $freqs g $gains {
-        if {$g >= $low - 3} {
-            set edge $f
+    for {set k 1} {$k < [llength $gains]} {incr k} {
+        set g0 [lindex $gains [expr {$k - 1}]]
+        set g1 [lindex $gains $k]
+        if {$g0 >= $low - 3 && $g1 < $low - 3} {
+            set f0 [lindex $freqs [expr {$k - 1}]]
+            set f1 [lindex $freqs $k]
+            set share [expr {($g0 - ($low - 3)) / ($g0 - $g1)}]
+            set edge [expr {$f0 * pow($f1 / $f0, $share)}]
         }
+    }
+    if {$edge eq ""} {
+        error "the response never falls 3 dB"
     }
     return [list [expr {$edge / 1e9}] [expr {$top - $low}]]
 }

@@ -9,8 +9,9 @@ namespace eval bench {
     variable pi [expr {acos(-1)}]
     # the benches' sources: RF -30 dBm, LO -6 dBm, 100 ohm differential
     variable lo_dbm -6.0
-    # two-tone levels a tone, 10 dB apart and more than 10 dB under the mixer's P1dB
-    variable tone_levels {-30 -20}
+    # two-tone levels a tone, 10 dB apart and over 20 dB under the mixer's P1dB; at -20 dBm the
+    # followers' higher orders already lift the IM3 slope over 3
+    variable tone_levels {-40 -30}
     # the static transfer of the pair is fitted over this differential pin voltage
     variable pair_span 0.15
     # the load is fitted over the IF band and a little past it
@@ -317,7 +318,7 @@ proc bench::main {} {
         set data [measure::read_raw [file join $model twotone.raw]]
         set columns [dict get $data columns]
         set time [dict get $columns time]
-        set if [measure::difference $columns v(ifp) v(ifn)]
+        set if [dict get $columns v(ifm)]
         set tones {}
         foreach f {2.000e9 2.010e9 1.990e9 2.020e9} {
             lappend tones [lindex [measure::fourier $time $if $f 1 10e-9 110e-9] 0]

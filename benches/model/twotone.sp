@@ -22,12 +22,28 @@ rlon los_n lon 50
 xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer
 rif ifp ifn 100
 
+* measurement filter on a copy of the IF output: four buffered 10 GHz RC poles. The sum products
+* near 46 GHz would otherwise leak into the IM3 bins through the Fourier integral's error over
+* the uneven time steps. Tones and products, 30 MHz apart, see the same 0.7 dB.
+emeas0 meas0 0 ifp ifn 1
+rmeas1 meas0 pole1 1k
+cmeas1 pole1 0 15.9f
+emeas1 meas1 0 pole1 0 1
+rmeas2 meas1 pole2 1k
+cmeas2 pole2 0 15.9f
+emeas2 meas2 0 pole2 0 1
+rmeas3 meas2 pole3 1k
+cmeas3 pole3 0 15.9f
+emeas3 meas3 0 pole3 0 1
+rmeas4 meas3 ifm 1k
+cmeas4 ifm 0 15.9f
+
 * 10 ns of settling, then 100 ns: a whole number of periods of every tone and product
-.tran 1p 110n 9.9n 1p
+.tran 0.5p 110n 9.9n 0.5p
 
 .control
 run
 set filetype=ascii
-write twotone.raw v(ifp) v(ifn) v(rfp) v(rfn)
+write twotone.raw v(ifm) v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end
