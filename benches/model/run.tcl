@@ -9,8 +9,8 @@ namespace eval bench {
     variable pi [expr {acos(-1)}]
     # the benches' sources: RF -30 dBm, LO -6 dBm, 100 ohm differential
     variable lo_dbm -6.0
-    # two-tone levels a tone, 10 dB apart and over 20 dB under the mixer's P1dB; at -20 dBm the
-    # followers' higher orders already lift the IM3 slope over 3
+    # two-tone levels a tone, 10 dB apart and over 20 dB under the mixer's P1dB; from -30 to
+    # -20 dBm the IM3 slope is already 3.1 at tt
     variable tone_levels {-40 -30}
     # the static transfer of the pair is fitted over this differential pin voltage
     variable pair_span 0.15
