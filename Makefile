@@ -62,11 +62,13 @@ model-records:
 	signoff sim $(CONFIG) model compression -j $(JOBS) --out $(RECORDS)/sim
 	tclsh benches/model/records.tcl $(RECORDS) doc/model-records.md
 
-# the datasheet's plots from the records (made first if missing) with gnuplot, installed here
-# from Debian's gnuplot-nox, and the core's layout from KLayout
+# the datasheet's tables from the last signoff runs and its plots from the records (each made
+# first if missing); gnuplot is Debian's gnuplot-nox, installed here, and the layout is KLayout's
 datasheet: layout-png
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	test -f build/signoff/mixer/report.json -a -f build/signoff/core/report.json || $(MAKE) check
 	test -f $(RECORDS)/done || $(MAKE) model-records
+	tclsh doc/datasheet_rows.tcl doc/datasheet.md
 	gnuplot -e "records='$(RECORDS)'" doc/plots/gain.gp
 	gnuplot -e "records='$(RECORDS)'" doc/plots/ifresp.gp
 

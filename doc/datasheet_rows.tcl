@@ -184,10 +184,16 @@ proc rows::table {name commit} {
         if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
             append status " (stretch, gates nothing)"
         }
-        set about [expr {[dict exists $spec about] ? [dict get $spec about] : $row}]
+        set about [string map {| \\|} [expr {[dict exists $spec about] ? [dict get $spec about] : $row}]]
         append text "| $row: $about | $limit | $unit | [join $cells { | }] | $status | [rows::source $spec] |\n"
     }
-    set figures [dict get [json::json2dict [rows::read_file [file join $run report.json]]] figures]
+    set report [json::json2dict [rows::read_file [file join $run report.json]]]
+    set checks {}
+    dict for {check result} [dict get $report checks] {
+        lappend checks "$check [dict get $result status]"
+    }
+    append text "\nChecks of the same run: [join $checks {, }].\n"
+    set figures [dict get $report figures]
     dict for {key value} $figures {
         if {[string match *.area_um2 $key]} {
             append text "\nArea of the drawn cell [lindex [split $key .] 0]: [format %.0f $value] um2 (extracted layout, reported only).\n"
@@ -198,8 +204,9 @@ proc rows::table {name commit} {
 
 proc rows::main {datasheet} {
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain -- cells layout model benches signoff]] ne ""} {
-        error "cells, layout, model, benches or signoff have changes not committed: commit first"
+    set sources {cells layout model benches tests/faults signoff/mixer.toml signoff/mixer.limits.toml signoff/core.toml}
+    if {[string trim [exec git status --porcelain -- {*}$sources]] ne ""} {
+        error "changes not committed in [join $sources {, }]: commit first"
     }
     set text [rows::read_file $datasheet]
     foreach name {mixer core} {

@@ -140,9 +140,19 @@ blocks from their schematics. The attempts named below are in the failure notes.
      - A model whose switching term is fitted to the whole mixer's gain and then compared with
        that same gain cannot fail the gain-agreement row.
      - high
-     - Not built in this round. The model and its bench are listed as pending (model,
-       mixer:spec:model_gain), and must take their parameters from block runs only.
-     - model bench, model_gain (pending).
+     - The model bench fits every parameter from block runs on the extracted core that are not
+       the compared figure. The pair is run through the quad held steered with its collectors
+       held, the LO buffer drives the quad while the pair gives it a DC emitter current and a
+       small 24 GHz current, and the load and the followers are run alone. V_sw comes from the
+       switching ratio, IF current over steered RF current, with the LO amplitude measured at
+       the quad bases, and is written as 2 V_T plus the emitter degeneration r_e I_EE. It comes
+       out at 116 mV at tt and 156 mV at ss_hot, two and three times 2 V_T, so the physical
+       2 V_T alone would have overstated the gain where the LO is weakest. The model's
+       conversion gain is then compared with the same conversion testbench run on the whole
+       mixer.
+     - model_gain: gain_err_db +0.04, +0.03, +0.05 and +0.05 dB at tt, ss_cold, ff_hot and ss_hot (``signoff run
+       signoff/mixer.toml`` at commit d5828c8). The fault followers_on_coil_taps, which the block
+       runs cannot see, fails the row by about 17 dB.
    * - C4
      - The extracted core is flat and renumbered, so a stress scan that picks the quad and the
        pair by subcircuit finds nothing there, and dropping the filter takes in the LO buffer,

@@ -5,7 +5,7 @@ commit = system("cat ".records."/done")
 corners = "tt ss_cold ff_hot ss_hot"
 colours = "#1b6ac9 #2a9d3c #d9480f #7b2cbf"
 
-set terminal pngcairo size 640,400 font "sans,9"
+set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output 'doc/ifresp.png'
 set title "IF response, quad held steered, RF pins to IF into 100 ohm (records at ".commit.")"
 set grid

@@ -32,7 +32,7 @@ and a mirror network biases everything from a 100 uA reference.
 
 The whole mixer runs its Gilbert core as the extracted layout of `layout/core.py` (Magic, C only),
 and the LO buffer, followers, bias and peaking coils from their schematics, which are never
-drawn. Every figure below is from `signoff run signoff/mixer.toml` at commit 4091eaf, so "extracted"
+drawn. Every figure below is from `signoff run signoff/mixer.toml` at commit d5828c8, so "extracted"
 here means that extracted core in the whole mixer. The signoff table labels these figures
 "schematic", which is listed as a tool row in signoff/pending. A row with conditions gives its worst
 value over them at each corner.
@@ -41,12 +41,12 @@ value over them at each corner.
 |---|---|---|---|---|---|---|
 | conversion gain (conv_gain, function_tt at tt) | >= 1.5 dB | 6.83 dB | 7.06 dB | 6.01 dB | 3.04 dB | extracted |
 | input P1dB (ip1db) | >= -18 dBm | -7.7 dBm | -8.0 dBm | -6.5 dBm | -5.1 dBm | extracted |
-| IIP3, two tones 10 MHz apart | >= -9 dBm | not built | | | | model (pending) |
+| IIP3, two tones 10 MHz apart (iip3) | >= -9 dBm | 4.87 dBm | 4.66 dBm | 6.01 dBm | 7.17 dBm | model, fitted at the corner |
 | IF 3 dB bandwidth, quad steered, -20/27/85 C (if_bw) | >= 6 GHz | 9.18 GHz | 7.46 GHz | 10.96 GHz | 9.98 GHz | extracted |
 | IF peaking, quad steered, -20/27/85 C (if_peaking) | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.046 dB | 0.014 dB | extracted |
 | IF DC offset, mean plus and less 3 sigma, 30 samples (dc_offset) | within 40 mV | -28.3 to 31.9 mV | | | | extracted, mismatch |
 | power (power) | <= 52 mW | 49.7 mW (19.9 mA) | | | | extracted |
-| model gain against transistors | within 1 dB | not built | | | | model (pending) |
+| model gain less transistor gain (model_gain) | within 1 dB | +0.04 dB | +0.03 dB | +0.05 dB | +0.05 dB | model against extracted |
 | quad collector above base, 2.375 V, -20 C (quad_headroom) | >= 0 V | 99 mV | 101 mV | 98 mV | 89 mV | extracted |
 | largest lv MOS voltage, 2.625 V, -20/85 C (mos_stress) | <= 1.2 V | 1.06 V | 1.12 V | 1.08 V | 1.08 V | extracted |
 | largest HBT VCE, 2.625 V, -20/85 C (hbt_stress) | <= 1.5 V | 1.40 V | 1.43 V | 1.36 V | 1.34 V | extracted |
@@ -60,7 +60,7 @@ bench measures at that corner, so the mixer's noise while switching is taken as 
 noise, and the quad's noise during the LO edges is left out. It misses the 12 dB stretch row at
 ff_hot and ss_hot, which gates nothing.
 
-The drawn core alone is judged by `signoff run signoff/core.toml` at commit 32ad976, all from the
+The drawn core alone is judged by `signoff run signoff/core.toml` at commit d5828c8, all from the
 extracted layout:
 
 | row | limit | result |
@@ -76,9 +76,13 @@ note "Wiring capacitance of the drawn core over budget"). The page "Drawn Gilber
 the floorplan and matching, with its picture. The corner crossings, the 200-sample offset run, the
 design review and the notes on each design failure are in doc/, each under its own title.
 
-What is still open, with its reason, is listed in signoff/pending: the Verilog-A model with its
-two rows and its planted fault, the datasheet, the three wiring rows, the noise stretch row, and
-the RF pair's density. The pair runs at 0.10 mA/um rather than at its peak-fT density, because
+The model rows come from model/mixer.va, fitted at each corner by the `model` bench from block
+runs on the extracted core and compared with the whole mixer's conversion bench (the page
+"Verilog-A model"). The datasheet ("asapeak-mixer datasheet") gathers every row at every corner with the
+plots of `make datasheet`.
+
+What is still open, with its reason, is listed in signoff/pending: the three wiring rows, the
+noise stretch row, the RF pair's density, and signoff's netlist label. The pair runs at 0.10 mA/um rather than at its peak-fT density, because
 the kit's NMOS reaches that peak only above the 1.2 V stress limit (the device figures page,
 section "RF pair").
 
@@ -94,10 +98,12 @@ no stability or start-up row applies.
     make layout-png   # redraw doc/core_layout.png from the GDS
     make crossings    # every block bench at the corner crossings, 40 min with JOBS=7, writes doc/crossings.md
     make offset-long  # the offset bench on 200 mismatch samples at tt, about 8 min
+    make model-records  # the fitted model swept from -40 to 0 dBm at each corner, writes doc/model-records.md
+    make datasheet    # the datasheet's tables from the last signoff runs, and its plots
 
 `make devices` and `make blocks` run the design testbenches. CI runs `.ci/run`, which installs
-what it needs and calls `make check`; `make crossings` and `make offset-long` are too long for CI
-and were run once, as their pages say.
+what it needs and calls `make check`; `make crossings`, `make offset-long` and `make model-records` are too
+long for CI and were run once, as their pages say.
 
 ## Tools
 
@@ -105,9 +111,11 @@ and were run once, as their pages say.
 |---|---|
 | signoff | the project's sign-off. `signoff run signoff/mixer.toml` runs every testbench at every corner and holds each figure to its row; `signoff run signoff/core.toml` runs DRC, LVS and the extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | all simulation, with the PDK's OSDI models |
+| OpenVAF | compiles model/mixer.va to OSDI in the model bench's run folder |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots, installed by `make datasheet` |
 | KLayout | draws the core with the PDK's PCells (layout/core.py) and its picture |
 | IHP SG13G2 PDK | under $PDK_ROOT/ihp-sg13g2 |
-| tclsh 8.6 with tcltest | the post scripts in benches/post, the crossings report and their tests |
+| tclsh 8.6 with tcltest and tcllib | the post scripts in benches/post, the model bench, the records and datasheet generators, and their tests |
 | make, patch | the entry points, and the planted faults |
 
 ## Layout of the project
@@ -115,9 +123,10 @@ and were run once, as their pages say.
 | folder | holds |
 |---|---|
 | cells/ | one block a file; core.sp and mixer.sp wire them |
-| benches/ | ngspice testbenches; post/ holds the Tcl measurements |
+| benches/ | ngspice testbenches; post/ holds the Tcl measurements, model/ the model bench with its block decks |
+| model/ | the Verilog-A model |
 | layout/ | the core's layout script and its picture script |
 | signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, pending |
 | crossings/ | the configuration and scripts of make crossings |
 | tests/ | tests of the measurements, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | device figures, the layout, crossings, offset, the design review, notes on design failures |
+| doc/ | the datasheet, device figures, the layout, the model and its records, crossings, offset, the design review, notes on design failures; plots/ holds the gnuplot scripts |

@@ -47,10 +47,16 @@ The bench then compiles the model into its run folder, loads it with the run's o
 start-up file, and runs two decks on it. The conversion testbench (benches/conversion.sp) gives
 the model's gain, and the same testbench on the whole mixer gives the transistors' gain. Their
 difference is gain_err_db. A two-tone at 24.000 and 24.010 GHz, with 10 ns of settling and a
-100 ns window that holds a whole number of periods of every tone and product, is run at -30 and
--20 dBm a tone. The IM3 slope between the two levels must lie between 2.7 and 3.3 dB per dB,
+100 ns window that holds a whole number of periods of every tone and product, is run at -40 and
+-30 dBm a tone. The IM3 slope between the two levels must lie between 2.7 and 3.3 dB per dB,
 else the bench fails. iip3_dbm is the lower of the two extrapolations, taken with the smaller IF
 tone and the larger product. Every fitted parameter is printed in the bench's log.
+
+Two details of the two-tone matter. The products are read through a measurement filter (four
+buffered 10 GHz RC poles on a copy of the IF output), because the sum products near 46 GHz
+otherwise leak into the IM3 bins through the Fourier integral's error over the uneven time steps.
+Without it the IM3 at -30 dBm a tone moved by 3 dB with the time step. And between -30 and -20 dBm a
+tone the slope is already 3.1 at tt, so the upper level is -30 dBm.
 
 A slip in the gain path that the block runs do not see shows up in gain_err_db. The planted fault
 `followers_on_coil_taps` wires the followers to TP and TN in place of CP and CN in the mixer's

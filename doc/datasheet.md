@@ -1,0 +1,155 @@
+# asapeak-mixer datasheet
+
+asapeak-mixer is a 24 GHz downconversion mixer for the receiver of a 24 GHz ISM-band radio, on
+IHP SG13G2. It converts an RF input at 24 GHz with an LO at 22 GHz to an IF of 2 GHz, with about
+7 dB of voltage conversion gain and an input 1-dB compression point near -8 dBm at typical
+conditions. It is a BiCMOS Gilbert cell. An sg13_lv NMOS differential pair converts the RF
+voltage to current, an npn13G2 quad switches that current at the LO rate, and a poly load with
+shunt peaking and a PMOS bleed turns it back into voltage. Emitter followers drive the 100 ohm
+differential IF load. A CML buffer drives the quad bases, and plain current mirrors bias every
+block from a 100 uA reference. The pair, quad and load form the Gilbert core, which is drawn and
+extracted. The peaking coils stay off the core as lumped models.
+
+```
+ VDD ──┬──────────────────┬─────────────────────────┬────────────────────┐
+       │   lpeak x2 (double-pi model, off the core)  R_EC               bias ◄── IREF 100 uA
+       │   if_load: R_L x2 and PMOS bleed ◄── VBP    │                    │ VTAIL VCM_RF VCM_LO
+   lo_buffer           │ CP/CN ──────────────────► ef_out ──► IFP/IFN     │ VB_LO VB_EF VBP
+ LOP/LON ──► QBP/QBN ─► quad: 8 x npn13G2 Nx=1, common centroid           │
+ (100 ohm term)        │ DP/DN                                             │
+ RFP/RFN ────────────► gm_stage: NMOS pair, tail, 100 ohm term ◄──────────┘
+                       │
+ VSS ──────────────────┴─────────────────────────────────────────────────────
+ Gilbert core (drawn): gm_stage, quad and if_load
+```
+
+## Ports
+
+| port | kind | level |
+|---|---|---|
+| VDD, VSS | supply | 2.375 to 2.625 V |
+| RFP, RFN | RF input, 100 ohm differential, terminated on chip | 24 GHz; DC set inside, AC couple the source |
+| LOP, LON | LO input, 100 ohm differential, terminated on chip | 22 GHz at -6 dBm available; DC set inside |
+| IFP, IFN | IF output, emitter followers, DC coupled | 2 GHz into 100 ohm differential; about 1.18 V common mode at tt |
+| IREF | bias input | 100 uA sunk from a reference fed from VDD |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 2.375 to 2.625 V, 2.5 V typical |
+| temperature | -20 to 85 C |
+| RF source | 100 ohm differential, 24 GHz |
+| LO source | 100 ohm differential, 22 GHz, -6 dBm available |
+| IF load | 100 ohm differential, IF at 2 GHz |
+| corners | tt (2.5 V, 27 C); ss_cold (ss transistors, wcs poly and caps, 2.375 V, -20 C); ff_hot (ff, bcs, 2.625 V, 85 C); ss_hot (ss transistors with bcs poly, wcs caps and HBT, 2.375 V, 85 C) |
+
+Conversion gain is the voltage gain from the terminated RF pins to the 100 ohm IF load. Input
+powers are the available power of the 100 ohm source.
+
+## Performance
+
+Every row of the specification at every corner. The whole mixer runs its Gilbert core as the
+extracted layout (Magic, C only) and the LO buffer, followers, bias and coils from their
+schematics. Signoff's own table labels these runs "schematic", a known fault of the tool that is
+listed as open. Rows judged on the model use the model fitted at that corner from block runs on
+the extracted core.
+
+<!-- rows mixer: begin (made by doc/datasheet_rows.tcl; do not edit) -->
+From `signoff run signoff/mixer.toml` at commit d5828c8 (verdict: PASS). At a corner
+with several conditions the worst is shown with its condition; a dash is a corner at which
+the row or its configuration is not run.
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
+|---|---|---|---|---|---|---|---|---|
+| function_tt: Whole mixer downconverts at the typical corner: conversion gain (transistors, transient) | at least 1.5 | dB | 6.832 | - | - | - | met | transistors (extracted core) |
+| conv_gain: Conversion gain, terminated RF input to the 100 ohm IF load, extracted core, every corner (transistors) | at least 1.5 | dB | 6.832 | 7.058 | 6.005 | 3.044 | met | transistors (extracted core) |
+| ip1db: Input 1-dB compression point, every corner (transistors) | at least -18 | dBm | -7.659 | -7.981 | -6.49 | -5.126 | met | transistors (extracted core) |
+| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 4.875 | 4.657 | 6.013 | 7.172 | met | model (fitted from block runs on the extracted core) |
+| if_bw: IF 3-dB bandwidth, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at least 6 | GHz | 9.179 (temp=85) | 7.458 (temp=85) | 10.96 (temp=85) | 9.977 (temp=85) | met | transistors (extracted core) |
+| if_peaking: IF response peaking, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at most 1.5 | dB | 0.01301 (temp=-20) | 0.01087 (temp=-20) | 0.04632 (temp=-20) | 0.01416 (temp=-20) | met | transistors (extracted core) |
+| dc_offset: Differential IF DC offset, mean plus three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -28.32 to 31.91 (3sigma of 30 samples) | - | - | - | met | transistors (extracted core) |
+| power: Power from the supply, reference current included, at typical (transistors) | at most 52 | mW | 49.66 | - | - | - | met | transistors (extracted core) |
+| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.04299 | 0.02987 | 0.05367 | 0.05378 | met | model against transistors (extracted core) |
+| quad_headroom: Quad collectors stay above their bases at 2.375 V and -20 C, rated input (transistors) | at least 0 | V | 0.0993 (temp=-20 vdd=2.375) | 0.1007 (temp=-20 vdd=2.375) | 0.09751 (temp=-20 vdd=2.375) | 0.08907 (temp=-20 vdd=2.375) | met | transistors (extracted core) |
+| mos_stress: Largest of \|VGS\|, \|VGD\|, \|VDS\|, \|VGB\| of any sg13_lv MOS, bias included, at 2.625 V and rated input (transistors) | at most 1.2 | V | 1.057 (temp=-20 vdd=2.625) | 1.124 (temp=-20 vdd=2.625) | 1.075 (temp=85 vdd=2.625) | 1.083 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
+| hbt_stress: Largest collector-emitter voltage of any npn13G2, bias included, at 2.625 V and rated input (transistors) | at most 1.5 | V | 1.398 (temp=-20 vdd=2.625) | 1.427 (temp=-20 vdd=2.625) | 1.359 (temp=-20 vdd=2.625) | 1.343 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
+| nf_dsb: DSB noise figure, an estimate from .noise with the quad held steered and a stated switching factor | at most 12 | dB | 11.49 | 11.03 | 12.52 | 14.32 | missed (stretch, gates nothing) | estimate: transistors (extracted core), steered .noise referred to the measured conversion gain |
+| quad_headroom_mismatch: Quad collectors above their bases at 2.375 V and -20 C, mean less three sigma of 30 mismatch samples (transistors, mismatch) | at least 0 | V | - | 0.05609 (temp=-20 vdd=2.375, 3sigma of 30 samples) | - | - | met | transistors (extracted core) |
+
+Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
+
+<!-- rows mixer: end -->
+
+The noise figure is an estimate. `.noise` runs with the quad held steered, and its output noise is
+referred to the conversion gain that the same bench measures at that corner. This takes the
+mixer's noise while it switches to be its steered noise, folded as white noise, and leaves out
+the quad's own noise during the LO edges, so the true figure is likely higher. It misses the
+12 dB stretch row at ff_hot and ss_hot, which gates nothing.
+
+## Drawn core
+
+The core is drawn by one script from the kit's device cells, and judged alone with DRC, LVS,
+its extraction and a steered-gain row at three corners.
+
+<!-- rows core: begin (made by doc/datasheet_rows.tcl; do not edit) -->
+From `signoff run signoff/core.toml` at commit d5828c8 (verdict: OPEN). At a corner
+with several conditions the worst is shown with its condition; a dash is a corner at which
+the row or its configuration is not run.
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
+|---|---|---|---|---|---|---|---|---|
+| steered_gain: In-phase gain from the RF pins to CP/CN at 2 GHz with the quad steered, core alone (extracted) | at least 2.0 | V/V | 4.121 | 4.399 | 3.704 | - | met | transistors (extracted core) |
+| wiring_cp: Drawn wiring capacitance on CP, every capacitor of the extracted core with a plate on it | at most 15 | fF | 15.87 | 15.87 | 15.87 | - | missed | extracted layout |
+| wiring_cn: Drawn wiring capacitance on CN, every capacitor of the extracted core with a plate on it | at most 15 | fF | 14.87 | 14.87 | 14.87 | - | met | extracted layout |
+| wiring_dp: Drawn wiring capacitance on DP, every capacitor of the extracted core with a plate on it | at most 10 | fF | 10.64 | 10.64 | 10.64 | - | missed | extracted layout |
+| wiring_dn: Drawn wiring capacitance on DN, every capacitor of the extracted core with a plate on it | at most 10 | fF | 11.24 | 11.24 | 11.24 | - | missed | extracted layout |
+
+Checks of the same run: lock pass, drc pass, lvs pass, pex pass, lef n/a, spec open, rebuilt n/a, goals n/a, faults pass.
+
+Area of the drawn cell core: 2959 um2 (extracted layout, reported only).
+
+<!-- rows core: end -->
+
+![layout of the Gilbert core](core_layout.png)
+
+## Curves
+
+Both plots are made by `make datasheet` from the records of `make model-records`, whose commit is
+in each title. The model is the one fitted at each corner; the transistor curves are the whole
+mixer with its extracted core.
+
+![output power, IM3 and gain against input power](gain.png)
+
+![IF response with the quad steered](ifresp.png)
+
+The model clips where one follower turns off, at about 0.35 V differential into the 100 ohm load.
+Its P1dB lies 0.2 to 1.0 dB above the transistors', most at ss_hot, and its steered IF bandwidth
+within 4% of theirs (the summary of "Model records"). The transistors' compression testbench
+starts at -24 dBm. The model's pair gain is its 24 GHz value, so at low frequency its steered
+response reads the pair at 24 GHz, while the transistors' reads the pair at that frequency. This
+puts the model's curve up to 0.6 dB (at ss_hot) under the transistors' at low frequency, and has
+no effect on the conversion gain, which the model_gain row compares at 24 GHz.
+
+## Model
+
+model/mixer.va is a continuous-time Verilog-A model, pin for pin the mixer. Its gain,
+compression and third-order terms are fitted at each corner from block runs that CI makes, and its
+conversion gain is compared with the transistors' at each corner (the model_gain row). The page
+"Verilog-A model" gives its equations and fit.
+
+## Open items
+
+These stay open, each with its best figure from the runs above, and are listed with their
+reasons in signoff/pending:
+
+| item | best figure | reason |
+|---|---|---|
+| DSB noise figure, stretch row (12 dB) | 14.3 dB at ss_hot, 12.5 dB at ff_hot (estimate) | gates nothing |
+| wiring capacitance of the drawn core | CP 15.87 fF (15 fF), DP 10.64 fF and DN 11.24 fF (10 fF) | three recorded attempts, failure note "Wiring capacitance of the drawn core over budget" |
+| RF pair at its peak-fT density | 0.10 mA/um against 0.34 mA/um | at 0.34 mA/um VGS is 1.21 V, over the 1.2 V stress limit; three recorded attempts |
+| signoff's netlist label | | the tool labels the whole-mixer figures "schematic" though the core is extracted |
+
+The mixer has no logic, so the specification's logic testbench, reset test and OpenROAD flow do
+not apply. It has no feedback loop and no self-biased block, so no stability or start-up row
+applies. The quadrature LO path and the image-reject pair are later work and are not built.
