@@ -152,7 +152,7 @@ blocks from their schematics. The attempts named below are in the failure notes.
        mixer.
      - model_gain: gain_err_db +0.04, +0.03, +0.05 and +0.05 dB at tt, ss_cold, ff_hot and ss_hot (``signoff run
        signoff/mixer.toml`` at commit d5828c8). The fault followers_on_coil_taps, which the block
-       runs cannot see, fails the row by about 17 dB.
+       runs cannot see, fails the row by 16.8 to 18.2 dB in the same run.
    * - C4
      - The extracted core is flat and renumbered, so a stress scan that picks the quad and the
        pair by subcircuit finds nothing there, and dropping the filter takes in the LO buffer,

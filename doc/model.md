@@ -55,13 +55,16 @@ tone and the larger product. Every fitted parameter is printed in the bench's lo
 Two details of the two-tone matter. The products are read through a measurement filter (four
 buffered 10 GHz RC poles on a copy of the IF output), because the sum products near 46 GHz
 otherwise leak into the IM3 bins through the Fourier integral's error over the uneven time steps.
-Without it the IM3 at -30 dBm a tone moved by 3 dB with the time step. And between -30 and -20 dBm a
-tone the slope is already 3.1 at tt, so the upper level is -30 dBm.
+In trial runs of the model fitted at tt (commit ed7f4ae, outside CI) the IM3 at -30 dBm a tone
+read -92.7 dBm with 1 ps steps and -96.1 dBm with 0.25 ps steps without the filter, and -94.0 dBm
+with 1 ps or 0.5 ps steps through it, the filter's 0.7 dB included. And between -30 and -20 dBm a tone the slope is already 3.1 at tt (the
+tt table of "Model records"), so the upper level is -30 dBm.
 
 A slip in the gain path that the block runs do not see shows up in gain_err_db. The planted fault
 `followers_on_coil_taps` wires the followers to TP and TN in place of CP and CN in the mixer's
 top level. The block runs wire the followers themselves and miss it, and the comparison fails
-by about 17 dB.
+by 16.8 to 18.2 dB at the four corners (the faults check of `signoff run signoff/mixer.toml` at
+commit d5828c8).
 
 ## Use
 
