@@ -1,5 +1,7 @@
 # Crossing list of make crossings, and the reader of what signoff sim printed there
 
+source [file join [file dirname [info script]] .. benches post measure.tcl]
+
 namespace eval crossings {
     variable config crossings/crossings.toml
 
@@ -45,16 +47,6 @@ proc crossings::folder {crossing} {
 proc crossings::label {crossing} {
     lassign $crossing corner temp vdd
     return "$corner, $temp C, $vdd V"
-}
-
-proc crossings::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # The command line that heads a log: "$ signoff sim CONFIG BENCH... OPTIONS"
@@ -109,7 +101,7 @@ proc crossings::is_figure {value} {
 # status is an error, and so is a figure line of another corner or condition.
 proc crossings::parse_log {path crossing} {
     lassign $crossing corner temp vdd
-    set lines [split [string trimright [read_text $path] \n] \n]
+    set lines [split [string trimright [measure::read_text $path] \n] \n]
     if {[llength $lines] < 2} {
         error "$path: too short to hold a command and an exit status"
     }
@@ -243,7 +235,7 @@ proc crossings::read_run {folder plan count} {
 # run.txt: commit, uncommitted, started, finished, one "key value" a line
 proc crossings::read_facts {path} {
     set facts {}
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [measure::read_text $path]] \n] {
         if {![regexp {^(\w+) (\S+)$} $line -> key value]} {
             error "$path: unread line: $line"
         }

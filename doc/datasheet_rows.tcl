@@ -3,6 +3,8 @@
 
 # A run is used only if every tracked file that it read still has the hash that it recorded,
 # so the commit that a table names is the one whose sources made its figures.
+source [file join [file dirname [info script]] .. benches post measure.tcl]
+
 package require csv
 package require json
 
@@ -10,20 +12,10 @@ namespace eval rows {
     variable corners {tt ss_cold ff_hot ss_hot}
 }
 
-proc rows::read_file {path} {
-    if {![file isfile $path]} {
-        error "file not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # [[spec]] tables of a configuration and the files it includes, in order, as a list of dicts
 proc rows::specs {config} {
     set specs {}
-    set text [rows::read_file $config]
+    set text [measure::read_text $config]
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set specs [rows::specs $included]
     }
@@ -60,7 +52,7 @@ proc rows::specs {config} {
 
 # values.csv: a dict of row name to a list of {corner condition value}
 proc rows::values {path} {
-    set lines [split [string trim [rows::read_file $path]] \n]
+    set lines [split [string trim [measure::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with signoff's header"
     }
@@ -103,7 +95,7 @@ proc rows::worst {entries corner has_min has_max} {
 }
 
 proc rows::check_inputs {report} {
-    set data [json::json2dict [rows::read_file $report]]
+    set data [json::json2dict [measure::read_text $report]]
     set stale {}
     dict for {path hash} [dict get $data inputs] {
         if {[catch {exec git ls-files --error-unmatch -- $path} ]} {
@@ -187,7 +179,7 @@ proc rows::table {name commit} {
         set about [string map {| \\|} [expr {[dict exists $spec about] ? [dict get $spec about] : $row}]]
         append text "| $row: $about | $limit | $unit | [join $cells { | }] | $status | [rows::source $spec] |\n"
     }
-    set report [json::json2dict [rows::read_file [file join $run report.json]]]
+    set report [json::json2dict [measure::read_text [file join $run report.json]]]
     set checks {}
     dict for {check result} [dict get $report checks] {
         lappend checks "$check [dict get $result status]"
@@ -208,7 +200,7 @@ proc rows::main {datasheet} {
     if {[string trim [exec git status --porcelain -- {*}$sources]] ne ""} {
         error "changes not committed in [join $sources {, }]: commit first"
     }
-    set text [rows::read_file $datasheet]
+    set text [measure::read_text $datasheet]
     foreach name {mixer core} {
         set begin "<!-- rows $name: begin (made by doc/datasheet_rows.tcl; do not edit) -->"
         set end "<!-- rows $name: end -->"

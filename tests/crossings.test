@@ -136,7 +136,7 @@ test corners-match-configuration {corner descriptions agree with the configurati
     set found {}
     foreach path [list [file join $root crossings crossings.toml] [file join $root signoff mixer.limits.toml]] {
         set corner ""
-        foreach line [split [crossings::read_text $path] \n] {
+        foreach line [split [measure::read_text $path] \n] {
             if {[string match {\[*} $line]} {
                 set corner ""
             }

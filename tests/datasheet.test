@@ -47,7 +47,7 @@ test values-2.2 {a file without signoff's header} -body {
 
 test values-2.3 {a missing file} -body {
     rows::values [file join $cases no_such.csv]
-} -returnCodes error -match glob -result {file not found*}
+} -returnCodes error -match glob -result {*no_such.csv is missing}
 
 test specs-1.1 {rows of the configuration after those of the file it includes} -body {
     set specs [rows::specs [file join $cases outer.toml]]

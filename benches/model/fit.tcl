@@ -1,5 +1,7 @@
 # Fits for the model bench: tables, least squares, the load, the switching and two-tone IIP3
 
+source [file join [file dirname [info script]] .. post measure.tcl]
+
 namespace eval fit {
     namespace export read_table solve least_squares odd_cubic load_rlc load_impedance
     namespace export tanh_fundamental switching_ratio iip3 two_tone im3_slope levels
@@ -12,10 +14,7 @@ proc fit::read_table {path} {
     if {![file isfile $path]} {
         error "table not found: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [lmap line [split $text \n] {
+    set lines [lmap line [split [measure::read_text $path] \n] {
         if {[string trim $line] eq ""} continue
         set line
     }]

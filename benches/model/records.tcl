@@ -36,7 +36,7 @@ proc records::corner {sim out corner} {
     # the model's start-up file also loads the kit's models, which the mixer runs need too
     file copy -force [file join $run model .spiceinit] [file join $mixer .spiceinit]
     # the conversion post script reads the supply from the environment, as under signoff
-    if {![regexp -line {^\.param vdd=(\S+)$} [bench::read_file $header] -> vdd]} {
+    if {![regexp -line {^\.param vdd=(\S+)$} [measure::read_text $header] -> vdd]} {
         error "no supply in $header"
     }
     set ::env(SIGNOFF_VDD) $vdd
@@ -104,7 +104,7 @@ proc records::corner {sim out corner} {
     # the transistors' compression steps at this corner
     set steps {}
     set log [file join $sim spec compression $corner post.log]
-    foreach line [split [bench::read_file $log] \n] {
+    foreach line [split [measure::read_text $log] \n] {
         if {[regexp {step\s+(\S+)\s+dBm\s+gain\s+(\S+)\s+dB} $line -> pin gain]} {
             lappend steps "$pin $gain"
         }
@@ -197,7 +197,7 @@ proc records::main {out doc} {
     set fits [dict create]
     foreach corner $corners {
         set log [file join $sim spec model $corner command.log]
-        foreach line [split [bench::read_file $log] \n] {
+        foreach line [split [measure::read_text $log] \n] {
             if {[regexp {^\s+fit\s+(\w+)\s+(\S+)$} $line -> name value]} {
                 dict set fits $name $corner $value
             } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {

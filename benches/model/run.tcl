@@ -28,18 +28,27 @@ proc bench::env {name} {
 # A deck from benches/model with the run's header and netlist in place of its placeholders
 proc bench::block_deck {name} {
     variable here
-    set text [bench::read_file [file join $here $name.sp]]
+    set text [measure::read_text [file join $here $name.sp]]
     set text [bench::replace_line $text {.include header.spice} ".include [bench::env SIGNOFF_HEADER]"]
     return [bench::replace_line $text {.include cells.spice} ".include [bench::env SIGNOFF_NETLIST]"]
 }
 
 # A whole-mixer deck with its .include of cells/mixer.sp replaced by the given lines
 proc bench::mixer_deck {path lines} {
-    set text [bench::read_file $path]
+    return [bench::replace_lines [measure::read_text $path] \
+        {^\.include\s+\S*cells/mixer\.sp\s*$} $lines "$path includes cells/mixer.sp"]
+}
+
+proc bench::replace_line {text old new} {
+    return [bench::replace_lines $text "^\\s*[regsub -all {\W} $old {\\&}]\\s*\$" [list $new] "deck holds '$old'"]
+}
+
+# Replaces the one line that matches pattern by lines; any other count fails
+proc bench::replace_lines {text pattern lines what} {
     set out {}
     set found 0
     foreach line [split $text \n] {
-        if {[regexp {^\.include\s+\S*cells/mixer\.sp\s*$} $line]} {
+        if {[regexp -- $pattern $line]} {
             lappend out {*}$lines
             incr found
         } else {
@@ -47,36 +56,9 @@ proc bench::mixer_deck {path lines} {
         }
     }
     if {$found != 1} {
-        error "$path includes cells/mixer.sp $found times, not once"
+        error "$what $found times, not once"
     }
     return [join $out \n]
-}
-
-proc bench::replace_line {text old new} {
-    set out {}
-    set found 0
-    foreach line [split $text \n] {
-        if {[string trim $line] eq $old} {
-            lappend out $new
-            incr found
-        } else {
-            lappend out $line
-        }
-    }
-    if {$found != 1} {
-        error "deck holds '$old' $found times, not once"
-    }
-    return [join $out \n]
-}
-
-proc bench::read_file {path} {
-    if {![file isfile $path]} {
-        error "file not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc bench::write_file {path text} {
@@ -90,7 +72,7 @@ proc bench::ngspice {folder name text} {
     bench::write_file [file join $folder $name.sp] $text
     set log [file join $folder $name.log]
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name} message]
-    set output [expr {[file isfile $log] ? [bench::read_file $log] : ""}]
+    set output [expr {[file isfile $log] ? [measure::read_text $log] : ""}]
     if {$status} {
         error "ngspice stopped on $name.sp: $message\n[join [lrange [split $output \n] end-15 end] \n]"
     }
@@ -279,7 +261,7 @@ proc bench::main {} {
     if {[catch {exec -ignorestderr openvaf [file join $root model mixer.va] -o $osdi} message] || ![file isfile $osdi]} {
         error "OpenVAF did not compile model/mixer.va: $message"
     }
-    bench::write_file [file join $model .spiceinit] "[bench::read_file $init]\nosdi $osdi\n"
+    bench::write_file [file join $model .spiceinit] "[measure::read_text $init]\nosdi $osdi\n"
     set card ".model mixer_fit asapeak_mixer"
     foreach {name value} $fitted {
         append card "\n+ $name=[format %.8g $value]"
@@ -297,7 +279,7 @@ proc bench::main {} {
         ".include [bench::env SIGNOFF_HEADER]" ".include model.spice"]]
     set model_gain [dict get [bench::post benches/post/conversion.tcl $model] gain_db]
 
-    set top [bench::read_file [file join $root cells mixer.sp]]
+    set top [measure::read_text [file join $root cells mixer.sp]]
     # the top level alone: its leaf cells come from the netlist
     set top [join [lmap line [split $top \n] {
         if {[regexp -nocase {^\s*\.include} $line]} continue

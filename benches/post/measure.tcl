@@ -3,7 +3,7 @@
 namespace eval measure {
     namespace export read_raw fourier p1db flatten on_nets worst_mos worst_vce least_vcb least_vds
     namespace export read_rows largest_row nearest_row first_row_below select operating_point
-    namespace export difference plateaus run_file noise_factor
+    namespace export difference plateaus run_file noise_factor read_text
 
     # kit devices the flattener stops at, with their ports in order
     variable kit_active {
@@ -890,6 +890,18 @@ proc measure::operating_point {data} {
     }
     return [dict create names [linsert [dict get $data names] 0 time] \
         columns [dict merge [dict create time {0.0}] $columns]]
+}
+
+# Whole text of a file that must be there
+
+proc measure::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # A file in the run folder that the sign-off tool names in SIGNOFF_DIR
