@@ -25,7 +25,7 @@ xrep rep_d rep_g 0 rep_b sg13_lv_nmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.
 vble_s ble_s 0 0
 vble_g ble_g 0 0
 vble_d ble_d 0 0
-xble ble_d ble_g ble_s ble_s sg13_lv_pmos w=28u l=0.3u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xble ble_d ble_g ble_s ble_s sg13_lv_pmos w=28u l=0.3u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 
 .control
 * only core-level nets keep their names in the extracted core, so the tail node X is a net of core

@@ -1,4 +1,5 @@
 # Gilbert core layout: klayout -zz -r layout/core.py (KLAYOUT_PATH set to the kit's klayout folder)
+import math
 import os
 import pya
 
@@ -22,12 +23,32 @@ LOAD_SEGMENTS = 4            # parallel rppd segments a side
 LOAD_PATTERN = "NPPNPNNP"    # one row of segments, P and N sides
 BLEED_W = 28.0               # one bleed unit
 BLEED_L = 0.3
-BLEED_FINGERS = 8
-BLEED_COUNT = 4              # units a side
+BLEED_FINGERS = 4
+BLEED_PATTERN = "NPPNPNNP"   # one row of units, P on CP and N on CN
 PAIR_DRAIN_CONTACTS = 3      # contacts kept at the drain end of each stripe
-BLEED_DRAIN_CONTACTS = 2
-BLEED_SOURCE_CONTACTS = 3    # contacts kept at the gate end of each source stripe
-TRACK_SPACE = 1.0            # between the two signal tracks of a channel
+BLEED_DRAIN_CONTACTS = 3
+BLEED_SOURCE_CONTACTS = 5    # contacts kept at the gate end of each source stripe
+TRACK_SPACE = 1.0            # between the DP and DN tracks
+STUB_SHIFT = 0.6             # a bleed slot's stub moves this far toward a neighbour of its own side
+CHANNEL_SPACE = 0.7          # between the CP and CN tracks
+X_RISERS = 4                 # Metal3 feeds from the tail to the pair sources
+PIN_SLOT = 4                 # the CP pin rises over the R_L segment in this place of the row
+
+# DC currents the wiring is sized for, in mA: about 10% over the largest of the schematic's operating
+# points at the four corners (the tail gives 8.2 mA at ff_hot)
+TAIL_MA = 9.0
+BLEED_UNIT_MA = 0.6
+LOAD_SEGMENT_MA = 0.6
+PAIR_UNIT_MA = TAIL_MA * PAIR_UNIT_FINGERS / PAIR_FINGERS / 2
+QUAD_UNIT_MA = TAIL_MA / QUAD_UNITS / 4
+TAIL_UNIT_MA = TAIL_MA / TAIL_COUNT
+
+# electromigration limits of the SG13G2 process specification, section Maximum Current Densities
+# (11 years at 105 C): mA for a line up to a width, mA/um beyond it, and mA a cut
+NARROW_LINE = {"Metal1": (0.36, 0.36), "Metal2": (0.3, 0.6), "Metal3": (0.3, 0.6), "Metal4": (0.3, 0.6),
+               "Metal5": (0.3, 0.6)}
+LINE_DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}
+CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4}
 
 OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -36,7 +57,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "SalBlock": (28, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
@@ -63,24 +84,88 @@ def cuts(name, x1, y1, x2, y2, size, space, margin):
     pitch = size + space
     nx = max(1, int((x2 - x1 + space) / pitch + 1e-6))
     ny = max(1, int((y2 - y1 + space) / pitch + 1e-6))
-    x0 = (x1 + x2 - nx * pitch + space) / 2
-    y0 = (y1 + y2 - ny * pitch + space) / 2
+    x0 = nm((x1 + x2 - nx * pitch + space) / 2) / 1000.0
+    y0 = nm((y1 + y2 - ny * pitch + space) / 2) / 1000.0
     for i in range(nx):
         for j in range(ny):
             rect(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    return nx * ny
 
 
-def stack(x1, y1, x2, y2, low, high):
-    # metal on every level from low to high, cut arrays between them
+def stack(x1, y1, x2, y2, low, high, ma=0.0):
+    # metal on every level from low to high, cut arrays between them, enough for ma
     for level in range(low, high + 1):
         rect(METALS[level - 1], x1, y1, x2, y2)
     for level in range(low, high):
-        cuts(VIAS[level - 1], x1, y1, x2, y2, 0.19, 0.29, 0.06)
+        count = cuts(VIAS[level - 1], x1, y1, x2, y2, 0.19, 0.29, 0.06)
+        assert count * CUT_CURRENT[VIAS[level - 1]] >= ma - 1e-9, "too few cuts for %.2f mA" % ma
 
 
-def tap_stack(x, span, low, high):
-    # via stack onto a 0.3 um bus, grown so every metal meets the minimum area
-    stack(x - 0.2, span[0] - 0.05, x + 0.2, span[1] + 0.05, low, high)
+def stack_cuts(width, height):
+    return int((width - 0.12 + 0.29) / 0.48 + 1e-6) * int((height - 0.12 + 0.29) / 0.48 + 1e-6)
+
+
+def stack_half(span, low, high, ma=0.0, half=0.2):
+    # half width of a via stack onto a bus, widened until its cuts carry ma
+    while high > low and stack_cuts(2 * half, span[1] - span[0] + 0.1) * 0.4 < ma:
+        half += 0.24
+    return half
+
+
+def tap_stack(x, span, low, high, ma=0.0, half=0.2):
+    # via stack onto a bus, widened until its cuts carry ma; the overhang meets the minimum area
+    half = stack_half(span, low, high, ma, half)
+    stack(x - half, span[0] - 0.05, x + half, span[1] + 0.05, low, high, ma)
+    return half
+
+
+def landing(x, half, span, low, high, ma, up=True):
+    # via stack of a strap's width onto a bus, grown up (or down) from the bus until its cuts carry ma
+    y1, y2 = span[0] - 0.05, span[1] + 0.05
+    while stack_cuts(2 * half, y2 - y1) * 0.4 < ma:
+        y1, y2 = (y1, y2 + 0.05) if up else (y1 - 0.05, y2)
+    stack(x - half, y1, x + half, y2, low, high, ma)
+    return y1, y2
+
+
+def line_width(metal, ma, least=0.3):
+    # narrowest line of this metal that carries ma, on the 10 nm grid
+    narrow, limit = NARROW_LINE[metal]
+    if least <= narrow and ma <= limit:
+        return least
+    return max(least, narrow + 0.01, math.ceil(100 * ma / LINE_DENSITY[metal] - 1e-6) / 100)
+
+
+class Track:
+    # a bus fed and drained at points (x, mA into it), stepped so each stretch is as wide as the
+    # current along it; the point at balance_x takes whatever the others leave. Its lower edge is
+    # straight at y.
+    def __init__(self, metal, y, points, balance_x=None):
+        if balance_x is not None:
+            points = points + [(balance_x, -sum(ma for x, ma in points))]
+        merged = {}
+        for x, ma in points:
+            merged[round(x, 4)] = merged.get(round(x, 4), 0.0) + ma
+        points = sorted(merged.items())
+        total, self.steps = 0.0, []
+        for (xa, ma), (xb, _) in zip(points, points[1:]):
+            total += ma
+            self.steps.append((xa, xb, line_width(metal, abs(total))))
+        assert abs(total + points[-1][1]) < 1e-6, "the currents into a track must add up to zero"
+        self.metal, self.y = metal, y
+        self.top = y + max(w for xa, xb, w in self.steps)
+        x1, x2 = points[0][0] - 0.6, points[-1][0] + 0.6
+        for xa, xb, w in [(x1, points[0][0], self.steps[0][2])] + self.steps + [(points[-1][0], x2, self.steps[-1][2])]:
+            rect(metal, xa, y, xb, y + w)
+
+    def at(self, x):
+        # the span a landing at x covers: the widest stretch that touches x
+        widths = [w for xa, xb, w in self.steps if xa - 1e-6 <= x <= xb + 1e-6]
+        return self.y, self.y + max(widths or [max(w for xa, xb, w in self.steps)])
+
+
+def span_at(bus, x):
+    return bus.at(x) if isinstance(bus, Track) else bus
 
 
 def label(metal, text, x, y, half=0.2):
@@ -145,19 +230,33 @@ def split_contacts(device, drain_contacts, source_contacts=None):
     return cell, reach
 
 
-def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_contacts=None, source_contacts=None):
-    assert fingers % 2 == 0, "abutted units need an even finger count"
+def row_frame(kind, width, length, fingers, count, x_center):
+    # the PCell of one unit, its stripes and poly, and the x where each unit of a row starts
     full = pcell(kind, w="%gu" % width, l="%gu" % length, ng=fingers)
     active = max(shapes_of(full, "Activ"), key=lambda b: b.area())
     stripes = sorted({(b.left, b.right): b for b in shapes_of(full, "Metal1")}.values(), key=lambda b: b.left)
     polys = sorted({(b.left, b.right): b for b in shapes_of(full, "GatPoly")}.values(), key=lambda b: b.left)
     pitch = um(active.width() - (stripes[0].right + stripes[0].left))
+    x_start = x_center - (count * pitch + um(stripes[0].right + stripes[0].left)) / 2
+    drain_x = sum(um(b.left + b.right) / 2 for b in stripes[1::2]) / len(stripes[1::2])
+    return full, active, stripes, polys, pitch, [x_start + k * pitch for k in range(count)], drain_x
+
+
+def unit_drains(kind, width, length, fingers, units, x_center):
+    # (x, net) of each unit's drains, as mos_row will place them
+    starts, drain_x = row_frame(kind, width, length, fingers, len(units), x_center)[5:]
+    return [(x0 + drain_x, net) for x0, net in zip(starts, units)]
+
+
+def mos_row(kind, width, length, fingers, units, x_center, y_edge, flip, drain_contacts=None, source_contacts=None):
+    assert fingers % 2 == 0, "abutted units need an even finger count"
+    full, active, stripes, polys, pitch, starts, _ = row_frame(kind, width, length, fingers, len(units), x_center)
     height = um(active.height())
     cell, reach = full, {"source": height, "drain": 0.0}
     if drain_contacts:
         cell, reach = split_contacts(full, drain_contacts, source_contacts)
     count = len(units)
-    x_start = x_center - (count * pitch + um(stripes[0].right + stripes[0].left)) / 2
+    x_start = starts[0]
     sign = -1 if flip else 1
     y_far = y_edge + sign * height
 
@@ -198,33 +297,35 @@ def local(row, y1, y2):
     return tuple(sorted((row["y_gate"] + row["sign"] * y1, row["y_gate"] + row["sign"] * y2)))
 
 
-def band(row, net, y1, y2, nets=None):
-    # Metal2 over the active, with Via1 on the named stripes
+def band(row, net, y1, y2, nets=None, ma=0.0, along=0.0):
+    # Metal2 over the active, with Via1 on the named stripes; ma is a stripe's current and along the
+    # largest current the band carries
+    assert y2 - y1 >= line_width("Metal2", along), "band too narrow for %.2f mA" % along
     rect("Metal2", row["x1"], y1, row["x2"], y2)
     for entry in row["sources"] if nets is None else row["drains"]:
         rect("Metal1", entry["x"] - 0.105, y1, entry["x"] + 0.105, y2)
-        cuts("Via1", entry["x"] - 0.095, y1, entry["x"] + 0.095, y2, 0.19, 0.29, 0.05)
+        count = cuts("Via1", entry["x"] - 0.095, y1, entry["x"] + 0.095, y2, 0.19, 0.29, 0.05)
+        assert count * CUT_CURRENT["Via1"] >= ma, "too few cuts on a stripe for %.2f mA" % ma
 
 
-def taps(points, y_from, buses, half=STUB, level=2):
+def taps(points, y_from, buses, half=STUB, level=2, ma=0.0):
     # Metal1 stubs from terminals to their bus, with a via stack up to the bus at its end; level is
     # the bus metal, one for all nets or by net
     for point in points:
         if point["net"] not in buses:
             continue
-        y1, y2 = buses[point["net"]]
-        far = y2 if y1 > y_from else y1
         x = point["x"]
+        y1, y2 = span_at(buses[point["net"]], x)
+        far = y2 if y1 > y_from else y1
+        assert 2 * half >= line_width("Metal1", ma, 0.0), "stub too narrow for %.2f mA" % ma
         rect("Metal1", x - half, y_from, x + half, far)
         metal = level[point["net"]] if isinstance(level, dict) else level
-        if metal == 2:
-            cuts("Via1", x - half, y1, x + half, y2, 0.19, 0.29, 0.03)
-        else:
-            stack(x - max(half, 0.2), y1 - 0.05, x + max(half, 0.2), y2 + 0.05, 1, metal)
+        landing(x, max(half, 0.2), (y1, y2), 1, metal, ma, up=y_from > y1)
 
 
-def drain_bars(row, tracks, levels):
-    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its track;
+def drain_bars(row, tracks, levels, ma=0.0, land=True, shifts=None):
+    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its track
+    # (and a via stack onto it unless land is false), moved along the bar by its unit's shift;
     # returns the stubs' x
     span = local(row, row["reach"]["drain"] + 0.1, row["reach"]["drain"] + 0.5)
     stubs = []
@@ -235,12 +336,15 @@ def drain_bars(row, tracks, levels):
         for x in xs:
             rect("Metal1", x - 0.105, span[0], x + 0.105, span[1])
             cuts("Via1", x - 0.095, span[0], x + 0.095, span[1], 0.19, 0.29, 0.05)
-        x = (min(xs) + max(xs)) / 2
-        y1, y2 = tracks[drains[0]["net"]]
+        x = (min(xs) + max(xs)) / 2 + (shifts[len(stubs)] if shifts else 0.0)
+        assert min(xs) <= x <= max(xs), "a stub must leave its bar between the drains"
+        y1, y2 = span_at(tracks[drains[0]["net"]], x)
         far = y1 if y1 < span[0] else y2
         near = span[1] if y1 < span[0] else span[0]
+        assert ma <= NARROW_LINE["Metal2"][1], "drain stub too narrow"
         rect("Metal2", x - 0.15, near, x + 0.15, far)
-        tap_stack(x, (y1, y2), 2, levels[drains[0]["net"]])
+        if land:
+            tap_stack(x, (y1, y2), 2, levels[drains[0]["net"]], ma)
         stubs.append(x)
     return stubs
 
@@ -248,11 +352,6 @@ def drain_bars(row, tracks, levels):
 def bus(net_buses, net, x1, x2, metal="Metal2"):
     y1, y2 = net_buses[net]
     rect(metal, x1, y1, x2, y2)
-
-
-def checkerboard(per_side, first, second):
-    row = [first if k % 2 == 0 else second for k in range(per_side)]
-    return row, [second if name == first else first for name in row]
 
 
 def centroid_row(pattern, first, second):
@@ -280,24 +379,37 @@ assert LOAD_W / LOAD_SEGMENTS >= 0.5 and abs(LOAD_W / LOAD_SEGMENTS * 100 - roun
 # floorplan, bottom up
 RING = 0.6
 QUAD_PITCH = (5.8, 6.21)      # npn13G2 cells share their substrate rings at this pitch
-STRAP_OFFSET = 2.0            # straps that pass a device run this far from its centre
+STRAP_OFFSET = QUAD_PITCH[0] / 2   # a lower unit's collector passes the upper device on its column's edge
 
-# quad plan: the upper row's emitters pass the lower device on its outer side and the lower row's
-# collectors pass the upper device on its inner side, so no emitter strap runs under a collector strap
+# quad plan: the two units of a column share their emitter net, so the upper unit's emitter drops
+# straight onto the lower one's, and each switching pair is cross-coupled over two columns. A lower
+# unit's collector passes the upper device at the edge of its column, on the side that puts the
+# collectors in the order of the bleed units and R_L segments above them, so each one's current is
+# drawn right below it. Two such collectors of one side meet on a column edge and share one strap.
 switches = {"q1": ("CP", "QBP", "EP"), "q2": ("CN", "QBN", "EP"),
             "q3": ("CP", "QBN", "EN"), "q4": ("CN", "QBP", "EN")}
-quad_row0 = ["q1", "q2", "q3", "q4"] * (QUAD_UNITS // 2)
-quad_rows = [quad_row0, quad_row0[::-1]]
-columns = len(quad_row0)
+mirror = {"q1": "q4", "q2": "q3", "q3": "q2", "q4": "q1"}
+quad_rows = [["q1", "q3", "q2", "q4"] * (QUAD_UNITS // 2), ["q2", "q4", "q1", "q3"] * (QUAD_UNITS // 2)]
+columns = len(quad_rows[0])
+for row in quad_rows:
+    assert all(mirror[row[c]] == row[columns - 1 - c] for c in range(columns)), "the mirror must swap the switches"
+for c in range(columns):
+    assert switches[quad_rows[0][c]][2] == switches[quad_rows[1][c]][2], "a column shares one emitter net"
+for first, second in (("q1", "q2"), ("q3", "q4")):
+    places = [[(c, r) for r, row in enumerate(quad_rows) for c, name in enumerate(row) if name == q] for q in (first, second)]
+    assert sorted(map(sum, zip(*places[0]))) == sorted(map(sum, zip(*places[1]))), "a switching pair shares its centroid"
+assert len(BLEED_PATTERN) == 2 * columns, "one bleed unit and one R_L segment a quad unit"
 quad_half = columns * QUAD_PITCH[0] / 2
 quad_units = []
 for r, row in enumerate(quad_rows):
     for c, name in enumerate(row):
         cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
-        outward = STRAP_OFFSET if cx > 0 else -STRAP_OFFSET
         collector, base, emitter = switches[name]
+        slots = BLEED_PATTERN[2 * c:2 * c + 2]
+        assert sorted(slots) == ["N", "P"], "each quad column has one collector on each side"
+        side = -1 if slots[0] == collector[1] else 1
         quad_units.append({"row": r, "x": cx, "collector": collector, "base": base, "emitter": emitter,
-                           "emitter_x": cx + outward * r, "collector_x": cx - outward * (1 - r)})
+                           "collector_x": cx + side * STRAP_OFFSET * (1 - r)})
 
 y = 0.0
 ring_bottom = y
@@ -332,7 +444,8 @@ label("Metal2", "VCM_RF", 0.0, (vcm[0] + vcm[1]) / 2)
 rf_jog = vcm[1] + 1.0
 y = rf_jog + 1.0
 
-# tail: two rows of units, all sources on VSS and drains on X
+# tail: two rows of units, all sources on VSS and drains on X. The VSS bands leave at both sides
+# and the X bands feed the risers up to the pair.
 tail_per_row = TAIL_COUNT // 2
 tail_rows = []
 for r in range(2):
@@ -342,10 +455,10 @@ for r in range(2):
     taps(row["gates"], row["gates"][0]["y"], gate_bus)
     bus(gate_bus, "VTAIL", row["x1"] - 1.6, row["x2"])
     h = row["y_drain"] - edge
-    band(row, "VSS", edge + 0.2, edge + h / 2 - 0.3)
-    band(row, "X", edge + h / 2 + 0.3, row["y_drain"] - 0.2, nets="drains")
     row["vss_band"] = (edge + 0.2, edge + h / 2 - 0.3)
     row["x_band"] = (edge + h / 2 + 0.3, row["y_drain"] - 0.2)
+    band(row, "VSS", *row["vss_band"], ma=TAIL_UNIT_MA, along=tail_per_row * TAIL_UNIT_MA / 2)
+    band(row, "X", *row["x_band"], nets="drains", ma=TAIL_UNIT_MA, along=tail_per_row * TAIL_UNIT_MA / X_RISERS)
     row["gate_bus"] = gate_bus["VTAIL"]
     tail_rows.append(row)
     y = row["y_drain"] + 0.8
@@ -361,7 +474,6 @@ pair = mos_row("nmos", unit_w, PAIR_L, PAIR_UNIT_FINGERS, ["dummy"] + centroid_r
                0.0, y + 1.4 + GATE_BAR[1] + 0.3, False, PAIR_DRAIN_CONTACTS)
 pair_x1, pair_x2 = pair["x1"], pair["x2"]
 rf_x = pair_x2 + 1.0
-x_tap = pair_x2 / 2
 
 g = pair["y_gate"] - (GATE_BAR[1] + 0.3)
 rf_bus = {"RFP": (g - 0.4, g), "RFN": (g - 1.3, g - 0.9)}
@@ -371,24 +483,20 @@ taps(pair["gates"], pair["gates"][0]["y"], rf_bus)
 bus(rf_bus, "RFP", -rf_x - 0.3, pair_x2)
 bus(rf_bus, "RFN", pair_x1, rf_x + 0.3)
 
-pair["x_band"] = local(pair, 0.35, pair["reach"]["source"] - 0.2)
-band(pair, "X", *pair["x_band"])
-
-for drain in pair["drains"]:
-    drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
-# The DN stubs cross the DP track, and the DP emitter straps cross the DN track, so the two tracks
-# lie on different metals to keep the crossings and the parallel run small.
-d_track = {"DP": (pair["y_drain"] + 0.4, pair["y_drain"] + 0.7)}
-d_track["DN"] = (d_track["DP"][1] + TRACK_SPACE, d_track["DP"][1] + TRACK_SPACE + 0.3)
-d_level = {"DP": 3, "DN": 2}
-taps(pair["drains"], pair["y_drain"], d_track, level=d_level)
-
-# X: Metal3 from the tail drains up to the pair's sources
-for side in (-1, 1):
-    x = side * x_tap
-    rect("Metal3", x - 0.3, tail_rows[0]["x_band"][0], x + 0.3, pair["x_band"][1])
+# X: the pair's sources on one band, fed by Metal3 risers from the tail, each in the middle of its share
+x_taps = [nm(pair_x1 + (k + 0.5) * (pair_x2 - pair_x1) / X_RISERS) / 1000.0 for k in range(X_RISERS)]
+x_share = TAIL_MA / X_RISERS
+pair["x_band"] = local(pair, 0.05, pair["reach"]["source"] - 0.1)
+band(pair, "X", *pair["x_band"], ma=PAIR_UNIT_MA, along=x_share / 2)
+x_width = line_width("Metal3", x_share)
+for x in x_taps:
+    rect("Metal3", x - x_width / 2, tail_rows[0]["x_band"][0], x + x_width / 2, pair["x_band"][1])
     for row in tail_rows + [pair]:
-        stack(x - 0.3, row["x_band"][0], x + 0.3, row["x_band"][1], 2, 3)
+        y1, y2 = row["x_band"]
+        half = x_width / 2
+        while stack_cuts(2 * half, y2 - y1) * CUT_CURRENT["Via2"] < x_share:
+            half += 0.24
+        stack(x - half, y1, x + half, y2, 2, 3, x_share)
 
 # RF: Metal3 from the pins at the bottom, over the termination, to the gate buses
 for side, net in ((-1, "RFP"), (1, "RFN")):
@@ -400,66 +508,132 @@ for side, net in ((-1, "RFP"), (1, "RFN")):
     stack(x - 0.3, rf_bus[net][0], x + 0.3, rf_bus[net][1], 2, 3)
     label("Metal3", net, side * term_x, ring_bottom + 0.3)
 
-# quad: cross-coupled rows, each switch's units on a diagonal
+# DP/DN tracks, each as wide as the largest current along it. The DP track lies over the drain
+# contacts, so a DP drain needs no stub. The DN stubs pass under it and the DP emitter straps over
+# the DN track, so the two lie on different metals.
+for drain in pair["drains"]:
+    drain["net"] = {"P": "DP", "N": "DN"}[drain["net"]]
+emitter_net = {"EP": "DP", "EN": "DN"}
+column_x = [(c + 0.5) * QUAD_PITCH[0] - quad_half for c in range(columns)]
+d_points = {net: [(d["x"], PAIR_UNIT_MA) for d in pair["drains"] if d["net"] == net] for net in ("DP", "DN")}
+for c, name in enumerate(quad_rows[0]):
+    d_points[emitter_net[switches[name][2]]].append((column_x[c], -2 * QUAD_UNIT_MA))
+d_level = {"DP": 3, "DN": 2}
+d_track = {"DP": Track("Metal3", pair["y_gate"] + pair["reach"]["drain"] + 0.4, d_points["DP"])}
+d_track["DN"] = Track("Metal2", d_track["DP"].top + TRACK_SPACE, d_points["DN"])
+
+# each drain: Metal1 widened over its contacts, where the sources carry none. A DP drain goes
+# straight up to its track over it, and a DN drain runs on up to its own.
+drain_half = line_width("Metal1", PAIR_UNIT_MA) / 2
+drain_from = pair["y_gate"] + pair["reach"]["drain"] + 0.05
+dp_pads, dn_pads = [], []
+for drain in pair["drains"]:
+    x = drain["x"]
+    if drain["net"] == "DP":
+        span = d_track["DP"].at(x)
+        rect("Metal1", x - drain_half, drain_from, x + drain_half, span[1])
+        y1, y2 = landing(x, drain_half, span, 1, 3, PAIR_UNIT_MA)
+        dp_pads.append((x, y1, y2))
+    else:
+        span = d_track["DN"].at(x)
+        rect("Metal1", x - drain_half, drain_from, x + drain_half, span[0])
+        dn_pads.append((x,) + landing(x, drain_half, span, 1, 2, PAIR_UNIT_MA, up=False))
+
+# quad: each switching pair cross-coupled over two columns, units of a column on one emitter net
 npn_library = pya.Layout()
 npn_library.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(npn_library.cell("npn13G2"))
-quad_y = [d_track["DN"][1] + 1.0 + 3.13]
+quad_y = [d_track["DN"].top + 1.0 + 3.13]
 quad_y.append(quad_y[0] + QUAD_PITCH[1])
-# CP/CN channels: in each, the near and far tracks lie on Metal2 and Metal4, swapped between the
-# two channels so that CP and CN get the same mix
-c_track = {"CP": (quad_y[1] + 3.58 + 0.4, quad_y[1] + 3.58 + 0.7)}
-c_track["CN"] = (c_track["CP"][1] + TRACK_SPACE, c_track["CP"][1] + TRACK_SPACE + 0.3)
-c_level = {"CP": 2, "CN": 4}
-emitter_track = {"EP": d_track["DP"], "EN": d_track["DN"]}
-emitter_net = {"EP": "DP", "EN": "DN"}
+
+# the bleed and R_L rows above the quad, one unit of each over each collector
+bleed_units = centroid_row(BLEED_PATTERN, "CP", "CN")
+bleed_at = unit_drains("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_units, 0.0)
+
+# each slot's stub and strap move away from a neighbour of the other side, toward one of its own
+shifts = []
+for k, net in enumerate(bleed_units):
+    left = bleed_units[k - 1] if k > 0 else None
+    right = bleed_units[k + 1] if k + 1 < len(bleed_units) else None
+    shifts.append(STUB_SHIFT * (-1 if right not in (None, net) and left in (None, net) else
+                           1 if left not in (None, net) and right in (None, net) else 0))
+bleed_at = [(x + shift, net) for (x, net), shift in zip(bleed_at, shifts)]
+for x, net in bleed_at:
+    under = [u["collector_x"] for u in quad_units if u["collector"] == net]
+    assert min(abs(x - k) for k in under) < QUAD_PITCH[0] / 2, "a bleed unit far from the collectors of its side"
+
+# CP/CN channel between the quad and the bleed: CP on Metal2 next to the quad, CN on Metal4 next to
+# the bleed. Each slot's bleed and R_L currents come down right over a collector, so only what they
+# and the collectors below leave unmatched runs along a track.
+c_level = {"CP": 2, "CN": 5}
+STRAP = 3
+c_points = {net: [(u["collector_x"], -QUAD_UNIT_MA) for u in quad_units if u["collector"] == net]
+            + [(x, QUAD_UNIT_MA) for x, other in bleed_at if other == net] for net in c_level}
+c_track = {"CP": Track(METALS[c_level["CP"] - 1], quad_y[1] + 3.58 + 0.4, c_points["CP"])}
+c_track["CN"] = Track(METALS[c_level["CN"] - 1], c_track["CP"].top + CHANNEL_SPACE, c_points["CN"])
+
+channel_landings = []
 base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
+emitter_width = line_width("Metal3", 2 * QUAD_UNIT_MA)
+upper_width = line_width("Metal5", QUAD_UNIT_MA)
+collector_width = line_width("Metal4", QUAD_UNIT_MA)
 for unit in quad_units:
     cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
     place(npn, cx, yc)
 
-    # emitter: down to the DP or DN track. The upper row's long straps run on Metal4, one metal
-    # further from the lower row's base tracks and emitter straps.
-    stack(cx - 0.7, yc - 0.7, cx + 0.7, yc + 0.7, 2, 3)
-    metal = 3 + r
+    # emitter: the upper unit drops onto the lower one on Metal5, and the lower one takes both down
+    # to the DP or DN track on Metal3
+    stack(cx - 0.4, yc - 0.4, cx + 0.4, yc + 0.4, 2, 5, QUAD_UNIT_MA)
     if r:
-        stack(cx - 0.45, yc - 0.45, cx + 0.45, yc + 0.45, 3, 4)
-    ex = unit["emitter_x"]
-    rect(METALS[metal - 1], min(cx, ex) - 0.15, yc - 0.15, max(cx, ex) + 0.15, yc + 0.15)
-    track = emitter_track[unit["emitter"]]
-    rect(METALS[metal - 1], ex - 0.15, track[0], ex + 0.15, yc + 0.15)
-    tap_stack(ex, track, d_level[emitter_net[unit["emitter"]]], metal)
+        rect("Metal5", cx - upper_width / 2, quad_y[0], cx + upper_width / 2, yc)
+    else:
+        net = emitter_net[unit["emitter"]]
+        track = d_track[net].at(cx)
+        rect("Metal3", cx - emitter_width / 2, track[0], cx + emitter_width / 2, yc)
+        for x, y1, y2 in dp_pads if net == "DP" else []:
+            if abs(x - cx) < emitter_width / 2 + drain_half + 0.21:
+                # a DP drain's pad close beside the strap is merged into it, leaving no notch
+                rect("Metal3", min(x, cx), y1, max(x, cx), y2)
+        if d_level[net] != 3:
+            landing(cx, emitter_width / 2, track, d_level[net], 3, 2 * QUAD_UNIT_MA)
+        for x, y1, y2 in dn_pads if net == "DN" else []:
+            if abs(x - cx) < emitter_width / 2 + drain_half + 0.21:
+                rect("Metal2", min(x, cx), y1, max(x, cx), y2)
 
     # collector: Metal4 up to the CP or CN track above the quad
-    rect("Metal1", cx - 0.5, yc + 1.0, cx + 0.5, yc + 2.35)
-    stack(cx - 0.45, yc + 1.75, cx + 0.45, yc + 2.35, 1, 4)
+    rect("Metal1", cx - 0.6, yc + 1.0, cx + 0.6, yc + 2.35)
+    stack(cx - 0.4, yc + 1.55, cx + 0.4, yc + 2.35, 1, 4, QUAD_UNIT_MA)
     kx = unit["collector_x"]
-    rect("Metal4", min(cx, kx) - 0.15, yc + 1.9, max(cx, kx) + 0.15, yc + 2.2)
-    track = c_track[unit["collector"]]
-    rect("Metal4", kx - 0.15, yc + 1.9, kx + 0.15, track[1])
-    tap_stack(kx, track, c_level[unit["collector"]], 4)
+    jog = yc + 2.05
+    rect("Metal4", min(cx, kx) - collector_width / 2, jog - collector_width / 2,
+         max(cx, kx) + collector_width / 2, jog + collector_width / 2)
+    net = unit["collector"]
+    track = c_track[net].at(kx)
+    shared = [u for u in quad_units if u["collector_x"] == kx and u["row"] == r]
+    if unit is shared[0]:
+        ma = len(shared) * QUAD_UNIT_MA
+        width = line_width("Metal4", ma)
+        rect("Metal4", kx - width / 2, jog - collector_width / 2, kx + width / 2, track[1])
+        channel_landings.append({"net": net, "x": (kx - width / 2, kx + width / 2), "metals": (4, c_level[net]),
+                                 "ma": [-ma]})
 
     # base: down to the row's track
     t1, t2 = base_track[r][unit["base"]]
     rect("Metal1", cx - 0.5, yc + t1, cx + 0.5, yc - 1.0)
     stack(cx - 0.45, yc + t1, cx + 0.45, yc + t2, 1, 2)
 
-# substrate ring contacts, drawn once over the rings the cells share
+# substrate ring contacts, drawn once over the rings the cells share. The top ring, under the CP/CN
+# channel, is left without Metal1, which would only add to the channel's capacitance.
 ring_x = [c * QUAD_PITCH[0] - quad_half for c in range(columns + 1)]
-ring_y = [quad_y[0] - 3.13 + r * QUAD_PITCH[1] for r in range(3)]
+ring_y = [quad_y[0] - 3.13 + r * QUAD_PITCH[1] for r in range(2)]
 for x in ring_x:
-    rect("Metal1", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + 0.5)
-    cuts("Cont", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + 0.5, 0.16, 0.34, 0.17)
+    rect("Metal1", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + QUAD_PITCH[1] - 0.3)
+    cuts("Cont", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + QUAD_PITCH[1] - 0.3, 0.16, 0.34, 0.17)
 for yr in ring_y:
     rect("Metal1", ring_x[0], yr, ring_x[-1], yr + 0.5)
     for x1, x2 in zip(ring_x, ring_x[1:]):
         cuts("Cont", x1 + 0.25, yr, x2 - 0.25, yr + 0.5, 0.16, 0.34, 0.17)
-
-for emitter, net in (("EP", "DP"), ("EN", "DN")):
-    xs = [u["emitter_x"] for u in quad_units if u["emitter"] == emitter]
-    xs += [d["x"] for d in pair["drains"] if d["net"] == net]
-    bus(d_track, net, min(xs) - 0.3, max(xs) + 0.3, METALS[d_level[net] - 1])
 
 qb_x = quad_half + 0.9
 for r, yc in enumerate(quad_y):
@@ -473,99 +647,111 @@ for net, side in (("QBP", -1), ("QBN", 1)):
     rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[1] + 0.3)
     label("Metal3", net, side * qb_x, track[0] + 0.3)
 
-# bleed: PMOS units in one n-well, gates facing on a shared VBP bus, drains out to the CP/CN tracks
-bleed_a, bleed_b = checkerboard(BLEED_COUNT, "CP", "CN")
+# bleed: one row of PMOS units in one n-well, drains down to the channel, gates up on the VBP bus
 finger = BLEED_W / BLEED_FINGERS
-edge = c_track["CN"][1] + 0.5 + finger
-bleed_row0 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_a, 0.0, edge, True, BLEED_DRAIN_CONTACTS,
-                     BLEED_SOURCE_CONTACTS)
+edge = c_track["CN"].top + 0.3 + finger
+bleed = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_units, 0.0, edge, True, BLEED_DRAIN_CONTACTS,
+                BLEED_SOURCE_CONTACTS)
+bleed_x = bleed["x2"]
 vbp = (edge + GATE_BAR[1] + 0.3, edge + GATE_BAR[1] + 0.7)
-bleed_row1 = mos_row("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_b, 0.0, vbp[1] + 0.3 + GATE_BAR[1], False,
-                     BLEED_DRAIN_CONTACTS, BLEED_SOURCE_CONTACTS)
-bleed_rows = [bleed_row0, bleed_row1]
-bleed_x = bleed_row0["x2"]
-c2_track = {"CP": (bleed_row1["y_drain"] + 0.5, bleed_row1["y_drain"] + 0.8)}
-c2_track["CN"] = (c2_track["CP"][1] + TRACK_SPACE, c2_track["CP"][1] + TRACK_SPACE + 0.3)
-c2_level = {"CP": 4, "CN": 2}
-for row, tracks, levels in ((bleed_row0, c_track, c_level), (bleed_row1, c2_track, c2_level)):
-    for gate in row["gates"]:
-        gate["net"] = "VBP"
-    taps(row["gates"], row["gates"][0]["y"], {"VBP": vbp})
-    row["stubs"] = drain_bars(row, tracks, levels)
-    row["vdd_band"] = local(row, 0.3, row["reach"]["source"] - 0.2)
-    band(row, "VDD", *row["vdd_band"])
+for gate in bleed["gates"]:
+    gate["net"] = "VBP"
+taps(bleed["gates"], bleed["gates"][0]["y"], {"VBP": vbp})
 rect("Metal2", -bleed_x, vbp[0], bleed_x, vbp[1])
 label("Metal2", "VBP", 0.0, (vbp[0] + vbp[1]) / 2)
+bleed["vdd_band"] = local(bleed, 0.05, bleed["reach"]["source"] - 0.1)
+band(bleed, "VDD", *bleed["vdd_band"], ma=BLEED_UNIT_MA / 2, along=len(bleed_units) * BLEED_UNIT_MA / 2)
+slots = drain_bars(bleed, c_track, c_level, BLEED_UNIT_MA, land=False, shifts=shifts)
+assert all(abs(a - b[0]) < 1e-6 for a, b in zip(slots, bleed_at)), "the channel currents assumed other bleed stubs"
 
-# n-well with a tap strip at each side; the VDD bands run out to them on Metal2
+# n-well with a tap strip at each side; the VDD band runs out to them and leaves at both sides
 tap_x = (bleed_x + 1.6, bleed_x + 2.6)
-well = (bleed_row0["y_drain"] - 0.5, bleed_row1["y_drain"] + 0.5)
+well = (bleed["y_drain"] - 0.5, edge + 0.5)
 rect("NWell", -tap_x[1] - 0.4, well[0], tap_x[1] + 0.4, well[1])
 for side in (-1, 1):
     strip(side * tap_x[0], well[0] + 0.4, side * tap_x[1], well[1] - 0.4)
-    for row in bleed_rows:
-        rect("Metal2", side * bleed_x, row["vdd_band"][0], side * tap_x[1], row["vdd_band"][1])
-        stack(side * tap_x[0], row["vdd_band"][0], side * tap_x[1], row["vdd_band"][1], 1, 2)
-label("Metal1", "VDD", tap_x[1] - 0.5, well[0] + 0.9)
+    rect("Metal2", side * bleed_x, bleed["vdd_band"][0], side * tap_x[1], bleed["vdd_band"][1])
+    stack(side * tap_x[0], bleed["vdd_band"][0], side * tap_x[1], bleed["vdd_band"][1], 1, 2)
+    label("Metal2", "VDD", side * (tap_x[1] - 0.5), sum(bleed["vdd_band"]) / 2)
 
-# R_L: one row of segments with dummy ends, CP/CN ends down to the channel above the bleed and
-# TP/TN ends up to their buses
+# R_L: one row of segments over the bleed units, with a dummy at each end. Each CP/CN end drops on
+# Metal3 over its bleed unit to the channel, where it lands with the unit's own stub; the TP/TN ends
+# go up to their buses.
 seg_w = LOAD_W / LOAD_SEGMENTS
+seg_pitch = (slots[-1] - shifts[-1] - slots[0] + shifts[0]) / (len(slots) - 1)
+assert LOAD_PATTERN == BLEED_PATTERN, "each R_L segment sits over a bleed unit of its side"
 load = pcell("rppd", w="%gu" % seg_w, l="%gu" % LOAD_L, b=0)
 load_row = ["dummy"] + centroid_row(LOAD_PATTERN, "P", "N") + ["dummy"]
-seg_pitch = seg_w + 1.2
-load_half = len(load_row) * seg_pitch / 2
-load_y = c2_track["CN"][1] + 0.5 + 0.43
-t_bus = {"TP": (load_y + LOAD_L + 0.8, load_y + LOAD_L + 1.2)}
-t_bus["TN"] = (t_bus["TP"][1] + 0.8, t_bus["TP"][1] + 1.2)
+load_x = [slots[0] - shifts[0] + (k - 1) * seg_pitch - seg_w / 2 for k in range(len(load_row))]
+load_y = vbp[1] + 1.8
+end_half = line_width("Metal1", LOAD_SEGMENT_MA) / 2
+strap_half = line_width(METALS[STRAP - 1], LOAD_SEGMENT_MA) / 2
+t_width = line_width("Metal2", LOAD_SEGMENTS * LOAD_SEGMENT_MA)
+t_bus = {"TP": (load_y + LOAD_L + 0.8, load_y + LOAD_L + 0.8 + t_width)}
+t_bus["TN"] = (t_bus["TP"][1] + 0.8, t_bus["TP"][1] + 0.8 + t_width)
+y_top = t_bus["TN"][1] + 1.0
 load_dummies = []
-load_ends = []
 for k, side in enumerate(load_row):
-    x = k * seg_pitch - load_half + 0.6
+    x = load_x[k]
     place(load, x, load_y)
-    bottom, top_end = load_y - 0.28, load_y + LOAD_L + 0.28
+    bottom, top_end = load_y - 0.43, load_y + LOAD_L + 0.28
+    if k + 1 < len(load_row):
+        # the segments stand closer than the kit's silicide-block spacing, so their blocks are joined
+        rect("SalBlock", x + seg_w, load_y, load_x[k + 1], load_y + LOAD_L)
     if side == "dummy":
         edge = x if k == 0 else x + seg_w - 0.3
         rect("Metal1", edge, bottom, edge + 0.3, top_end)
         load_dummies.append((edge + 0.15, load_y + LOAD_L / 2))
         continue
-    taps([{"x": x + seg_w / 2, "net": "T" + side}], top_end, t_bus, half=0.15)
+    xc = slots[k - 1]
+    net = "C" + side
+    taps([{"x": xc, "net": "T" + side}], top_end, t_bus, half=end_half, ma=LOAD_SEGMENT_MA)
 
-    # the CP/CN stub reaches its track through a Metal2 pad, which must clear the bleed's Metal2 stubs
-    spots = [x + seg_w / 2 + sign * step * 0.05 for step in range(int(seg_w * 10)) for sign in (-1, 1)]
-    spot = next(v for v in spots if x + 0.27 <= v <= x + seg_w - 0.27
-                and all(abs(v - other) >= 0.75 for other in bleed_row1["stubs"]))
-    load_ends.append({"y": bottom, "net": "C" + side, "x": spot})
-taps(load_ends, load_y - 0.28, c2_track, half=0.15, level=c2_level)
-y_top = t_bus["TN"][1] + 1.0
+    # CP/CN end: a pad under the contact head, then Metal3 down to the channel, where one stack takes
+    # the strap and the bleed stub below it; the pin slots go on up to Metal5 and the top edge
+    pin = k - 1 in (PIN_SLOT, len(load_row) - 3 - PIN_SLOT)
+    head = (bottom - 0.4, load_y - 0.13)
+    rect("Metal1", xc - 0.4, head[0], xc + 0.4, head[1])
+    stack(xc - 0.4, head[0], xc + 0.4, head[1], 1, 5 if pin else STRAP, LOAD_SEGMENT_MA)
+    track = c_track[net].at(xc)
+    rect(METALS[STRAP - 1], xc - strap_half, track[0], xc + strap_half, head[1])
+    half = max(strap_half, 0.3)
+    channel_landings.append({"net": net, "x": (xc - half, xc + half), "metals": (2, STRAP, c_level[net]),
+                             "ma": [BLEED_UNIT_MA + LOAD_SEGMENT_MA]})
+    if pin:
+        rect("Metal5", xc - 0.2, head[0], xc + 0.2, y_top)
+        label("Metal5", net, xc, y_top - 0.3)
+
+# the channel's via stacks: those of one side that meet are drawn as one, so no two cut arrays
+# overlap. Such a stack carries at most what its feeds (+) or its drains (-) add up to. CP's grow
+# up from its track and CN's down, away from the bleed's drain bars.
+for net in c_level:
+    merged = []
+    for item in sorted((i for i in channel_landings if i["net"] == net), key=lambda i: i["x"]):
+        if merged and item["x"][0] < merged[-1]["x"][1] + 0.3:
+            last = merged[-1]
+            last["x"] = (last["x"][0], max(last["x"][1], item["x"][1]))
+            last["metals"] += item["metals"]
+            last["ma"] += item["ma"]
+        else:
+            merged.append(dict(item))
+    for item in merged:
+        x1, x2 = item["x"]
+        span = [c_track[net].at(x) for x in (x1, (x1 + x2) / 2, x2)]
+        span = (span[0][0], max(top for bottom, top in span))
+        ma = max(sum(m for m in item["ma"] if m > 0), -sum(m for m in item["ma"] if m < 0))
+        landing((x1 + x2) / 2, (x2 - x1) / 2, span, min(item["metals"]), max(item["metals"]), ma, up=net == "CP")
 
 # TP/TN leave at the top from the ends of their buses
-xs = [k * seg_pitch - load_half + 0.6 + seg_w / 2 for k in range(len(load_row))]
+xs = [x + seg_w / 2 for x in load_x]
+t_pin = line_width("Metal3", LOAD_SEGMENTS * LOAD_SEGMENT_MA)
 for net, side in (("TP", -1), ("TN", 1)):
-    bus(t_bus, net, xs[1] - 0.3, xs[-2] + 0.3)
-    x = side * (xs[-2] + 0.3 - 0.2)
-    stack(x - 0.2, t_bus[net][0], x + 0.2, t_bus[net][1], 2, 3)
-    rect("Metal3", x - 0.2, t_bus[net][0], x + 0.2, y_top)
+    bus(t_bus, net, xs[1] - end_half, xs[-2] + end_half)
+    x = side * (xs[-2] + end_half - t_pin / 2)
+    tap_stack(x, t_bus[net], 2, 3, LOAD_SEGMENTS * LOAD_SEGMENT_MA, t_pin / 2)
+    rect("Metal3", x - t_pin / 2, t_bus[net][0], x + t_pin / 2, y_top)
     label("Metal3", net, x, y_top - 0.3)
-
-# CP/CN: one Metal5 riser a side, in a gap of the load row, joins the two channels and leaves at
-# the top
-riser = load_half - 1.2 - seg_pitch - seg_w
-for net, side in (("CP", -1), ("CN", 1)):
-    x = side * riser
-    rect("Metal5", x - 0.2, c_track[net][0] - 0.05, x + 0.2, y_top)
-    for tracks, levels in ((c_track, c_level), (c2_track, c2_level)):
-        tap_stack(x, tracks[net], levels[net], 5)
-    label("Metal5", net, x, y_top - 0.3)
-for tracks, levels, row in ((c_track, c_level, bleed_row0), (c2_track, c2_level, bleed_row1)):
-    for net, side in (("CP", -1), ("CN", 1)):
-        xs = [d["x"] for d in row["drains"] if d["net"] == net] + [side * riser]
-        if tracks is c_track:
-            xs += [u["collector_x"] for u in quad_units if u["collector"] == net]
-        else:
-            xs += [e["x"] for e in load_ends if e["net"] == net]
-        bus(tracks, net, min(xs) - 0.3, max(xs) + 0.3, METALS[levels[net] - 1])
-
+load_half = len(load_row) * seg_pitch / 2
 
 def ring(x1, y1, x2, y2, width):
     # four sides; cuts on the short sides stop short of the corners so no two contacts overlap
@@ -587,6 +773,7 @@ for row in tail_rows:
     rect("Metal2", -half, y1, half, y2)
     for side in (-1, 1):
         stack(side * (half - RING / 2) - 0.3, y1, side * (half - RING / 2) + 0.3, y2, 1, 2)
+        label("Metal2", "VSS", side * (half - RING / 2), (y1 + y2) / 2)
 for yc in quad_y:
     rect("Metal1", -half, yc - 0.2, -quad_half, yc + 0.2)
     rect("Metal1", quad_half, yc - 0.2, half, yc + 0.2)
@@ -595,7 +782,6 @@ for yc in quad_y:
 for x, yc in load_dummies:
     side = 1 if x > 0 else -1
     rect("Metal1", x, yc - 0.3, side * (half - RING / 2), yc + 0.3)
-label("Metal1", "VSS", 0.0, ring_bottom + RING / 2)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
