@@ -29,7 +29,7 @@ PAIR_DRAIN_CONTACTS = 3      # contacts kept at the drain end of each stripe
 BLEED_DRAIN_CONTACTS = 3
 BLEED_SOURCE_CONTACTS = 5    # contacts kept at the gate end of each source stripe
 TRACK_SPACE = 1.0            # between the DP and DN tracks
-STUB_SHIFT = 0.6             # a bleed slot's stub moves this far toward a neighbour of its own side
+STUB_SHIFT = 0.6             # a bleed slot's stub moves this far from a neighbour of the other side
 CHANNEL_SPACE = 0.7          # between the CP and CN tracks
 X_RISERS = 4                 # Metal3 feeds from the tail to the pair sources
 PIN_SLOT = 4                 # the CP pin rises over the R_L segment in this place of the row
@@ -43,7 +43,7 @@ PAIR_UNIT_MA = TAIL_MA * PAIR_UNIT_FINGERS / PAIR_FINGERS / 2
 QUAD_UNIT_MA = TAIL_MA / QUAD_UNITS / 4
 TAIL_UNIT_MA = TAIL_MA / TAIL_COUNT
 
-# electromigration limits of the SG13G2 process specification, section Maximum Current Densities
+# electromigration limits of the SG13G2 Process Specification, section "Maximum Current Densities"
 # (11 years at 105 C): mA for a line up to a width, mA/um beyond it, and mA a cut
 NARROW_LINE = {"Metal1": (0.36, 0.36), "Metal2": (0.3, 0.6), "Metal3": (0.3, 0.6), "Metal4": (0.3, 0.6),
                "Metal5": (0.3, 0.6)}
@@ -551,21 +551,22 @@ quad_y.append(quad_y[0] + QUAD_PITCH[1])
 bleed_units = centroid_row(BLEED_PATTERN, "CP", "CN")
 bleed_at = unit_drains("pmos", BLEED_W, BLEED_L, BLEED_FINGERS, bleed_units, 0.0)
 
-# each slot's stub and strap move away from a neighbour of the other side, toward one of its own
+# a slot's stub and strap move away from a neighbour of the other side when the slot has one on one
+# hand only
 shifts = []
 for k, net in enumerate(bleed_units):
     left = bleed_units[k - 1] if k > 0 else None
     right = bleed_units[k + 1] if k + 1 < len(bleed_units) else None
     shifts.append(STUB_SHIFT * (-1 if right not in (None, net) and left in (None, net) else
-                           1 if left not in (None, net) and right in (None, net) else 0))
+                                1 if left not in (None, net) and right in (None, net) else 0))
 bleed_at = [(x + shift, net) for (x, net), shift in zip(bleed_at, shifts)]
 for x, net in bleed_at:
     under = [u["collector_x"] for u in quad_units if u["collector"] == net]
     assert min(abs(x - k) for k in under) < QUAD_PITCH[0] / 2, "a bleed unit far from the collectors of its side"
 
-# CP/CN channel between the quad and the bleed: CP on Metal2 next to the quad, CN on Metal4 next to
-# the bleed. Each slot's bleed and R_L currents come down right over a collector, so only what they
-# and the collectors below leave unmatched runs along a track.
+# CP/CN channel between the quad and the bleed: CP on Metal2 next to the quad, CN on Metal5 next to
+# the bleed, and the R_L straps on Metal3. Each slot's bleed and R_L currents come down right over a
+# collector, so only what they and the collectors below leave unmatched runs along a track.
 c_level = {"CP": 2, "CN": 5}
 STRAP = 3
 c_points = {net: [(u["collector_x"], -QUAD_UNIT_MA) for u in quad_units if u["collector"] == net]
@@ -752,6 +753,7 @@ for net, side in (("TP", -1), ("TN", 1)):
     rect("Metal3", x - t_pin / 2, t_bus[net][0], x + t_pin / 2, y_top)
     label("Metal3", net, x, y_top - 0.3)
 load_half = len(load_row) * seg_pitch / 2
+
 
 def ring(x1, y1, x2, y2, width):
     # four sides; cuts on the short sides stop short of the corners so no two contacts overlap

@@ -32,26 +32,26 @@ and a mirror network biases everything from a 100 uA reference.
 
 The whole mixer runs its Gilbert core as the extracted layout of `layout/core.py` (Magic, C only),
 and the LO buffer, followers, bias and peaking coils from their schematics, which are never
-drawn. Every figure below is from `signoff run signoff/mixer.toml` at commit d5828c8, so "extracted"
+drawn. Every figure below is from `signoff run signoff/mixer.toml` at commit d0ab984, so "extracted"
 here means that extracted core in the whole mixer. The signoff table labels these figures
 "schematic", which is listed as a tool row in signoff/pending. A row with conditions gives its worst
 value over them at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot | source |
 |---|---|---|---|---|---|---|
-| conversion gain (conv_gain, function_tt at tt) | >= 1.5 dB | 6.83 dB | 7.06 dB | 6.01 dB | 3.04 dB | extracted |
-| input P1dB (ip1db) | >= -18 dBm | -7.7 dBm | -8.0 dBm | -6.5 dBm | -5.1 dBm | extracted |
-| IIP3, two tones 10 MHz apart (iip3) | >= -9 dBm | 4.87 dBm | 4.66 dBm | 6.01 dBm | 7.17 dBm | model, fitted at the corner |
-| IF 3 dB bandwidth, quad steered, -20/27/85 C (if_bw) | >= 6 GHz | 9.18 GHz | 7.46 GHz | 10.96 GHz | 9.98 GHz | extracted |
-| IF peaking, quad steered, -20/27/85 C (if_peaking) | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.046 dB | 0.014 dB | extracted |
-| IF DC offset, mean plus and less 3 sigma, 30 samples (dc_offset) | within 40 mV | -28.3 to 31.9 mV | | | | extracted, mismatch |
+| conversion gain (conv_gain, function_tt at tt) | >= 1.5 dB | 6.89 dB | 7.10 dB | 6.09 dB | 3.13 dB | extracted |
+| input P1dB (ip1db) | >= -18 dBm | -7.7 dBm | -8.0 dBm | -6.5 dBm | -5.2 dBm | extracted |
+| IIP3, two tones 10 MHz apart (iip3) | >= -9 dBm | 4.84 dBm | 4.64 dBm | 5.95 dBm | 7.08 dBm | model, fitted at the corner |
+| IF 3 dB bandwidth, quad steered, -20/27/85 C (if_bw) | >= 6 GHz | 9.30 GHz | 7.55 GHz | 11.05 GHz | 10.07 GHz | extracted |
+| IF peaking, quad steered, -20/27/85 C (if_peaking) | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.065 dB | 0.015 dB | extracted |
+| IF DC offset, mean plus and less 3 sigma, 30 samples (dc_offset) | within 40 mV | -30.7 to 33.5 mV | | | | extracted, mismatch |
 | power (power) | <= 52 mW | 49.7 mW (19.9 mA) | | | | extracted |
 | model gain less transistor gain (model_gain) | within 1 dB | +0.04 dB | +0.03 dB | +0.05 dB | +0.05 dB | model against extracted |
-| quad collector above base, 2.375 V, -20 C (quad_headroom) | >= 0 V | 99 mV | 101 mV | 98 mV | 89 mV | extracted |
+| quad collector above base, 2.375 V, -20 C (quad_headroom) | >= 0 V | 89 mV | 90 mV | 87 mV | 80 mV | extracted |
 | largest lv MOS voltage, 2.625 V, -20/85 C (mos_stress) | <= 1.2 V | 1.06 V | 1.12 V | 1.08 V | 1.08 V | extracted |
-| largest HBT VCE, 2.625 V, -20/85 C (hbt_stress) | <= 1.5 V | 1.40 V | 1.43 V | 1.36 V | 1.34 V | extracted |
+| largest HBT VCE, 2.625 V, -20/85 C (hbt_stress) | <= 1.5 V | 1.39 V | 1.42 V | 1.35 V | 1.33 V | extracted |
 | DSB noise figure, stretch (nf_dsb) | <= 12 dB | 11.5 dB | 11.0 dB | 12.5 dB | 14.3 dB | extracted, .noise estimate |
-| quad headroom, mean less 3 sigma of 30 samples (quad_headroom_mismatch, project row) | >= 0 V | | 56 mV | | | extracted, mismatch |
+| quad headroom, mean less 3 sigma of 30 samples (quad_headroom_mismatch, project row) | >= 0 V | | 38 mV | | | extracted, mismatch |
 
 The pair's least VDS at rated input and 2.375 V, printed beside the stress rows, is 0.46 V at tt,
 0.39 V at ss_cold (VDSAT 0.29 V), 0.54 V at ff_hot and 0.54 V at ss_hot. The noise figure is an
@@ -60,19 +60,20 @@ bench measures at that corner, so the mixer's noise while switching is taken as 
 noise, and the quad's noise during the LO edges is left out. It misses the 12 dB stretch row at
 ff_hot and ss_hot, which gates nothing.
 
-The drawn core alone is judged by `signoff run signoff/core.toml` at commit d5828c8, all from the
+The drawn core alone is judged by `signoff run signoff/core.toml` at commit d0ab984, all from the
 extracted layout:
 
 | row | limit | result |
 |---|---|---|
 | DRC (kit deck) and LVS | zero errors, match | pass |
-| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.70 V/V at worst |
-| wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 15.87 fF and 14.87 fF |
-| wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 10.64 fF and 11.24 fF |
-| area (core.area_um2) | reported only | 2959 um2 (36.5 um x 79.9 um) |
+| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.74 V/V at worst |
+| wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 14.69 fF and 14.85 fF |
+| wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 11.50 fF and 11.79 fF |
+| area (core.area_um2) | reported only | 2949 um2 (36.9 um x 80.0 um) |
 
-The wiring rows of CP, DP and DN are missed after three recorded attempts and stay open (failure
-note "Wiring capacitance of the drawn core over budget"). The page "Drawn Gilbert core" describes
+The wiring is sized for the kit's current-density limits, which our sign-off does not check, so
+the layout script asserts them itself. The wiring rows of DP and DN are missed after five recorded
+attempts and stay open (failure note "Wiring capacitance of the drawn core over budget"). The page "Drawn Gilbert core" describes
 the floorplan and matching, with its picture. The corner crossings, the 200-sample offset run, the
 design review and the notes on each design failure are in doc/, each under its own title.
 
@@ -81,7 +82,7 @@ runs on the extracted core and compared with the whole mixer's conversion bench 
 "Verilog-A model"). The datasheet ("asapeak-mixer datasheet") gathers every row at every corner with the
 plots of `make datasheet`.
 
-What is still open, with its reason, is listed in signoff/pending: the three wiring rows, the
+What is still open, with its reason, is listed in signoff/pending: the DP and DN wiring rows, the
 noise stretch row, the RF pair's density, and signoff's netlist label. The pair runs at 0.10 mA/um rather than at its peak-fT density, because
 the kit's NMOS reaches that peak only above the 1.2 V stress limit (the device figures page,
 section "RF pair").

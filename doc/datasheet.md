@@ -146,7 +146,7 @@ reasons in signoff/pending:
 | item | best figure | reason |
 |---|---|---|
 | DSB noise figure, stretch row (12 dB) | 14.3 dB at ss_hot, 12.5 dB at ff_hot (estimate) | gates nothing |
-| wiring capacitance of the drawn core | CP 15.87 fF (15 fF), DP 10.64 fF and DN 11.24 fF (10 fF) | three recorded attempts, failure note "Wiring capacitance of the drawn core over budget" |
+| wiring capacitance of the drawn core on DP and DN | DP 11.50 fF and DN 11.79 fF (10 fF) | five recorded attempts, the last two with the wiring sized for the kit's current-density limits, failure note "Wiring capacitance of the drawn core over budget" |
 | RF pair at its peak-fT density | 0.10 mA/um against 0.34 mA/um | at 0.34 mA/um VGS is 1.21 V, over the 1.2 V stress limit; three recorded attempts |
 | signoff's netlist label | | the tool labels the whole-mixer figures "schematic" though the core is extracted |
 

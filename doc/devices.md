@@ -57,9 +57,9 @@ follower is Nx = 8 at 3.5 mA, which gives 0.795 with 22 fF (blk_ef_out, tt).
 The first circuit ran the bleed at k = 0.35 (five 8/0.3 um units a side, 1.42 mA) and R_L at
 177 ohm. Its VDSAT of 0.44 V was too close to the 0.47 V across it, so it loaded R_L from the
 edge of triode (failure note "Conversion gain at ss_hot"). The bleed is now four units of
-`sg13_lv_pmos w=28u l=0.3u ng=8` a side at 2.1 mA, so k = 2.1 / 4 = 0.5, at half the current
+`sg13_lv_pmos w=28u l=0.3u` a side at 2.1 mA, so k = 2.1 / 4 = 0.5, at half the current
 density of the old units and a VDSAT of 0.32 V. R_L is 243 ohm of rppd, in series with the
-7.4 ohm of the peaking coil, and V_L stays near 0.47 V. The VBP master and the PMOS mirrors
+7.4 ohm of the peaking coil, and V_L stays near 0.48 V. The VBP master and the PMOS mirrors
 that copy it were widened with the bleed, so they keep its density.
 
 ## D_LO

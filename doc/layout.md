@@ -16,17 +16,19 @@ quad bases from the sides, and CP, CN, TP and TN leave at the top. From the bott
 | block | what is placed | routing |
 |---|---|---|
 | termination | the 210 fF MIM on the axis, a 50 ohm rppd on each side of it under the RF pins | VCM_RF joins both resistors and the MIM top plate on Metal2; the MIM bottom plate drops to the VSS ring |
-| tail | 16 units in two rows of eight, sources abutted, symmetric about the axis | VTAIL bus under each row, joined on Metal3 at the left; VSS and X on Metal2 over the active; X rises on Metal3 to the pair |
-| RF pair | one row of 20 units of two fingers, a dummy at each end, gates down | RFP/RFN buses on Metal2 under the row, fed on Metal3 from the pins; drains up to the DP track (Metal3) and the DN track (Metal2) |
-| quad | 8 npn13G2 units in two rows of four on shared substrate rings | emitters down to the DP/DN tracks, collectors up on Metal4 to channel 1, bases to two Metal2 tracks a row |
-| channel 1 | CP track on Metal2, CN track on Metal4 | quad collectors from below, lower bleed row from above |
-| bleed | 8 PMOS units of eight fingers in two rows of four, one n-well with a tap strip at each side | gates face each other on one VBP bus; drains face out, the lower row to channel 1 and the upper row to channel 2; VDD on Metal2 bands to the tap strips |
-| channel 2 | CP track on Metal4, CN track on Metal2 | upper bleed row from below, load from above |
-| load | R_L as eight 2 um rppd segments in one row, a dummy segment at each end | CP/CN ends down to channel 2, TP/TN ends up to their Metal2 buses |
+| tail | 16 units in two rows of eight, sources abutted, symmetric about the axis | VTAIL bus under each row, joined on Metal3 at the left; VSS and X on Metal2 bands over the active; four Metal3 risers carry X up to the pair |
+| RF pair | one row of 20 units of two fingers, a dummy at each end, gates down | RFP/RFN buses on Metal2 under the row, fed on Metal3 from the pins; the DP track (Metal3) lies over the drain ends and the DN track (Metal2) just above |
+| quad | 8 npn13G2 units in two rows of four on shared substrate rings | the two units of a column share an emitter net, so the upper emitter drops onto the lower one on Metal5 and the lower one takes both down to its track on Metal3; collectors up on Metal4; bases to two Metal2 tracks a row |
+| channel | CP track on Metal2 next to the quad, CN track on Metal5 0.7 um above it | collectors from below, bleed stubs and R_L straps from above |
+| bleed | 8 PMOS units of four 7 um fingers in one row, one n-well with a tap strip at each side | drains down to the channel, gates up to the VBP bus; VDD on a Metal2 band out to the tap strips |
+| load | R_L as eight 2 um rppd segments in one row, each over a bleed unit of its side, a dummy segment at each end | CP/CN ends down on Metal3 over the bleed to the channel, TP/TN ends up to their Metal2 buses |
 
-One Metal5 riser a side (CP at x = -9.6 um, CN at +9.6 um) runs from channel 1 through channel 2
-to the top edge, in a gap of the load row. A p-tap ring on Metal1 (VSS) surrounds the cell, the
-npn rings are contacted and tied to it, and the load dummies are tied to it on Metal1.
+Each quad collector has a bleed unit and an R_L segment of its own side right above it, and
+together they give about the current the unit draws. The channel tracks therefore carry only what
+a slot leaves unmatched, and none of the CP/CN current has to travel along the cell. CP and CN
+leave at the top on a Metal5 riser over the R_L segment in place 4 and 3 of the row (x = +1.36 and
+-1.36 um). A p-tap ring on Metal1 (VSS) surrounds the cell, the npn rings are contacted and tied
+to it, and the load dummies are tied to it on Metal1.
 
 | port | metal | where |
 |---|---|---|
@@ -37,104 +39,134 @@ npn rings are contacted and tied to it, and the load dummies are tied to it on M
 | VCM_RF | Metal2 | above the MIM |
 | VTAIL | Metal3 | left of the tail |
 | VBP | Metal2 | on the VBP bus at the axis |
-| VDD | Metal1 | right tap strip of the n-well |
-| VSS | Metal1 | ring, bottom edge |
+| VDD | Metal2 | both ends of the bleed's VDD band |
+| VSS | Metal2 | both ends of each tail row's VSS band |
 
 ## Matching
 
-The pair and the load each sit in one row. A row pattern must do two things: the mirror about the
-axis must exchange the two sides, and both sides must have the same centroid. The pair's pattern
-(PAIR_PATTERN) is `PNPNPNNPNN PPNPPNPNPN`. Position k and position 19 - k always hold opposite
-sides, so the mirror exchanges P and N, and the P positions add up to 95, which puts their centroid
-at 9.5, the centre of the row, like that of the N positions. Runs are at most two long. The load
-uses `NPPNPNNP` (LOAD_PATTERN) in the same way. Not every count has such a pattern: an odd count
-a side has none, and neither has a count of two, which is why R_L is drawn as four 2 um segments a
-side and the pair keeps units of two fingers (ten a side).
+The pair, the bleed and the load each sit in one row. A row pattern must do two things: the
+mirror about the axis must exchange the two sides, and both sides must have the same centroid.
+The pair's pattern (PAIR_PATTERN) is `PNPNPNNPNN PPNPPNPNPN`. Position k and position 19 - k
+always hold opposite sides, so the mirror exchanges P and N, and the P positions add up to 95,
+which puts their centroid at 9.5, the centre of the row, like that of the N positions. Runs are at
+most two long. The bleed and the load use `NPPNPNNP` (BLEED_PATTERN and LOAD_PATTERN) in the same
+way, and the script checks that the two are equal, because each segment sits over a bleed unit of
+its side. Not every count has such a pattern: an odd count a side has none, and neither has a
+count of two, which is why R_L is drawn as four 2 um segments a side and the pair keeps units of
+two fingers (ten a side). The tail's two rows are symmetric about the axis.
 
-The bleed is a checkerboard of two rows of four, row 0 being CP CN CP CN and row 1 its
-complement, so each side takes both diagonals of the array and the mirror exchanges the sides.
-The tail's two rows are symmetric about the axis.
+The quad's lower row is q1 q3 q2 q4 and its upper row is q2 q4 q1 q3. The two units of a column
+then share an emitter net, and each switching pair (q1 with q2 on DP, q3 with q4 on DN) is
+cross-coupled over two columns (0 and 2, or 1 and 3), so the two switches of a pair share their
+centroid. The mirror maps q1 to q4 and q2 to q3, under which CP, CN, DP and DN swap while QBP and
+QBN keep their place. That is the only mirror a Gilbert quad admits, because each switch ties one
+RF side, one LO side and one IF side together, so each base net runs as a full-width track in
+both rows. The centroids of the two switching pairs lie one column apart. The offset and the LO
+feedthrough come from the mismatch between the two switches of a pair, so a linear gradient across
+the quad leaves both pairs balanced.
 
-The quad's lower row is q1 q2 q3 q4 and its upper row is q4 q3 q2 q1, so each switch's two units
-lie on a diagonal and the mirror maps q1 to q4 and q2 to q3. Under this mirror CP, CN, DP and DN
-swap while QBP and QBN keep their place, which is the only mirror a Gilbert quad admits, because
-each switch ties one RF side, one LO side and one IF side together. Each base net therefore runs
-as a full-width track in both rows. The upper row's emitter straps pass the lower device 2 um
-outboard of its centre, and the lower row's collector straps pass the upper device 2 um inboard,
-so no emitter strap runs under a collector strap. Each of DP, DN, CP and CN gets two short and two
-long straps of the same lengths, apart from the 1.3 um between the two tracks they land on.
+A lower unit's collector passes the upper device at the edge of its column, on the side that puts
+the eight collectors in the order of the bleed and the load above them. Where two lower
+collectors of one side meet on a column edge they share one strap. Every emitter column and every
+collector strap has its mirror image on the other net.
+
+## Current density
+
+Every wire that carries DC is sized for the limits of the SG13G2 Process Specification (section
+"Maximum Current Densities", 11 years at 105 C): 0.6 mA for a Metal2 to Metal5 line up to 0.3 um
+wide and 2 mA/um beyond, 0.36 mA and 1 mA/um for Metal1, 0.4 mA a via and 0.3 mA a contact. The
+script names the currents it sizes for at the top (TAIL_MA, BLEED_UNIT_MA, LOAD_SEGMENT_MA, and
+the pair, quad and tail unit currents derived from the tail), about 10% over the largest of the
+schematic's operating points at the four corners. `line_width` turns a current into the narrowest
+line of a metal, every via stack asserts that its cuts carry its current, and every band asserts
+its height. Our sign-off does not check current density, so these assertions are the check.
+
+A track that is fed and drained at several points (`Track`) is stepped, each stretch as wide as the
+current along it, from the points' currents. The widest wires are the X risers (1.13 um of Metal3,
+2.25 mA each), the quad's emitter straps (1.13 um of Metal3 for the two units of a column), the
+shared collector straps (1.13 um of Metal4) and the TP/TN buses (1.2 um of Metal2). The layouts
+of the earlier attempts ran their risers and tracks at several times these limits, and the
+failure note "Wiring capacitance of the drawn core over budget" tells how the floorplan was
+reworked to carry the currents within the budget.
 
 ## IF and emitter wiring
 
 The drawn wiring on CP, CN, DP and DN is what the budget limits, and in Magic's model a narrow wire
 costs 60 to 90 aF/um whatever its width, most of it fringe, so the floorplan keeps these nets
-short. The quad's collectors meet the lower bleed row in channel 1, right above the quad, and its
-emitters meet the pair drains on two tracks right under it. Where a stub to the far track crosses
-the near one, the two tracks lie on different metals, and channels 1 and 2 swap the metals so that
-CP and CN see the same mix. A load segment's CP/CN stub lands away from the bleed's Metal2 stubs
-that pass through channel 2 (the script picks the spot).
+short. The quad's collectors, the bleed drains and the R_L straps all meet in one channel right
+above the quad, and the emitters meet the pair drains on two tracks right under it. Where a stub
+to the far track crosses the near one, the two tracks lie on different metals. In a bleed slot
+with a neighbour of the other side on one hand only (or at an end of the row), the drain stub and
+the R_L strap move 0.6 um (STUB_SHIFT) away from that neighbour. Via stacks of one net that would meet in the
+channel are drawn as one. The quad's top substrate ring, right under the channel, has no Metal1.
+
+The DP track lies over the contacted end of the pair's drains, so a DP drain goes straight up into
+it, while the DN drains pass under it on Metal1 to the DN track.
 
 The pair and the bleed use copies of the kit's PCell with part of their contacts taken out. The
 PCell contacts every source and drain over the whole finger, which puts each drain stripe 0.35 to
 0.52 um from two source stripes along its full length. In our copies the drain stripes keep their
-contacts at the far end of the finger only (three in the pair, two in the bleed), and the source
-stripes keep those at the gate end (all the others in the pair, three in the bleed). The source
+contacts at the far end of the finger only (three in the pair and in the bleed), and the source
+stripes keep those at the gate end (all the others in the pair, five in the bleed). The source
 bands run over the source part only. The active, poly and implants are the PCell's own, so LVS
-sees the same devices. A pair drain contact carries about 0.13 mA and a bleed drain contact about
-0.07 mA. Current density is not checked by our sign-off.
+sees the same devices.
 
 ## Changing sizes
 
 Every group's size and count is a named value at the top of the script (PAIR_W, PAIR_PATTERN,
-TAIL_COUNT, QUAD_UNITS, LOAD_W, LOAD_SEGMENTS, LOAD_PATTERN, BLEED_W, BLEED_COUNT, the contact
-counts and TRACK_SPACE), and the placement is computed from the PCells the script gets back.
-QUAD_UNITS must stay even, every MOS unit needs an even finger count (the units abut on shared
-sources), each pattern needs one letter a unit and the two properties above, and LOAD_SEGMENTS
-must divide LOAD_W into widths the PCell accepts. The script stops with an assertion where a
-change breaks one of these.
+TAIL_COUNT, QUAD_UNITS, LOAD_W, LOAD_SEGMENTS, LOAD_PATTERN, BLEED_W, BLEED_PATTERN, the contact
+counts, TRACK_SPACE, CHANNEL_SPACE, STUB_SHIFT, PIN_SLOT and the sizing currents), and the
+placement is computed from the PCells the script gets back. QUAD_UNITS must stay even, every MOS
+unit needs an even finger count (the units abut on shared sources), each pattern needs one letter
+a unit and the two properties above, the bleed needs one unit for each quad unit, and
+LOAD_SEGMENTS must divide LOAD_W into widths the PCell accepts. The script stops with an assertion
+where a change breaks one of these or a current limit.
 
 ## Results
 
 Every figure in this table is from the extracted layout (Magic, C only), from `signoff run
-signoff/core.toml` at commit 32ad976 (the wiring and the area are unchanged since commit e2e7ae0).
+signoff/core.toml` at commit d0ab984.
 
 | figure | value | limit |
 |---|---|---|
-| area (core.area_um2) | 2959 um2 (36.5 um x 79.9 um) | reported only |
-| wiring capacitance on CP (row wiring_cp) | 15.87 fF | at most 15 fF, missed |
-| wiring capacitance on CN (row wiring_cn) | 14.87 fF | at most 15 fF |
-| wiring capacitance on DP (row wiring_dp) | 10.64 fF | at most 10 fF, missed |
-| wiring capacitance on DN (row wiring_dn) | 11.24 fF | at most 10 fF, missed |
-| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.12 V/V at tt, 4.40 at ss_cold, 3.70 at ff_hot | at least 2.0 V/V |
+| area (core.area_um2) | 2949 um2 (36.9 um x 80.0 um) | reported only |
+| wiring capacitance on CP (row wiring_cp) | 14.69 fF | at most 15 fF |
+| wiring capacitance on CN (row wiring_cn) | 14.85 fF | at most 15 fF |
+| wiring capacitance on DP (row wiring_dp) | 11.50 fF | at most 10 fF, missed |
+| wiring capacitance on DN (row wiring_dn) | 11.79 fF | at most 10 fF, missed |
+| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.15 V/V at tt, 4.42 at ss_cold, 3.74 at ff_hot | at least 2.0 V/V |
 
-The schematic gives 4.21 V/V of steered gain at tt (`signoff sim signoff/core.toml core_gain
---corner tt --schematic` at the same commit). The wiring figure is every capacitor of the extracted core with one
-plate on the net, to ground and to other nets alike (benches/post/wiring.tcl). Three attempts to
-bring all four within budget are recorded in the failure note "Wiring capacitance of the drawn core
-over budget", which lists what is left.
+The wiring figure is every capacitor of the extracted core with one plate on the net, to ground
+and to other nets alike (benches/post/wiring.tcl). Five attempts to bring all four within budget
+are recorded in the failure note "Wiring capacitance of the drawn core over budget", which lists
+what is left on DP and DN.
 
 The whole mixer runs the extracted core in place of gm_stage, quad and if_load. The next table
 compares it with the schematic core, which has no wire loads of its own since the core is drawn.
-The extracted figures are from `signoff run signoff/mixer.toml` at commit 4091eaf, the schematic
+The extracted figures are from `signoff run signoff/mixer.toml` at commit d0ab984, the schematic
 ones from `signoff sim signoff/mixer.toml conversion ifbw --corner C --schematic` at the same
 commit. The bandwidth is the worst over -20, 27 and 85 C, which is 85 C at every corner.
 
 | corner | conversion gain, extracted | schematic | IF bandwidth, extracted | schematic | IF peaking, extracted |
 |---|---|---|---|---|---|
-| tt | 6.83 dB | 7.15 dB | 9.18 GHz | 10.28 GHz | 0.013 dB |
-| ss_cold | 7.06 dB | 7.51 dB | 7.46 GHz | 8.48 GHz | 0.011 dB |
-| ff_hot | 6.01 dB | 6.27 dB | 10.96 GHz | 12.09 GHz | 0.046 dB |
-| ss_hot | 3.04 dB | 3.69 dB | 9.98 GHz | 11.00 GHz | 0.014 dB |
+| tt | 6.89 dB | 7.20 dB | 9.30 GHz | 10.14 GHz | 0.013 dB |
+| ss_cold | 7.10 dB | 7.54 dB | 7.55 GHz | 8.34 GHz | 0.011 dB |
+| ff_hot | 6.09 dB | 6.35 dB | 11.05 GHz | 11.96 GHz | 0.065 dB |
+| ss_hot | 3.13 dB | 3.77 dB | 10.07 GHz | 10.87 GHz | 0.015 dB |
 
 The rows conv_gain (at least 1.5 dB), if_bw (at least 6 GHz) and if_peaking (at most 1.5 dB) hold
-at every corner on the extracted core. The drawn wiring costs 0.3 to 0.65 dB of gain, the most at
-ss_hot, and 1 to 1.1 GHz of bandwidth.
+at every corner on the extracted core. The drawn wiring costs 0.26 to 0.64 dB of gain, the most at
+ss_hot, and 0.8 to 0.9 GHz of bandwidth.
 
-The same run gives, on the extracted core, a least quad VCB of 89 mV (ss_hot) to 101 mV
-(ss_cold) at 2.375 V and -20 C, 56 mV for the mean less three sigma of 30 samples at ss_cold, a
-largest lv MOS voltage of 1.12 V and a largest HBT VCE of 1.43 V (both at ss_cold, 2.625 V). The
-operating point (dc_point) reads the tail node as the core-level net X, whose name the extraction
-keeps.
+The same run gives, on the extracted core, a least quad VCB of 80 mV (ss_hot) to 90 mV
+(ss_cold) at 2.375 V and -20 C, 38 mV for the mean less three sigma of 30 samples at ss_cold, a
+largest lv MOS voltage of 1.12 V and a largest HBT VCE of 1.42 V (both at ss_cold, 2.625 V). The
+headroom is about 10 mV less than with the bleed drawn as eight 3.5 um fingers a unit (commit
+d5828c8). The bleed mirrors a VBP master of 4 um fingers, and units of four 7 um fingers take
+about 2% less current than units of eight 3.5 um ones, so R_L takes more and V_L rises by 11 mV, to
+0.487 V at tt (`signoff sim signoff/mixer.toml dc_point --corner tt --schematic` at commit d0ab984
+with either finger count in if_load.sp). The operating point (dc_point) reads the tail node as the
+core-level net X, whose name the extraction keeps.
 
 ## Kit traps and how the script handles them
 
@@ -152,3 +184,11 @@ keeps.
   simulation.
 - Magic gives every rppd body its own net (net_X_Y in the extracted netlist), so the couplings to
   the R_L bodies (about 0.6 fF on CP and on CN) are counted in the wiring figures.
+- The rppd PCell draws its silicide block 0.2 um beyond the body, and two blocks must be 0.42 um
+  apart. The R_L segments stand 0.72 um apart to sit over the bleed units, so the script fills the
+  gaps with silicide block and the blocks join.
+- A cut array centred on an off-grid point came out with cuts of 0.185 or 0.195 um, which the DRC
+  refuses, so every array is snapped to the 5 nm grid.
+- Two via stacks of one net that overlap put cut on cut, which the DRC also refuses, so the
+  channel's stacks are merged first, and a pair drain's pad beside an emitter strap is joined to it
+  instead of leaving a notch.

@@ -50,14 +50,64 @@ three source contacts at the gate end with a narrow VDD band and two drain conta
 CP to VDD from 4.5 to 2.1 fF. The upper quad row's emitter straps run on Metal4, one metal further
 from the lower row's base tracks and emitter straps.
 
-**Left over:** CN meets its budget, while CP is 0.87 fF over, DP 0.64 fF and DN 1.24 fF. In
-attempt 3 the largest parts are CP to VSS 7.2 fF (the 25 um riser, two tracks of about 20 um
-and the quad straps over the substrate), to CN 2.8 fF, to VDD 2.1 fF and to VBP 1.1 fF, and DN to VSS 4.1 fF,
-to DP 2.0 fF, to QBN 1.3 fF and to X 1.0 fF. About 2.5 fF of each emitter net sits inside the
-kit's cells: the npn13G2 cell's own emitter metal beside its base and collector, and the pair's
-drain stripes beside their gates. The riser above the second channel only carries CP to its pin
-at the top edge, where the floorplan puts the IF outputs. The pair keeps three drain contacts,
-about 0.13 mA each, and fewer were not tried because current density is not checked here.
+**After attempt 3:** CN met its budget, while CP was 0.87 fF over, DP 0.64 fF and DN 1.24 fF.
+The largest parts were CP to VSS 7.2 fF (a 25 um riser, two tracks of about 20 um and the quad
+straps over the substrate), to CN 2.8 fF, to VDD 2.1 fF and to VBP 1.1 fF, and DN to VSS 4.1 fF,
+to DP 2.0 fF, to QBN 1.3 fF and to X 1.0 fF.
+
+## Current density
+
+**Seen:** the layout of attempt 3 ran its wiring far over the current limits of the SG13G2 Process
+Specification (section "Maximum Current Densities": 0.6 mA for a Metal2 to Metal5 line up to
+0.3 um wide and 2 mA/um beyond, 0.36 mA for Metal1 up to 0.36 um, 0.4 mA a via, for 11 years at
+105 C). The CP and CN risers (0.4 um of Metal5) brought about 3 mA each from R_L and the upper
+bleed row down to the collectors, and the channel tracks carried most of it along the cell on
+0.3 um. The two X risers (0.6 um of Metal3) carried 4 mA each, the DP and DN tracks (0.3 um) up
+to about 1.2 mA, the quad's emitter and collector straps (0.3 um) 1 mA each through single vias,
+and the pair's drain stubs (0.26 um of Metal1) 0.4 mA. These currents were read from the layout
+and the schematic's operating point, not from a check, since our sign-off does not check current
+density.
+
+**Cause:** the floorplan gathered each IF node's current in one place (the riser) and the wire
+widths were chosen for capacitance alone.
+
+**Fix:** layout/core.py now sizes every DC path from named currents (the largest of the schematic's
+operating points at the four corners, plus about 10%) and the kit's limits, and asserts the cut
+count of every via stack. Two more attempts followed, each measured on the extracted layout.
+
+| # | commit | change | CP (fF) | CN (fF) | DP (fF) | DN (fF) |
+|---|---|---|---|---|---|---|
+| 4 | none | the floorplan of attempt 3 with every wire sized for its current, tracks stepped with the current along them | 19.27 | 19.17 | 12.38 | 11.85 |
+| 5 | d0ab984 | one bleed row and the R_L row over the collectors, one channel, quad columns on one emitter net | 14.69 | 14.85 | 11.50 | 11.79 |
+
+Attempt 4 was measured with `signoff run signoff/core.toml` on a working tree that was not
+committed (DRC clean, LVS matched), and its script was not kept. Sizing the old floorplan for its
+currents cost 3.4 to 4.3 fF on CP and CN, most of it in the 1.8 um riser, the wide channel tracks
+and the riser crossing the other net's track.
+
+Attempt 5 (`signoff run signoff/core.toml` at commit d0ab984) redrew the top of the core so that
+little DC current travels along it. The bleed became one row of eight units of four 7 um fingers,
+as wide as the quad, and R_L one row of segments over it, in the same centroid pattern. A lower
+quad unit's collector passes its upper neighbour at the edge of its column, on the side that puts
+the eight collectors in the same order, so each collector has a bleed unit and an R_L segment of
+its side right above it. The R_L straps come down on Metal3 over the bleed, and the channel tracks
+only carry what a slot leaves unmatched, so they stay narrow and the second channel and the riser
+are gone. The quad was rearranged so that the two units of a column share an emitter net, and the
+upper emitter drops onto the lower one instead of running past it. Where two lower collectors of
+one side meet on a column edge they share one strap. Smaller parts came from the extractions of
+the working tree on the way: the pads under the R_L contact heads cut to 0.8 um (about 1.3 fF on
+each IF node), the slot stubs moved 0.6 um toward their own side (0.3 fF), no Metal1 on the quad's
+top substrate ring (0.2 fF) and smaller collector stacks (0.2 fF). The CN track moved to Metal5,
+0.7 um above the CP track, which evened out CP and CN.
+
+**Left over:** CP and CN meet the budget with 0.31 and 0.15 fF to spare. DP is 1.50 fF over and DN
+1.79 fF, about 0.9 and 0.5 fF more than with the narrow wiring of attempt 3. In attempt 5 the
+largest parts are DP to VSS 2.9 fF, to DN 2.5 fF, to X 2.1 fF and to the quad's bases and
+collectors 3.3 fF, and DN to VSS 3.9 fF, to DP 2.5 fF, to QBN 1.3 fF and to X 1.2 fF. The
+couplings to the bases and collectors sit mostly in and next to the npn13G2 cells: the cell's own
+emitter pad beside its base and collector strips, and the emitter stacks that the current needs.
+DP to X comes from the DP track over the drain ends, next to the pair's source band. The pair
+keeps three drain contacts, 0.15 mA each.
 
 Magic gives every rppd body its own net (net_X_Y in the extracted netlist). The couplings to the
 R_L bodies, about 0.6 fF on CP and CN, are counted in the figures.
