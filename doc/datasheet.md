@@ -56,26 +56,26 @@ listed as open. Rows judged on the model use the model fitted at that corner fro
 the extracted core.
 
 <!-- rows mixer: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/mixer.toml` at commit d5828c8 (verdict: PASS). At a corner
+From `signoff run signoff/mixer.toml` at commit f3e1a93 (verdict: PASS). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: Whole mixer downconverts at the typical corner: conversion gain (transistors, transient) | at least 1.5 | dB | 6.832 | - | - | - | met | transistors (extracted core) |
-| conv_gain: Conversion gain, terminated RF input to the 100 ohm IF load, extracted core, every corner (transistors) | at least 1.5 | dB | 6.832 | 7.058 | 6.005 | 3.044 | met | transistors (extracted core) |
-| ip1db: Input 1-dB compression point, every corner (transistors) | at least -18 | dBm | -7.659 | -7.981 | -6.49 | -5.126 | met | transistors (extracted core) |
-| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 4.875 | 4.657 | 6.013 | 7.172 | met | model (fitted from block runs on the extracted core) |
-| if_bw: IF 3-dB bandwidth, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at least 6 | GHz | 9.179 (temp=85) | 7.458 (temp=85) | 10.96 (temp=85) | 9.977 (temp=85) | met | transistors (extracted core) |
-| if_peaking: IF response peaking, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at most 1.5 | dB | 0.01301 (temp=-20) | 0.01087 (temp=-20) | 0.04632 (temp=-20) | 0.01416 (temp=-20) | met | transistors (extracted core) |
-| dc_offset: Differential IF DC offset, mean plus three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -28.32 to 31.91 (3sigma of 30 samples) | - | - | - | met | transistors (extracted core) |
+| function_tt: Whole mixer downconverts at the typical corner: conversion gain (transistors, transient) | at least 1.5 | dB | 6.892 | - | - | - | met | transistors (extracted core) |
+| conv_gain: Conversion gain, terminated RF input to the 100 ohm IF load, extracted core, every corner (transistors) | at least 1.5 | dB | 6.892 | 7.098 | 6.092 | 3.128 | met | transistors (extracted core) |
+| ip1db: Input 1-dB compression point, every corner (transistors) | at least -18 | dBm | -7.663 | -7.981 | -6.523 | -5.162 | met | transistors (extracted core) |
+| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 4.842 | 4.639 | 5.952 | 7.078 | met | model (fitted from block runs on the extracted core) |
+| if_bw: IF 3-dB bandwidth, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at least 6 | GHz | 9.3 (temp=85) | 7.553 (temp=85) | 11.05 (temp=85) | 10.07 (temp=85) | met | transistors (extracted core) |
+| if_peaking: IF response peaking, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at most 1.5 | dB | 0.01326 (temp=-20) | 0.01107 (temp=-20) | 0.06511 (temp=-20) | 0.01451 (temp=-20) | met | transistors (extracted core) |
+| dc_offset: Differential IF DC offset, mean plus three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -30.66 to 33.54 (3sigma of 30 samples) | - | - | - | met | transistors (extracted core) |
 | power: Power from the supply, reference current included, at typical (transistors) | at most 52 | mW | 49.66 | - | - | - | met | transistors (extracted core) |
-| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.04299 | 0.02987 | 0.05367 | 0.05378 | met | model against transistors (extracted core) |
-| quad_headroom: Quad collectors stay above their bases at 2.375 V and -20 C, rated input (transistors) | at least 0 | V | 0.0993 (temp=-20 vdd=2.375) | 0.1007 (temp=-20 vdd=2.375) | 0.09751 (temp=-20 vdd=2.375) | 0.08907 (temp=-20 vdd=2.375) | met | transistors (extracted core) |
+| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.04483 | 0.03248 | 0.05422 | 0.05444 | met | model against transistors (extracted core) |
+| quad_headroom: Quad collectors stay above their bases at 2.375 V and -20 C, rated input (transistors) | at least 0 | V | 0.08863 (temp=-20 vdd=2.375) | 0.08968 (temp=-20 vdd=2.375) | 0.08659 (temp=-20 vdd=2.375) | 0.08003 (temp=-20 vdd=2.375) | met | transistors (extracted core) |
 | mos_stress: Largest of \|VGS\|, \|VGD\|, \|VDS\|, \|VGB\| of any sg13_lv MOS, bias included, at 2.625 V and rated input (transistors) | at most 1.2 | V | 1.057 (temp=-20 vdd=2.625) | 1.124 (temp=-20 vdd=2.625) | 1.075 (temp=85 vdd=2.625) | 1.083 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
-| hbt_stress: Largest collector-emitter voltage of any npn13G2, bias included, at 2.625 V and rated input (transistors) | at most 1.5 | V | 1.398 (temp=-20 vdd=2.625) | 1.427 (temp=-20 vdd=2.625) | 1.359 (temp=-20 vdd=2.625) | 1.343 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
-| nf_dsb: DSB noise figure, an estimate from .noise with the quad held steered and a stated switching factor | at most 12 | dB | 11.49 | 11.03 | 12.52 | 14.32 | missed (stretch, gates nothing) | estimate: transistors (extracted core), steered .noise referred to the measured conversion gain |
-| quad_headroom_mismatch: Quad collectors above their bases at 2.375 V and -20 C, mean less three sigma of 30 mismatch samples (transistors, mismatch) | at least 0 | V | - | 0.05609 (temp=-20 vdd=2.375, 3sigma of 30 samples) | - | - | met | transistors (extracted core) |
+| hbt_stress: Largest collector-emitter voltage of any npn13G2, bias included, at 2.625 V and rated input (transistors) | at most 1.5 | V | 1.388 (temp=-20 vdd=2.625) | 1.417 (temp=-20 vdd=2.625) | 1.349 (temp=-20 vdd=2.625) | 1.335 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
+| nf_dsb: DSB noise figure, an estimate from .noise with the quad held steered and a stated switching factor | at most 12 | dB | 11.47 | 11.01 | 12.49 | 14.3 | missed (stretch, gates nothing) | estimate: transistors (extracted core), steered .noise referred to the measured conversion gain |
+| quad_headroom_mismatch: Quad collectors above their bases at 2.375 V and -20 C, mean less three sigma of 30 mismatch samples (transistors, mismatch) | at least 0 | V | - | 0.03781 (temp=-20 vdd=2.375, 3sigma of 30 samples) | - | - | met | transistors (extracted core) |
 
 Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
 
@@ -93,21 +93,21 @@ The core is drawn by one script from the kit's device cells, and judged alone wi
 its extraction and a steered-gain row at three corners.
 
 <!-- rows core: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/core.toml` at commit d5828c8 (verdict: OPEN). At a corner
+From `signoff run signoff/core.toml` at commit f3e1a93 (verdict: OPEN). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
 |---|---|---|---|---|---|---|---|---|
-| steered_gain: In-phase gain from the RF pins to CP/CN at 2 GHz with the quad steered, core alone (extracted) | at least 2.0 | V/V | 4.121 | 4.399 | 3.704 | - | met | transistors (extracted core) |
-| wiring_cp: Drawn wiring capacitance on CP, every capacitor of the extracted core with a plate on it | at most 15 | fF | 15.87 | 15.87 | 15.87 | - | missed | extracted layout |
-| wiring_cn: Drawn wiring capacitance on CN, every capacitor of the extracted core with a plate on it | at most 15 | fF | 14.87 | 14.87 | 14.87 | - | met | extracted layout |
-| wiring_dp: Drawn wiring capacitance on DP, every capacitor of the extracted core with a plate on it | at most 10 | fF | 10.64 | 10.64 | 10.64 | - | missed | extracted layout |
-| wiring_dn: Drawn wiring capacitance on DN, every capacitor of the extracted core with a plate on it | at most 10 | fF | 11.24 | 11.24 | 11.24 | - | missed | extracted layout |
+| steered_gain: In-phase gain from the RF pins to CP/CN at 2 GHz with the quad steered, core alone (extracted) | at least 2.0 | V/V | 4.153 | 4.424 | 3.743 | - | met | transistors (extracted core) |
+| wiring_cp: Drawn wiring capacitance on CP, every capacitor of the extracted core with a plate on it | at most 15 | fF | 14.69 | 14.69 | 14.69 | - | met | extracted layout |
+| wiring_cn: Drawn wiring capacitance on CN, every capacitor of the extracted core with a plate on it | at most 15 | fF | 14.85 | 14.85 | 14.85 | - | met | extracted layout |
+| wiring_dp: Drawn wiring capacitance on DP, every capacitor of the extracted core with a plate on it | at most 10 | fF | 11.5 | 11.5 | 11.5 | - | missed | extracted layout |
+| wiring_dn: Drawn wiring capacitance on DN, every capacitor of the extracted core with a plate on it | at most 10 | fF | 11.79 | 11.79 | 11.79 | - | missed | extracted layout |
 
 Checks of the same run: lock pass, drc pass, lvs pass, pex pass, lef n/a, spec open, rebuilt n/a, goals n/a, faults pass.
 
-Area of the drawn cell core: 2959 um2 (extracted layout, reported only).
+Area of the drawn cell core: 2949 um2 (extracted layout, reported only).
 
 <!-- rows core: end -->
 
@@ -124,7 +124,7 @@ mixer with its extracted core.
 ![IF response with the quad steered](ifresp.png)
 
 The model clips where one follower turns off, at about 0.35 V differential into the 100 ohm load.
-Its P1dB lies 0.2 to 1.0 dB above the transistors', most at ss_hot, and its steered IF bandwidth
+Its P1dB lies 0.1 to 0.9 dB above the transistors', most at ss_hot, and its steered IF bandwidth
 within 4% of theirs (the summary of "Model records"). The transistors' compression testbench
 starts at -24 dBm. The model's pair gain is its 24 GHz value, so at low frequency its steered
 response reads the pair at 24 GHz, while the transistors' reads the pair at that frequency. This
