@@ -97,8 +97,9 @@ short. The quad's collectors, the bleed drains and the R_L straps all meet in on
 above the quad, and the emitters meet the pair drains on two tracks right under it. Where a stub
 to the far track crosses the near one, the two tracks lie on different metals. In a bleed slot
 with a neighbour of the other side on one hand only (or at an end of the row), the drain stub and
-the R_L strap move 0.6 um (STUB_SHIFT) away from that neighbour. Via stacks of one net that would meet in the
-channel are drawn as one. The quad's top substrate ring, right under the channel, has no Metal1.
+the R_L strap move 0.6 um (STUB_SHIFT) away from that neighbour. Via stacks of one net that would
+meet in the channel are drawn as one. The quad's top substrate ring, right under the channel, has
+no Metal1.
 
 The DP track lies over the contacted end of the pair's drains, so a DP drain goes straight up into
 it, while the DN drains pass under it on Metal1 to the DN track.

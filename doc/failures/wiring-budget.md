@@ -104,10 +104,14 @@ top substrate ring (0.2 fF) and smaller collector stacks (0.2 fF). The CN track 
 1.79 fF, about 0.9 and 0.5 fF more than with the narrow wiring of attempt 3. In attempt 5 the
 largest parts are DP to VSS 2.9 fF, to DN 2.5 fF, to X 2.1 fF and to the quad's bases and
 collectors 3.3 fF, and DN to VSS 3.9 fF, to DP 2.5 fF, to QBN 1.3 fF and to X 1.2 fF. The
-couplings to the bases and collectors sit mostly in and next to the npn13G2 cells: the cell's own
-emitter pad beside its base and collector strips, and the emitter stacks that the current needs.
-DP to X comes from the DP track over the drain ends, next to the pair's source band. The pair
-keeps three drain contacts, 0.15 mA each.
+couplings to the bases and collectors sit mostly in and next to the npn13G2 cells. The kit's cell
+alone carries 0.64 fF on its emitter (0.14 fF of it to the base and 0.14 fF to the collector,
+from Magic's C extraction of one bare cell with the commands that `signoff extract` runs), so the
+four cells on each emitter net bring 2.6 fF before any wire is drawn. DP to X comes from the DP
+track over the drain ends, next to the pair's source band. The pair keeps three drain contacts,
+0.15 mA each. Further trials on the working tree, each a few tenths of a femtofarad (the upper
+emitter strap on Metal3 beside an offset collector stack, the DP/DN tracks closer together or
+further apart, the quad further from the tracks, two drain contacts), were not kept.
 
 Magic gives every rppd body its own net (net_X_Y in the extracted netlist). The couplings to the
 R_L bodies, about 0.6 fF on CP and CN, are counted in the figures.
