@@ -105,20 +105,6 @@ def stack_cuts(width, height):
     return int((width - 0.12 + 0.29) / 0.48 + 1e-6) * int((height - 0.12 + 0.29) / 0.48 + 1e-6)
 
 
-def stack_half(span, low, high, ma=0.0, half=0.2):
-    # half width of a via stack onto a bus, widened until its cuts carry ma
-    while high > low and stack_cuts(2 * half, span[1] - span[0] + 0.1) * 0.4 < ma:
-        half += 0.24
-    return half
-
-
-def tap_stack(x, span, low, high, ma=0.0, half=0.2):
-    # via stack onto a bus, widened until its cuts carry ma; the overhang meets the minimum area
-    half = stack_half(span, low, high, ma, half)
-    stack(x - half, span[0] - 0.05, x + half, span[1] + 0.05, low, high, ma)
-    return half
-
-
 def landing(x, half, span, low, high, ma, up=True):
     # via stack of a strap's width onto a bus, grown up (or down) from the bus until its cuts carry ma
     y1, y2 = span[0] - 0.05, span[1] + 0.05
@@ -323,10 +309,10 @@ def taps(points, y_from, buses, half=STUB, level=2, ma=0.0):
         landing(x, max(half, 0.2), (y1, y2), 1, metal, ma, up=y_from > y1)
 
 
-def drain_bars(row, tracks, levels, ma=0.0, land=True, shifts=None):
-    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its track
-    # (and a via stack onto it unless land is false), moved along the bar by its unit's shift;
-    # returns the stubs' x
+def drain_bars(row, tracks, ma, shifts):
+    # each unit's drains joined by Metal2 over their contacts, then one Metal2 stub to its track,
+    # moved along the bar by its unit's shift; the via stacks onto the tracks are the caller's.
+    # Returns the stubs' x
     span = local(row, row["reach"]["drain"] + 0.1, row["reach"]["drain"] + 0.5)
     stubs = []
     for unit in sorted({d["unit"] for d in row["drains"]}):
@@ -336,15 +322,13 @@ def drain_bars(row, tracks, levels, ma=0.0, land=True, shifts=None):
         for x in xs:
             rect("Metal1", x - 0.105, span[0], x + 0.105, span[1])
             cuts("Via1", x - 0.095, span[0], x + 0.095, span[1], 0.19, 0.29, 0.05)
-        x = (min(xs) + max(xs)) / 2 + (shifts[len(stubs)] if shifts else 0.0)
+        x = (min(xs) + max(xs)) / 2 + shifts[len(stubs)]
         assert min(xs) <= x <= max(xs), "a stub must leave its bar between the drains"
         y1, y2 = span_at(tracks[drains[0]["net"]], x)
         far = y1 if y1 < span[0] else y2
         near = span[1] if y1 < span[0] else span[0]
         assert ma <= NARROW_LINE["Metal2"][1], "drain stub too narrow"
         rect("Metal2", x - 0.15, near, x + 0.15, far)
-        if land:
-            tap_stack(x, (y1, y2), 2, levels[drains[0]["net"]], ma)
         stubs.append(x)
     return stubs
 
@@ -526,18 +510,13 @@ d_track["DN"] = Track("Metal2", d_track["DP"].top + TRACK_SPACE, d_points["DN"])
 # straight up to its track over it, and a DN drain runs on up to its own.
 drain_half = line_width("Metal1", PAIR_UNIT_MA) / 2
 drain_from = pair["y_gate"] + pair["reach"]["drain"] + 0.05
-dp_pads, dn_pads = [], []
+drain_pads = {"DP": [], "DN": []}
 for drain in pair["drains"]:
-    x = drain["x"]
-    if drain["net"] == "DP":
-        span = d_track["DP"].at(x)
-        rect("Metal1", x - drain_half, drain_from, x + drain_half, span[1])
-        y1, y2 = landing(x, drain_half, span, 1, 3, PAIR_UNIT_MA)
-        dp_pads.append((x, y1, y2))
-    else:
-        span = d_track["DN"].at(x)
-        rect("Metal1", x - drain_half, drain_from, x + drain_half, span[0])
-        dn_pads.append((x,) + landing(x, drain_half, span, 1, 2, PAIR_UNIT_MA, up=False))
+    x, net = drain["x"], drain["net"]
+    span = d_track[net].at(x)
+    rect("Metal1", x - drain_half, drain_from, x + drain_half, span[1] if net == "DP" else span[0])
+    pad = landing(x, drain_half, span, 1, d_level[net], PAIR_UNIT_MA, up=net == "DP")
+    drain_pads[net].append((x,) + pad)
 
 # quad: each switching pair cross-coupled over two columns, units of a column on one emitter net
 npn_library = pya.Layout()
@@ -592,15 +571,12 @@ for unit in quad_units:
         net = emitter_net[unit["emitter"]]
         track = d_track[net].at(cx)
         rect("Metal3", cx - emitter_width / 2, track[0], cx + emitter_width / 2, yc)
-        for x, y1, y2 in dp_pads if net == "DP" else []:
-            if abs(x - cx) < emitter_width / 2 + drain_half + 0.21:
-                # a DP drain's pad close beside the strap is merged into it, leaving no notch
-                rect("Metal3", min(x, cx), y1, max(x, cx), y2)
         if d_level[net] != 3:
             landing(cx, emitter_width / 2, track, d_level[net], 3, 2 * QUAD_UNIT_MA)
-        for x, y1, y2 in dn_pads if net == "DN" else []:
+        for x, y1, y2 in drain_pads[net]:
             if abs(x - cx) < emitter_width / 2 + drain_half + 0.21:
-                rect("Metal2", min(x, cx), y1, max(x, cx), y2)
+                # a drain's pad close beside the strap is joined to it on the track's metal, leaving no notch
+                rect(METALS[d_level[net] - 1], min(x, cx), y1, max(x, cx), y2)
 
     # collector: Metal4 up to the CP or CN track above the quad
     rect("Metal1", cx - 0.6, yc + 1.0, cx + 0.6, yc + 2.35)
@@ -662,7 +638,7 @@ rect("Metal2", -bleed_x, vbp[0], bleed_x, vbp[1])
 label("Metal2", "VBP", 0.0, (vbp[0] + vbp[1]) / 2)
 bleed["vdd_band"] = local(bleed, 0.05, bleed["reach"]["source"] - 0.1)
 band(bleed, "VDD", *bleed["vdd_band"], ma=BLEED_UNIT_MA / 2, along=len(bleed_units) * BLEED_UNIT_MA / 2)
-slots = drain_bars(bleed, c_track, c_level, BLEED_UNIT_MA, land=False, shifts=shifts)
+slots = drain_bars(bleed, c_track, BLEED_UNIT_MA, shifts)
 assert all(abs(a - b[0]) < 1e-6 for a, b in zip(slots, bleed_at)), "the channel currents assumed other bleed stubs"
 
 # n-well with a tap strip at each side; the VDD band runs out to them and leaves at both sides
@@ -749,7 +725,7 @@ t_pin = line_width("Metal3", LOAD_SEGMENTS * LOAD_SEGMENT_MA)
 for net, side in (("TP", -1), ("TN", 1)):
     bus(t_bus, net, xs[1] - end_half, xs[-2] + end_half)
     x = side * (xs[-2] + end_half - t_pin / 2)
-    tap_stack(x, t_bus[net], 2, 3, LOAD_SEGMENTS * LOAD_SEGMENT_MA, t_pin / 2)
+    landing(x, t_pin / 2, t_bus[net], 2, 3, LOAD_SEGMENTS * LOAD_SEGMENT_MA)
     rect("Metal3", x - t_pin / 2, t_bus[net][0], x + t_pin / 2, y_top)
     label("Metal3", net, x, y_top - 0.3)
 load_half = len(load_row) * seg_pitch / 2
