@@ -12,7 +12,8 @@ rlop los_p lop 50
 rlon los_n lon 50
 
 * the mixer's wiring, with the load tops on VDD in place of the coils
-xcore rfp rfn qbp qbn vdd vdd cp cn vcm_rf vtail vbp vdd 0 core
+xterm rfp rfn vcm_rf 0 rf_term
+xcore rfp rfn qbp qbn vdd vdd cp cn vtail vbp vdd 0 core
 xlo lop lon qbp qbn vcm_lo vb_lo vdd 0 lo_buffer
 xef cp cn ifp ifn vb_ef vdd 0 ef_out
 xbias iref vtail vcm_rf vcm_lo vb_lo vb_ef vbp vdd 0 bias

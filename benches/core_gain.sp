@@ -2,6 +2,7 @@
 .include ../cells/core.sp
 .include ../cells/bias.sp
 .include ../cells/lo_buffer.sp
+.include ../cells/rf_term.sp
 
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -17,8 +18,9 @@ rlop los_p lop 50
 rlon los_n lon 50
 xlo lop lon qbp qbn vcm_lo vb_lo vdd 0 lo_buffer
 
-* load tops on VDD in place of the peaking coils, which are off the core
-xcore rfp rfn qbp qbn vdd vdd cp cn vcm_rf vtail vbp vdd 0 core
+* the termination and the load tops on VDD in place of the peaking coils, all off the core
+xterm rfp rfn vcm_rf 0 rf_term
+xcore rfp rfn qbp qbn vdd vdd cp cn vtail vbp vdd 0 core
 xbias iref vtail vcm_rf vcm_lo vb_lo vb_ef vbp vdd 0 bias
 
 .control

@@ -3,8 +3,8 @@
 .include quad.sp
 .include if_load.sp
 
-.subckt core RFP RFN QBP QBN TP TN CP CN VCM_RF VTAIL VBP VDD VSS
-xgm RFP RFN DP DN X VCM_RF VTAIL VSS gm_stage
+.subckt core RFP RFN QBP QBN TP TN CP CN VTAIL VBP VDD VSS
+xgm RFP RFN DP DN X VTAIL VSS gm_stage
 xquad QBP QBN DP DN CP CN VSS quad
 xload TP TN CP CN VBP VDD VSS if_load
 .ends core

@@ -1,10 +1,5 @@
-* RF transconductor: NMOS pair with its tail and the RF input termination
-.subckt gm_stage RFP RFN DP DN X VCM_RF VTAIL VSS
-
-* termination to the centre tap
-xrtp RFP VCM_RF VSS rppd w=4u l=0.5u b=0                $ 50 ohm, 100 ohm differential
-xrtn RFN VCM_RF VSS rppd w=4u l=0.5u b=0
-xccm VCM_RF VSS cap_cmim w=12u l=12u                    $ 210 fF holds the centre tap
+* RF transconductor: NMOS pair with its tail
+.subckt gm_stage RFP RFN DP DN X VTAIL VSS
 
 * pair, one instance a side so each draws its own mismatch
 * 0.1 mA/um, below the 0.34 mA/um peak-fT density, because there VGS is 1.21 V and VGB 1.45 V

@@ -2,7 +2,8 @@
 .include core.sp
 
 .subckt mixer RFP RFN LOP LON IFP IFN IREF VDD VSS
-xcore RFP RFN QBP QBN TP TN CP CN VCM_RF VTAIL VBP VDD VSS core
+xterm RFP RFN VCM_RF VSS rf_term
+xcore RFP RFN QBP QBN TP TN CP CN VTAIL VBP VDD VSS core
 
 * shunt peaking, off the drawn core
 xlpp VDD TP VSS lpeak

@@ -13,9 +13,6 @@ TAIL_W = 20.0                # one tail device
 TAIL_L = 0.5
 TAIL_FINGERS = 4
 TAIL_COUNT = 16
-TERM_W = 4.0                 # 50 ohm rppd a side
-TERM_L = 0.5
-CM_SIDE = 12.0               # centre-tap MIM, square
 QUAD_UNITS = 2               # npn13G2 Nx=1 units a switch, even
 LOAD_W = 8.0                 # R_L a side
 LOAD_L = 7.23
@@ -399,35 +396,6 @@ y = 0.0
 ring_bottom = y
 y += RING + 1.2
 
-# centre-tap MIM with the termination beside it
-mim = pcell("cmim", w="%gu" % CM_SIDE, l="%gu" % CM_SIDE)
-mim_plate = um(max(shapes_of(mim, "Metal5"), key=lambda b: b.area()).width())
-mim_y = y + 1.6
-place(mim, -CM_SIDE / 2, mim_y)
-rect("Metal5", -mim_plate / 2, mim_y - 0.6, mim_plate / 2, mim_y - 2.0)
-for x in (-mim_plate / 2 + 0.3, mim_plate / 2 - 2.3):
-    stack(x, mim_y - 2.0, x + 2.0, mim_y - 0.9, 1, 5)
-rect("Metal1", -mim_plate / 2 + 0.3, ring_bottom, mim_plate / 2 - 0.3, mim_y - 1.4)
-mim_top = mim_y + CM_SIDE
-
-term_x = mim_plate / 2 + 0.8 + TERM_W / 2
-term = pcell("rppd", w="%gu" % TERM_W, l="%gu" % TERM_L, b=0)
-term_y = mim_top - TERM_L - 0.5
-for side in (-1, 1):
-    place(term, side * term_x - TERM_W / 2, term_y)
-vcm = (mim_top + 1.2, mim_top + 1.6)
-for side in (-1, 1):
-    x = side * term_x
-    rect("Metal1", x - 1.0, term_y + TERM_L + 0.13, x + 1.0, vcm[1])
-    stack(x - 1.0, vcm[0], x + 1.0, vcm[1], 1, 2)
-rect("Metal2", -term_x - 1.0, vcm[0], term_x + 1.0, vcm[1])
-rect("TopMetal1", -1.0, mim_top - 3.0, 1.0, vcm[1] + 1.0)
-stack(-1.0, vcm[0], 1.0, vcm[1] + 1.0, 2, 5)
-cuts("TopVia1", -1.0, mim_top + 0.4, 1.0, vcm[1] + 1.0, 0.42, 0.42, 0.42)
-label("Metal2", "VCM_RF", 0.0, (vcm[0] + vcm[1]) / 2)
-rf_jog = vcm[1] + 1.0
-y = rf_jog + 1.0
-
 # tail: two rows of units, all sources on VSS and drains on X. The VSS bands leave at both sides
 # and the X bands feed the risers up to the pair.
 tail_per_row = TAIL_COUNT // 2
@@ -482,15 +450,12 @@ for x in x_taps:
             half += 0.24
         stack(x - half, y1, x + half, y2, 2, 3, x_share)
 
-# RF: Metal3 from the pins at the bottom, over the termination, to the gate buses
+# RF: Metal3 from the pins at the bottom, past the tail, to the gate buses
 for side, net in ((-1, "RFP"), (1, "RFN")):
     x = side * rf_x
-    rect("Metal3", side * term_x - 0.3, ring_bottom, side * term_x + 0.3, rf_jog + 0.3)
-    rect("Metal3", side * term_x, rf_jog - 0.3, x, rf_jog + 0.3)
-    rect("Metal3", x - 0.3, rf_jog - 0.3, x + 0.3, rf_bus[net][1])
-    stack(side * term_x - 0.3, term_y - 0.43, side * term_x + 0.3, term_y - 0.13, 1, 3)
+    rect("Metal3", x - 0.3, ring_bottom, x + 0.3, rf_bus[net][1])
     stack(x - 0.3, rf_bus[net][0], x + 0.3, rf_bus[net][1], 2, 3)
-    label("Metal3", net, side * term_x, ring_bottom + 0.3)
+    label("Metal3", net, x, ring_bottom + 0.3)
 
 # DP/DN tracks, each as wide as the largest current along it. The DP track lies over the drain
 # contacts, so a DP drain needs no stub. The DN stubs pass under it and the DP emitter straps over
@@ -743,7 +708,7 @@ def ring(x1, y1, x2, y2, width):
 
 
 # substrate ring
-half = max(qb_x + 1.5, tail_rows[0]["x2"] + 4.0, term_x + TERM_W / 2 + 1.5, tap_x[1] + 2.0, load_half + 1.2)
+half = max(qb_x + 1.5, tail_rows[0]["x2"] + 4.0, rf_x + 1.5, tap_x[1] + 2.0, load_half + 1.2)
 for x1, y1, x2, y2, skip in ring(-half, ring_bottom, half, y_top + RING, RING):
     rect("pSD", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 for row in tail_rows:

@@ -22,7 +22,8 @@ vsn vdd lcn 0
 vsc vdd vddc 0
 xlpp lcp tp 0 lpeak
 xlpn lcn tn 0 lpeak
-xcore rfp rfn qbp qbn tp tn cp cn vcm_rf vtail vbp vddc 0 core
+xterm rfp rfn vcm_rf 0 rf_term
+xcore rfp rfn qbp qbn tp tn cp cn vtail vbp vddc 0 core
 xef cp cn ifp ifn vb_ef vdd 0 ef_out
 rif ifp ifn 100
 

@@ -22,7 +22,8 @@ vcp cp 0 {v_cp}
 vcn cn 0 {v_cn}
 vtp tp 0 {v_tp}
 vtn tn 0 {v_tn}
-xcore rfp rfn qbp qbn tp tn cp cn vcm_rf vtail vbp vdd 0 core
+xterm rfp rfn vcm_rf 0 rf_term
+xcore rfp rfn qbp qbn tp tn cp cn vtail vbp vdd 0 core
 
 .control
 set num_threads=1

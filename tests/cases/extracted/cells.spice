@@ -1,6 +1,6 @@
 * The cells of bench stress
 * core, extracted by Magic
-.subckt core RFP RFN QBP QBN TP TN CP CN VCM_RF VTAIL VBP VDD VSS
+.subckt core RFP RFN QBP QBN TP TN CP CN VTAIL VBP VDD VSS
 X0 DP RFP xgm_x VSS sg13_lv_nmos ad=3.8p pd=23.8u as=4.1p ps=26.1u w=20u l=0.13u pre_layout=0
 X1 DN RFN xgm_x VSS sg13_lv_nmos ad=3.8p pd=23.8u as=4.1p ps=26.1u w=20u l=0.13u pre_layout=0
 X2 DP RFP xgm_x VSS sg13_lv_nmos ad=3.8p pd=23.8u as=4.1p ps=26.1u w=20u l=0.13u pre_layout=0
@@ -21,6 +21,12 @@ Cw4 DN VSS 4.8811e-15
 Cw5 RFP xgm_x 1.334e-17
 Cw6 VSS xgm_x 9.5028e-15
 .ends core
+
+* rf_term
+.subckt rf_term RFP RFN VCM_RF VSS
+xrtp RFP VCM_RF VSS rppd w=4u l=0.5u b=0
+xrtn RFN VCM_RF VSS rppd w=4u l=0.5u b=0
+.ends rf_term
 
 * lpeak
 .subckt lpeak A B SUB

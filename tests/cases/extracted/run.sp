@@ -6,7 +6,8 @@
 .param vdd=2.375
 .include cells.spice
 .subckt mixer RFP RFN LOP LON IFP IFN IREF VDD VSS
-xcore RFP RFN QBP QBN TP TN CP CN VCM_RF VTAIL VBP VDD VSS core
+xterm RFP RFN VCM_RF VSS rf_term
+xcore RFP RFN QBP QBN TP TN CP CN VTAIL VBP VDD VSS core
 xlpp VDD TP VSS lpeak
 xlpn VDD TN VSS lpeak
 xlo LOP LON QBP QBN VCM_LO VB_LO VDD VSS lo_buffer
