@@ -15,8 +15,8 @@ endif
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/gds/core.gds
 
-FIGURES := conversion ifbw offset stress noise compression
-BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode dc_point
+FIGURES := conversion ifbw offset stress noise compression s11
+BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode blk_rf_match dc_point
 
 .PHONY: all figures devices blocks offset-long crossings model-records datasheet test check layout layout-png
 all: figures

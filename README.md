@@ -14,10 +14,10 @@ and a mirror network biases everything from a 100 uA reference.
    lo_buffer           │ CP/CN ──────────────────► ef_out ──► IFP/IFN     │ VB_LO VB_EF VBP
  LOP/LON ──► QBP/QBN ─► quad: 8 x npn13G2 Nx=1, common centroid           │
  (100 ohm term)        │ DP/DN                                             │
- RFP/RFN ────────────► gm_stage: NMOS pair, tail, 100 ohm term ◄──────────┘
+ RFP/RFN ─► rf_term ─► gm_stage: NMOS pair and tail ◄─────────────────────┘
                        │
  VSS ──────────────────┴─────────────────────────────────────────────────────
- Gilbert core (cells/core.sp): gm_stage, quad and if_load
+ Gilbert core (cells/core.sp): gm_stage, quad and if_load; rf_term (100 ohm) is off the core
 ```
 
 | port | kind | level |
@@ -60,8 +60,17 @@ bench measures at that corner, so the mixer's noise while switching is taken as 
 noise, and the quad's noise during the LO edges is left out. It misses the 12 dB stretch row at
 ff_hot and ss_hot, which gates nothing.
 
-The drawn core alone is judged by `signoff run signoff/core.toml` at commit d0ab984, all from the
-extracted layout:
+The RF input match (row s11, at most -10 dB for the worse of 24.0 and 24.25 GHz, quad steered)
+came after that run, together with the move of the termination out of the core into its own cell,
+rf_term. It was run alone with `signoff sim signoff/mixer.toml s11 --corner C` at commit 368e438,
+on the extracted core, and gives -10.65 dB at tt, -10.19 dB at ss_cold, -11.03 dB at ff_hot and
+-10.89 dB at ss_hot. The margin is thin where the poly is high-resistance, and the page "RF input
+match" gives the figures at the corner crossings and the shunt coil lrf that the quadrature mixer
+will need for two cores on one input. The conversion gain at tt of the same commit is 6.89 dB, as
+in the table.
+
+The drawn core alone is judged by `signoff run signoff/core.toml` at commit 368e438, all from the
+extracted layout. Moving the termination out left every figure but the area as it was at d0ab984.
 
 | row | limit | result |
 |---|---|---|
@@ -69,7 +78,7 @@ extracted layout:
 | steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.74 V/V at worst |
 | wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 14.69 fF and 14.85 fF |
 | wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 11.50 fF and 11.79 fF |
-| area (core.area_um2) | reported only | 2949 um2 (36.9 um x 80.0 um) |
+| area (core.area_um2) | reported only | 2315 um2 (36.9 um x 62.8 um) |
 
 The wiring is sized for the kit's current-density limits, which our sign-off does not check, so
 the layout script asserts them itself. The wiring rows of DP and DN are missed after five recorded

@@ -8,7 +8,8 @@ voltage to current, an npn13G2 quad switches that current at the LO rate, and a 
 shunt peaking and a PMOS bleed turns it back into voltage. Emitter followers drive the 100 ohm
 differential IF load. A CML buffer drives the quad bases, and plain current mirrors bias every
 block from a 100 uA reference. The pair, quad and load form the Gilbert core, which is drawn and
-extracted. The peaking coils stay off the core as lumped models.
+extracted. The RF termination (rf_term) and the peaking coils stay off the core, the coils as
+lumped models.
 
 ```
  VDD ──┬──────────────────┬─────────────────────────┬────────────────────┐
@@ -17,10 +18,10 @@ extracted. The peaking coils stay off the core as lumped models.
    lo_buffer           │ CP/CN ──────────────────► ef_out ──► IFP/IFN     │ VB_LO VB_EF VBP
  LOP/LON ──► QBP/QBN ─► quad: 8 x npn13G2 Nx=1, common centroid           │
  (100 ohm term)        │ DP/DN                                             │
- RFP/RFN ────────────► gm_stage: NMOS pair, tail, 100 ohm term ◄──────────┘
+ RFP/RFN ─► rf_term ─► gm_stage: NMOS pair and tail ◄─────────────────────┘
                        │
  VSS ──────────────────┴─────────────────────────────────────────────────────
- Gilbert core (drawn): gm_stage, quad and if_load
+ Gilbert core (drawn): gm_stage, quad and if_load; rf_term (100 ohm) is off the core
 ```
 
 ## Ports

@@ -1,10 +1,12 @@
 # Drawn Gilbert core
 
 The core (gm_stage, quad and if_load) is one cell, `core`, drawn by `layout/core.py` from the
-kit's device cells: the SG13_dev PCells nmos, pmos, rppd and cmim, and the npn13G2 cell of
+kit's device cells: the SG13_dev PCells nmos, pmos and rppd, and the npn13G2 cell of
 sg13g2_pr.gds. `make layout` writes build/gds/core.gds, and `make layout-png` redraws
 doc/core_layout.png from it. The script places and straps everything itself. It has no router,
-so each strap is written out for this cell.
+so each strap is written out for this cell. The RF termination (two 50 ohm rppd and the 210 fF
+centre-tap MIM) is not part of the core. It is the cell rf_term beside it, so that the quadrature
+mixer can feed two cores from one termination.
 
 ![core layout](core_layout.png)
 
@@ -15,9 +17,8 @@ quad bases from the sides, and CP, CN, TP and TN leave at the top. From the bott
 
 | block | what is placed | routing |
 |---|---|---|
-| termination | the 210 fF MIM on the axis, a 50 ohm rppd on each side of it under the RF pins | VCM_RF joins both resistors and the MIM top plate on Metal2; the MIM bottom plate drops to the VSS ring |
 | tail | 16 units in two rows of eight, sources abutted, symmetric about the axis | VTAIL bus under each row, joined on Metal3 at the left; VSS and X on Metal2 bands over the active; four Metal3 risers carry X up to the pair |
-| RF pair | one row of 20 units of two fingers, a dummy at each end, gates down | RFP/RFN buses on Metal2 under the row, fed on Metal3 from the pins; the DP track (Metal3) lies over the drain ends and the DN track (Metal2) just above |
+| RF pair | one row of 20 units of two fingers, a dummy at each end, gates down | RFP/RFN buses on Metal2 under the row, fed on Metal3 straight up from the pins past the tail; the DP track (Metal3) lies over the drain ends and the DN track (Metal2) just above |
 | quad | 8 npn13G2 units in two rows of four on shared substrate rings | the two units of a column share an emitter net, so the upper emitter drops onto the lower one on Metal5 and the lower one takes both down to its track on Metal3; collectors up on Metal4; bases to two Metal2 tracks a row |
 | channel | CP track on Metal2 next to the quad, CN track on Metal5 0.7 um above it | collectors from below, bleed stubs and R_L straps from above |
 | bleed | 8 PMOS units of four 7 um fingers in one row, one n-well with a tap strip at each side | drains down to the channel, gates up to the VBP bus; VDD on a Metal2 band out to the tap strips |
@@ -36,7 +37,6 @@ to it, and the load dummies are tied to it on Metal1.
 | QBP, QBN | Metal3 | left and right of the quad |
 | CP, CN | Metal5 | top edge |
 | TP, TN | Metal3 | top edge |
-| VCM_RF | Metal2 | above the MIM |
 | VTAIL | Metal3 | left of the tail |
 | VBP | Metal2 | on the VBP bus at the axis |
 | VDD | Metal2 | both ends of the bleed's VDD band |
@@ -126,11 +126,11 @@ where a change breaks one of these or a current limit.
 ## Results
 
 Every figure in this table is from the extracted layout (Magic, C only), from `signoff run
-signoff/core.toml` at commit d0ab984.
+signoff/core.toml` at commit 368e438, the first with the termination out of the core.
 
 | figure | value | limit |
 |---|---|---|
-| area (core.area_um2) | 2949 um2 (36.9 um x 80.0 um) | reported only |
+| area (core.area_um2) | 2315 um2 (36.9 um x 62.8 um) | reported only |
 | wiring capacitance on CP (row wiring_cp) | 14.69 fF | at most 15 fF |
 | wiring capacitance on CN (row wiring_cn) | 14.85 fF | at most 15 fF |
 | wiring capacitance on DP (row wiring_dp) | 11.50 fF | at most 10 fF, missed |
@@ -141,6 +141,11 @@ The wiring figure is every capacitor of the extracted core with one plate on the
 and to other nets alike (benches/post/wiring.tcl). Five attempts to bring all four within budget
 are recorded in the failure note "Wiring capacitance of the drawn core over budget", which lists
 what is left on DP and DN.
+
+Taking the termination out left all four wiring figures and the steered gain as they were at commit
+d0ab984, to the digits printed. The resistors and the MIM sat under the tail, far from the IF and
+emitter nets, and the RF feeds now run straight up from the pins. The cell lost 17 um of height
+(2949 um2 before).
 
 The whole mixer runs the extracted core in place of gm_stage, quad and if_load. The next table
 compares it with the schematic core, which has no wire loads of its own since the core is drawn.
@@ -156,7 +161,9 @@ commit. The bandwidth is the worst over -20, 27 and 85 C, which is 85 C at every
 | ss_hot | 3.13 dB | 3.77 dB | 10.07 GHz | 10.87 GHz | 0.015 dB |
 
 The rows conv_gain (at least 1.5 dB), if_bw (at least 6 GHz) and if_peaking (at most 1.5 dB) hold
-at every corner on the extracted core. The drawn wiring costs 0.26 to 0.64 dB of gain, the most at
+at every corner on the extracted core. With the termination in rf_term, the conversion gain at tt
+is still 6.89 dB (`signoff sim signoff/mixer.toml conversion --corner tt` at commit 368e438,
+extracted core). The drawn wiring costs 0.26 to 0.64 dB of gain, the most at
 ss_hot, and 0.8 to 0.9 GHz of bandwidth.
 
 The same run gives, on the extracted core, a least quad VCB of 80 mV (ss_hot) to 90 mV

@@ -34,7 +34,9 @@ fitted at the -6 dBm of the specification).
 The bench (benches/model/run.tcl) runs four block decks from benches/model with every cell taken
 from the run's netlist, so the core is the extracted one. The core is one drawn cell, so the pair
 cannot be run without the quad. It is run through the quad held steered, with the collectors held
-at their operating levels by voltage sources, and the sources read the collector currents.
+at their operating levels by voltage sources, and the sources read the collector currents. The
+load, pair and switching decks wire rf_term across the RF pins as the mixer does, so rf_r holds
+the termination.
 
 | run | what it simulates | what it gives |
 |---|---|---|

@@ -115,3 +115,11 @@ further apart, the quad further from the tracks, two drain contacts), were not k
 
 Magic gives every rppd body its own net (net_X_Y in the extracted netlist). The couplings to the
 R_L bodies, about 0.6 fF on CP and CN, are counted in the figures.
+
+## Termination out of the core
+
+The RF termination left the core for its own cell, rf_term, and the RF feeds now run straight up
+from the pins to the pair's gate buses. `signoff run signoff/core.toml` at commit 368e438 (extracted
+layout) reads the same wiring as attempt 5: 14.69 fF on CP, 14.85 fF on CN, 11.50 fF on DP and
+11.79 fF on DN. The resistors and the MIM lay under the tail, away from these nets, so the move
+neither helps nor hurts DP and DN, which stay 1.50 and 1.79 fF over.
