@@ -1,10 +1,10 @@
 # RF input match
 
-The RF pins are terminated by rf_term, a cell of its own beside the drawn core: two 50 ohm rppd
-from RFP and RFN to a centre tap, VCM_RF, which a 210 fF MIM ties to VSS at RF and the bias cell's pair
-replica sets to the pair's gate level. The cell carries 5 fF a pin of estimated feed wiring, since
-it is not drawn. Each top uses one rf_term however many cores it feeds, so the termination left the
-core, which now starts at the pair's gate buses.
+The RF pins are terminated by rf_term, a cell of its own beside the drawn core. It holds two
+50 ohm rppd from RFP and RFN to a centre tap, VCM_RF, which a 210 fF MIM ties to VSS at RF and the
+bias cell's pair replica sets to the pair's gate level. The cell carries 5 fF a pin of estimated
+feed wiring, since it is not drawn. Each top uses one rf_term however many cores it feeds, so the
+termination left the core, whose RF pins now lead straight to the pair's gates.
 
 The input is then the 100 ohm termination in parallel with the pair's gate capacitance, about
 41 fF differential at 24 GHz (from the input impedance that the s11 bench prints, 71 - j43 ohm at
