@@ -912,3 +912,42 @@ proc measure::run_file {name} {
     }
     return [file join $::env(SIGNOFF_DIR) $name]
 }
+
+# Quadrature balance of two phasors
+
+# Takes the I and Q phasors {amplitude phase_deg} of one tone and the phase by which Q should
+# lead I (+90 or -90). Returns {imbalance_db phase_error_deg q_lead_deg}: I over Q in dB, Q's
+# lead less the one expected, and Q's lead itself, both phases wrapped into (-180, 180].
+proc measure::quadrature {i_phasor q_phasor expected_lead} {
+    foreach {label phasor} [list I $i_phasor Q $q_phasor] {
+        if {[llength $phasor] != 2} {
+            error "$label phasor is not {amplitude phase}: '$phasor'"
+        }
+        foreach number $phasor {
+            if {![string is double -strict $number]} {
+                error "$label phasor holds a non-number: '$number'"
+            }
+        }
+        if {[lindex $phasor 0] <= 0} {
+            error "$label amplitude is not positive: [lindex $phasor 0]"
+        }
+    }
+    if {$expected_lead ni {90 -90}} {
+        error "the expected lead must be 90 or -90: '$expected_lead'"
+    }
+    lassign $i_phasor amplitude_i phase_i
+    lassign $q_phasor amplitude_q phase_q
+    set lead [Wrap [expr {$phase_q - $phase_i}]]
+    return [list [expr {20.0 * log10($amplitude_i / $amplitude_q)}] \
+        [Wrap [expr {$lead - $expected_lead}]] $lead]
+}
+
+proc measure::Wrap {degrees} {
+    set wrapped [expr {fmod($degrees, 360.0)}]
+    if {$wrapped > 180.0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    } elseif {$wrapped <= -180.0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return $wrapped
+}

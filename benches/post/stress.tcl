@@ -3,14 +3,20 @@
 # Nothing is printed until all four figures are known, to avoid a partial set after a failure.
 # The quad and the pair are found by their terminal nets, because the extracted core is flat
 # and its devices are renumbered. A bare npn scan would take in the LO buffer, whose own
-# collectors drop below their bases at the LO peaks.
+# collectors drop below their bases at the LO peaks. A top with more than one quad names its
+# collector and base nets as two comma-separated arguments (cpi,cni,cpq,cnq qbip,qbin,qbqp,qbqn).
+lassign [expr {[llength $argv] ? $argv : {cp,cn qbp,qbn}}] collectors bases
+
 if {[catch {
+    if {[llength $argv] ni {0 2}} {
+        error "give the quad's collector and base nets, or nothing: '$argv'"
+    }
     source [file join [file dirname [info script]] measure.tcl]
 
     set data [measure::read_raw [measure::run_file stress.raw]]
     set devices [measure::flatten [measure::run_file run.sp]]
 
-    set quad [measure::on_nets $devices npn {c {cp cn} b {qbp qbn}}]
+    set quad [measure::on_nets $devices npn [list c [split $collectors ,] b [split $bases ,]]]
     set pair [measure::on_nets $devices nmos_lv {d {dp dn} g {rfp rfn}}]
 
     lassign [measure::least_vcb $quad $data] vcb vcb_path vcb_time
