@@ -27,8 +27,8 @@ xefq CPQ CNQ IFQP IFQN VB_EF VDD VSS ef_out
 xlo LOP LON PREP PREN VCM_LO VB_LO VDD VSS lo_buffer
 xloef PREP PREN EFP EFN VB_LO VDD VSS lo_ef
 xppf EFP EFN LOIP LOIN LOQP LOQN VSS lo_ppf
-xdrvi LOIP LOIN QBIP QBIN VCM_LO VB_LO VDD VSS lo_drv
-xdrvq LOQP LOQN QBQP QBQN VCM_LO VB_LO VDD VSS lo_drv
+xdrvi LOIP LOIN QBIP QBIN VB_LO VDD VSS lo_drv
+xdrvq LOQP LOQN QBQP QBQN VB_LO VDD VSS lo_drv
 
 xbias IREF VTAIL VCM_RF VCM_LO VB_LO VB_EF VBP VDD VSS bias
 .ends mixer_iq

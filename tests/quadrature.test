@@ -134,10 +134,10 @@ test quadrature-2.4 {an expected lead other than a quarter period} -body {
     measure::quadrature {1.0 0.0} {1.0 90.0} 45
 } -returnCodes error -match glob -result {the expected lead must be*}
 
-# iq_conversion post: RF pins 10 mV at 24 GHz, I 20 mV and Q 10 mV at 2 GHz, Q leading by
+# iq_conversion post: RF pins 10 mV at 24 GHz, I 20 mV and Q 10 mV at 2 GHz, Q lagging by
 # 91.5 degrees, 20 mA from the 2.5 V supply, with 22 GHz leakage the window must reject
 
-proc iq_signals {{q_lead 91.5} {i_mv 20} {q_mv 10}} {
+proc iq_signals {{q_lead -91.5} {i_mv 20} {q_mv 10}} {
     set rf {sin(2 * $pi * 24e9 * $t)}
     set i "1e-3 * $i_mv * cos(2 * \$pi * 2e9 * \$t) + 0.03 * cos(2 * \$pi * 22e9 * \$t)"
     set q "1e-3 * $q_mv * cos(2 * \$pi * 2e9 * \$t + $q_lead * \$pi / 180)"
@@ -154,16 +154,16 @@ test iq_conversion-1.1 {gains, balance and power of a known record} -body {
     run_post $path iq_conversion
 } -match within -result [list 0 0 {} {} \
     gain_i_db {} 6.0206 1e-3 gain_q_db {} 0.0 1e-3 imbalance_db {} 6.0206 1e-3 \
-    i_over_q_db {} 6.0206 1e-3 phase_error_deg {} 1.5 1e-3 q_lead_deg {} 91.5 1e-3 \
+    i_over_q_db {} 6.0206 1e-3 phase_error_deg {} -1.5 1e-3 q_lead_deg {} -91.5 1e-3 \
     power_mw {} 50.0 1e-6 supply_ma {} 20.0 1e-6 rf_pin_mv {} 10.0 1e-3]
 
-test iq_conversion-1.2 {Q larger than I, and Q lagging} -body {
-    set path [folder iq_lag]
-    record [file join $path iq_conversion.raw] 2400 4500 [iq_signals -90.0 10 20]
+test iq_conversion-1.2 {Q larger than I, and Q leading where it should lag} -body {
+    set path [folder iq_lead]
+    record [file join $path iq_conversion.raw] 2400 4500 [iq_signals 80.0 10 20]
     lrange [run_post $path iq_conversion] 4 15
 } -match within -result [list \
     gain_q_db {} 6.0206 1e-3 imbalance_db {} 6.0206 1e-3 i_over_q_db {} -6.0206 1e-3 \
-    phase_error_deg {} 180.0 1e-3 q_lead_deg {} -90.0 1e-3 power_mw {} 50.0 1e-6]
+    phase_error_deg {} 170.0 1e-3 q_lead_deg {} 80.0 1e-3 power_mw {} 50.0 1e-6]
 
 test iq_conversion-2.1 {a record without the Q output prints no figure} -body {
     set path [folder iq_no_q]

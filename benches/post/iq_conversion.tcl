@@ -1,8 +1,9 @@
 # Gain of each path, I/Q balance and supply power from the iq_conversion bench's record
 
-# With RF above LO the Q output must lead the I output by this many degrees at the IF. A path
-# swapped or an LO phase reversed reads as about 180 degrees of phase error.
-set q_lead_expected 90
+# The Q quad's LO leads the I quad's by 90 degrees, so with RF above LO the Q output lags the I
+# output by 90 degrees at the IF. A path swapped or an LO phase reversed reads as about 180
+# degrees of phase error.
+set q_lead_expected -90
 
 # The last 2 ns of the record are four IF periods and a whole number of RF and LO periods.
 if {[catch {
