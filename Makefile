@@ -42,11 +42,11 @@ devices:
 blocks:
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER)
 
-# 200 mismatch samples of the offset bench, too long for CI; the table and the values of
-# every sample stay in build/offset-long/spec
+# 200 mismatch samples of the offset bench at CORNER, too long for CI; the table and the values
+# of every sample stay in build/offset-long/CORNER/spec
 JOBS ?= 2
 offset-long:
-	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset-long
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 200 -j $(JOBS) --out build/offset-long/$(CORNER)
 
 # every block bench and row bench once at the corner crossings, never in CI; the figures and
 # signoff's verdicts go to doc/crossings.md, and the runs stay in build/crossings

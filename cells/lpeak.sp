@@ -1,16 +1,17 @@
 * Shunt-peaking coil, double-pi model with skin-effect ladder and substrate networks
 .subckt lpeak A B SUB
 
-* series branch, both halves together: 2.63 nH and Q = 10 at 6 GHz (blk_lpeak)
-.param l_series=2.43n
-.param r_main=10.9
-.param r_skin=22.8
-.param l_skin=0.41n
-.param c_turns=4.5f
+* series branch, both halves together: 3.26 nH and Q = 10 at 6 GHz (blk_lpeak), 1.2 times the
+* coil of the eight-unit quad, since the sixteen-unit quad and its wiring add about 20 fF to C_L
+.param l_series=2.92n
+.param r_main=11.8
+.param r_skin=24.6
+.param l_skin=0.492n
+.param c_turns=5.4f
 
-* single-pi oxide and substrate values, for a coil about 135 um across on the top metal
-.param c_ox1=22f c_ox2=22f
-.param r_sub1=360 r_sub2=360
+* single-pi oxide and substrate values, those of a 135 um coil on the top metal scaled with the inductance
+.param c_ox1=26.4f c_ox2=26.4f
+.param r_sub1=300 r_sub2=300
 
 * substrate relaxation time, with the resistivity taken as 20 ohm cm
 .param rho_si=0.2

@@ -16,7 +16,7 @@ TAIL_COUNT = 16
 TERM_W = 4.0                 # 50 ohm rppd a side
 TERM_L = 0.5
 CM_SIDE = 12.0               # centre-tap MIM, square
-QUAD_UNITS = 2               # npn13G2 Nx=1 units a switch, even
+QUAD_UNITS = 4               # npn13G2 Nx=1 units a switch, even: one quad row each
 LOAD_W = 8.0                 # R_L a side
 LOAD_L = 7.23
 LOAD_SEGMENTS = 4            # parallel rppd segments a side
@@ -30,7 +30,7 @@ BLEED_DRAIN_CONTACTS = 3
 BLEED_SOURCE_CONTACTS = 5    # contacts kept at the gate end of each source stripe
 TRACK_SPACE = 1.0            # between the DP and DN tracks
 STUB_SHIFT = 0.6             # a bleed slot's stub moves this far from a neighbour of the other side
-CHANNEL_SPACE = 0.7          # between the CP and CN tracks
+CHANNEL_SPACE = 0.9          # between the CP and CN tracks, room for the CN stacks that grow down
 X_RISERS = 4                 # Metal3 feeds from the tail to the pair sources
 PIN_SLOT = 4                 # the CP pin rises over the R_L segment in this place of the row
 
@@ -106,7 +106,9 @@ def stack_cuts(width, height):
 
 
 def landing(x, half, span, low, high, ma, up=True):
-    # via stack of a strap's width onto a bus, grown up (or down) from the bus until its cuts carry ma
+    # via stack of a strap's width onto a bus, grown up (or down) from the bus until its cuts carry ma;
+    # a strap narrower than one cut gets a stack 0.4 um wide
+    half = max(half, 0.2)
     y1, y2 = span[0] - 0.05, span[1] + 0.05
     while stack_cuts(2 * half, y2 - y1) * 0.4 < ma:
         y1, y2 = (y1, y2 + 0.05) if up else (y1 - 0.05, y2)
@@ -363,28 +365,33 @@ assert LOAD_W / LOAD_SEGMENTS >= 0.5 and abs(LOAD_W / LOAD_SEGMENTS * 100 - roun
 # floorplan, bottom up
 RING = 0.6
 QUAD_PITCH = (5.8, 6.21)      # npn13G2 cells share their substrate rings at this pitch
-STRAP_OFFSET = QUAD_PITCH[0] / 2   # a lower unit's collector passes the upper device on its column's edge
+STRAP_OFFSET = QUAD_PITCH[0] / 2   # a lower unit's collector passes the upper devices on its column's edge
+STRAP_PULL = 0.9             # how far into its column a strap moves from an edge shared with the other net
 
-# quad plan: the two units of a column share their emitter net, so the upper unit's emitter drops
-# straight onto the lower one's, and each switching pair is cross-coupled over two columns. A lower
-# unit's collector passes the upper device at the edge of its column, on the side that puts the
-# collectors in the order of the bleed units and R_L segments above them, so each one's current is
-# drawn right below it. Two such collectors of one side meet on a column edge and share one strap.
+# quad plan: four columns, one row for each unit of a switch. The units of a column share their
+# emitter net, so the upper emitters drop straight onto the lowest one, and each switching pair is
+# cross-coupled over two columns, with the rows in the order ABBA so each column is balanced too. A
+# unit under the top row takes its collector past the devices above it at the edge of its column, on
+# the side that puts the collectors in the order of the bleed units and R_L segments above them, so
+# each one's current is drawn right below it. Collectors of one side that meet on a column edge share
+# one strap. The centre edge would take both nets, so there each strap moves into its own column.
 switches = {"q1": ("CP", "QBP", "EP"), "q2": ("CN", "QBN", "EP"),
             "q3": ("CP", "QBN", "EN"), "q4": ("CN", "QBP", "EN")}
 mirror = {"q1": "q4", "q2": "q3", "q3": "q2", "q4": "q1"}
-quad_rows = [["q1", "q3", "q2", "q4"] * (QUAD_UNITS // 2), ["q2", "q4", "q1", "q3"] * (QUAD_UNITS // 2)]
+row_a, row_b = ["q1", "q3", "q2", "q4"], ["q2", "q4", "q1", "q3"]
+quad_rows = [[row_a, row_b, row_b, row_a][r % 4] for r in range(QUAD_UNITS)]
 columns = len(quad_rows[0])
 for row in quad_rows:
     assert all(mirror[row[c]] == row[columns - 1 - c] for c in range(columns)), "the mirror must swap the switches"
 for c in range(columns):
-    assert switches[quad_rows[0][c]][2] == switches[quad_rows[1][c]][2], "a column shares one emitter net"
+    assert len({switches[row[c]][2] for row in quad_rows}) == 1, "a column shares one emitter net"
 for first, second in (("q1", "q2"), ("q3", "q4")):
     places = [[(c, r) for r, row in enumerate(quad_rows) for c, name in enumerate(row) if name == q] for q in (first, second)]
     assert sorted(map(sum, zip(*places[0]))) == sorted(map(sum, zip(*places[1]))), "a switching pair shares its centroid"
 assert len(BLEED_PATTERN) == 2 * columns, "one bleed unit and one R_L segment a quad unit"
 quad_half = columns * QUAD_PITCH[0] / 2
 quad_units = []
+top_row = len(quad_rows) - 1
 for r, row in enumerate(quad_rows):
     for c, name in enumerate(row):
         cx = (c + 0.5) * QUAD_PITCH[0] - quad_half
@@ -392,8 +399,17 @@ for r, row in enumerate(quad_rows):
         slots = BLEED_PATTERN[2 * c:2 * c + 2]
         assert sorted(slots) == ["N", "P"], "each quad column has one collector on each side"
         side = -1 if slots[0] == collector[1] else 1
-        quad_units.append({"row": r, "x": cx, "collector": collector, "base": base, "emitter": emitter,
-                           "collector_x": cx + side * STRAP_OFFSET * (1 - r)})
+        quad_units.append({"row": r, "column": c, "side": side, "x": cx, "collector": collector, "base": base,
+                           "emitter": emitter, "collector_x": cx})
+edge_nets = {}
+for unit in quad_units:
+    if unit["row"] < top_row:
+        edge_nets.setdefault(unit["column"] + (unit["side"] + 1) // 2, set()).add(unit["collector"])
+for unit in quad_units:
+    if unit["row"] < top_row:
+        edge = unit["column"] + (unit["side"] + 1) // 2
+        pull = STRAP_PULL if len(edge_nets[edge]) > 1 else 0.0
+        unit["collector_x"] = unit["x"] + unit["side"] * (STRAP_OFFSET - pull)
 
 y = 0.0
 ring_bottom = y
@@ -501,7 +517,7 @@ emitter_net = {"EP": "DP", "EN": "DN"}
 column_x = [(c + 0.5) * QUAD_PITCH[0] - quad_half for c in range(columns)]
 d_points = {net: [(d["x"], PAIR_UNIT_MA) for d in pair["drains"] if d["net"] == net] for net in ("DP", "DN")}
 for c, name in enumerate(quad_rows[0]):
-    d_points[emitter_net[switches[name][2]]].append((column_x[c], -2 * QUAD_UNIT_MA))
+    d_points[emitter_net[switches[name][2]]].append((column_x[c], -len(quad_rows) * QUAD_UNIT_MA))
 d_level = {"DP": 3, "DN": 2}
 d_track = {"DP": Track("Metal3", pair["y_gate"] + pair["reach"]["drain"] + 0.4, d_points["DP"])}
 d_track["DN"] = Track("Metal2", d_track["DP"].top + TRACK_SPACE, d_points["DN"])
@@ -523,8 +539,7 @@ npn_library = pya.Layout()
 npn_library.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(npn_library.cell("npn13G2"))
-quad_y = [d_track["DN"].top + 1.0 + 3.13]
-quad_y.append(quad_y[0] + QUAD_PITCH[1])
+quad_y = [d_track["DN"].top + 1.0 + 3.13 + r * QUAD_PITCH[1] for r in range(len(quad_rows))]
 
 # the bleed and R_L rows above the quad, one unit of each over each collector
 bleed_units = centroid_row(BLEED_PATTERN, "CP", "CN")
@@ -548,31 +563,38 @@ for x, net in bleed_at:
 # collector, so only what they and the collectors below leave unmatched runs along a track.
 c_level = {"CP": 2, "CN": 5}
 STRAP = 3
+slot_ma = QUAD_UNIT_MA * len(quad_units) / len(bleed_at)
 c_points = {net: [(u["collector_x"], -QUAD_UNIT_MA) for u in quad_units if u["collector"] == net]
-            + [(x, QUAD_UNIT_MA) for x, other in bleed_at if other == net] for net in c_level}
-c_track = {"CP": Track(METALS[c_level["CP"] - 1], quad_y[1] + 3.58 + 0.4, c_points["CP"])}
+            + [(x, slot_ma) for x, other in bleed_at if other == net] for net in c_level}
+c_track = {"CP": Track(METALS[c_level["CP"] - 1], quad_y[-1] + 3.58 + 0.4, c_points["CP"])}
 c_track["CN"] = Track(METALS[c_level["CN"] - 1], c_track["CP"].top + CHANNEL_SPACE, c_points["CN"])
 
 channel_landings = []
 base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
-emitter_width = line_width("Metal3", 2 * QUAD_UNIT_MA)
-upper_width = line_width("Metal5", QUAD_UNIT_MA)
+column_ma = len(quad_rows) * QUAD_UNIT_MA
+emitter_width = line_width("Metal3", column_ma)
 collector_width = line_width("Metal4", QUAD_UNIT_MA)
 for unit in quad_units:
     cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
     place(npn, cx, yc)
 
-    # emitter: the upper unit drops onto the lower one on Metal5, and the lower one takes both down
-    # to the DP or DN track on Metal3
-    stack(cx - 0.4, yc - 0.4, cx + 0.4, yc + 0.4, 2, 5, QUAD_UNIT_MA)
+    # emitter: each upper unit drops onto the one below on Metal5, a strap as wide as the units
+    # above carry, and the lowest takes the column down to the DP or DN track on Metal3. The lowest
+    # stack carries the upper units' current, so it widens until its cuts do.
+    above = (len(quad_rows) - 1) * QUAD_UNIT_MA if r == 0 else QUAD_UNIT_MA
+    half = 0.4
+    while stack_cuts(2 * half, 0.8) * CUT_CURRENT["Via2"] < above:
+        half += 0.24
+    stack(cx - half, yc - 0.4, cx + half, yc + 0.4, 2, 5, above)
     if r:
-        rect("Metal5", cx - upper_width / 2, quad_y[0], cx + upper_width / 2, yc)
+        width = line_width("Metal5", (len(quad_rows) - r) * QUAD_UNIT_MA)
+        rect("Metal5", cx - width / 2, quad_y[r - 1], cx + width / 2, yc)
     else:
         net = emitter_net[unit["emitter"]]
         track = d_track[net].at(cx)
         rect("Metal3", cx - emitter_width / 2, track[0], cx + emitter_width / 2, yc)
         if d_level[net] != 3:
-            landing(cx, emitter_width / 2, track, d_level[net], 3, 2 * QUAD_UNIT_MA)
+            landing(cx, emitter_width / 2, track, d_level[net], 3, column_ma)
         for x, y1, y2 in drain_pads[net]:
             if abs(x - cx) < emitter_width / 2 + drain_half + 0.21:
                 # a drain's pad close beside the strap is joined to it on the track's metal, leaving no notch
@@ -587,23 +609,30 @@ for unit in quad_units:
          max(cx, kx) + collector_width / 2, jog + collector_width / 2)
     net = unit["collector"]
     track = c_track[net].at(kx)
-    shared = [u for u in quad_units if u["collector_x"] == kx and u["row"] == r]
+
+    # a strap that several collectors join is stepped, each stretch as wide as the units below it.
+    # One edge worked out from two columns differs in its last bits, so positions match within 1 fm.
+    shared = sorted((u for u in quad_units if abs(u["collector_x"] - kx) < 1e-6), key=lambda u: u["row"])
     if unit is shared[0]:
+        rows = sorted({u["row"] for u in shared})
+        for k, row in enumerate(rows):
+            y2 = quad_y[rows[k + 1]] + 2.05 + collector_width / 2 if k + 1 < len(rows) else track[1]
+            width = line_width("Metal4", sum(u["row"] <= row for u in shared) * QUAD_UNIT_MA)
+            rect("Metal4", kx - width / 2, quad_y[row] + 2.05 - collector_width / 2, kx + width / 2, y2)
         ma = len(shared) * QUAD_UNIT_MA
         width = line_width("Metal4", ma)
-        rect("Metal4", kx - width / 2, jog - collector_width / 2, kx + width / 2, track[1])
         channel_landings.append({"net": net, "x": (kx - width / 2, kx + width / 2), "metals": (4, c_level[net]),
                                  "ma": [-ma]})
 
     # base: down to the row's track
-    t1, t2 = base_track[r][unit["base"]]
+    t1, t2 = base_track[r % 2][unit["base"]]
     rect("Metal1", cx - 0.5, yc + t1, cx + 0.5, yc - 1.0)
     stack(cx - 0.45, yc + t1, cx + 0.45, yc + t2, 1, 2)
 
 # substrate ring contacts, drawn once over the rings the cells share. The top ring, under the CP/CN
 # channel, is left without Metal1, which would only add to the channel's capacitance.
 ring_x = [c * QUAD_PITCH[0] - quad_half for c in range(columns + 1)]
-ring_y = [quad_y[0] - 3.13 + r * QUAD_PITCH[1] for r in range(2)]
+ring_y = [yc - 3.13 for yc in quad_y]
 for x in ring_x:
     rect("Metal1", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + QUAD_PITCH[1] - 0.3)
     cuts("Cont", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + QUAD_PITCH[1] - 0.3, 0.16, 0.34, 0.17)
@@ -615,13 +644,13 @@ for yr in ring_y:
 qb_x = quad_half + 0.9
 for r, yc in enumerate(quad_y):
     for net, side in (("QBP", -1), ("QBN", 1)):
-        t1, t2 = base_track[r][net]
+        t1, t2 = base_track[r % 2][net]
         lo, hi = (-qb_x - 0.3, quad_half - 1.0) if side < 0 else (-quad_half + 1.0, qb_x + 0.3)
         rect("Metal2", lo, yc + t1, hi, yc + t2)
         stack(side * qb_x - 0.3, yc + t1, side * qb_x + 0.3, yc + t2, 2, 3)
 for net, side in (("QBP", -1), ("QBN", 1)):
-    track = [quad_y[r] + base_track[r][net][0] for r in range(2)]
-    rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[1] + 0.3)
+    track = [quad_y[r] + base_track[r % 2][net][0] for r in range(len(quad_y))]
+    rect("Metal3", side * qb_x - 0.3, track[0], side * qb_x + 0.3, track[-1] + 0.3)
     label("Metal3", net, side * qb_x, track[0] + 0.3)
 
 # bleed: one row of PMOS units in one n-well, drains down to the channel, gates up on the VBP bus

@@ -98,7 +98,7 @@ no stability or start-up row applies.
     make layout       # build/gds/core.gds from layout/core.py (GDS is never committed)
     make layout-png   # redraw doc/core_layout.png from the GDS
     make crossings    # every block bench at the corner crossings, 40 min with JOBS=7, writes doc/crossings.md
-    make offset-long  # the offset bench on 200 mismatch samples at tt, about 13 min with JOBS=2
+    make offset-long  # the offset bench on 200 mismatch samples at CORNER (tt), about 13 min with JOBS=2
     make model-records  # the fitted model swept from -40 to 0 dBm at each corner, writes doc/model-records.md
     make datasheet    # the datasheet's tables from the last signoff runs, and its plots
 
