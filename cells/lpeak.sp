@@ -1,8 +1,9 @@
 * Shunt-peaking coil, double-pi model with skin-effect ladder and substrate networks
 .subckt lpeak A B SUB
 
-* series branch, both halves together: 3.26 nH and Q = 10 at 6 GHz (blk_lpeak), 1.2 times the
-* coil of the eight-unit quad, since the sixteen-unit quad and its wiring add about 20 fF to C_L
+* series branch, both halves together: 3.26 nH and Q = 10 at 6 GHz (blk_lpeak). L_P = R_L^2 C_L / 2
+* follows C_L, which the sixteen-unit quad and its wiring raised by about 20 fF, so the series
+* inductances are 1.2 times those of the eight-unit quad's coil and the resistances hold Q at 10
 .param l_series=2.92n
 .param r_main=11.8
 .param r_skin=24.6

@@ -12,7 +12,7 @@ and a mirror network biases everything from a 100 uA reference.
        │   lpeak x2 (double-pi model, off the core)  R_EC               bias ◄── IREF 100 uA
        │   if_load: R_L x2 and PMOS bleed ◄── VBP    │                    │ VTAIL VCM_RF VCM_LO
    lo_buffer           │ CP/CN ──────────────────► ef_out ──► IFP/IFN     │ VB_LO VB_EF VBP
- LOP/LON ──► QBP/QBN ─► quad: 8 x npn13G2 Nx=1, common centroid           │
+ LOP/LON ──► QBP/QBN ─► quad: 16 x npn13G2 Nx=1, common centroid          │
  (100 ohm term)        │ DP/DN                                             │
  RFP/RFN ────────────► gm_stage: NMOS pair, tail, 100 ohm term ◄──────────┘
                        │
@@ -53,6 +53,12 @@ value over them at each corner.
 | DSB noise figure, stretch (nf_dsb) | <= 12 dB | 11.5 dB | 11.0 dB | 12.5 dB | 14.3 dB | extracted, .noise estimate |
 | quad headroom, mean less 3 sigma of 30 samples (quad_headroom_mismatch, project row) | >= 0 V | | 38 mV | | | extracted, mismatch |
 
+The quad has since gone from eight to sixteen units, and the peaking coil has grown by 1.2 times
+to take up the added capacitance (commit fbe48dd). That brings the offset within its limit at
+every corner, 25.4 mV at worst (ss_hot), where the eight-unit quad gave 43.7 mV. Until the next
+full run, the figures of that design at every corner are in the failure note "IF offset at the
+slow corners", from `signoff sim` of each bench at that commit.
+
 The pair's least VDS at rated input and 2.375 V, printed beside the stress rows, is 0.46 V at tt,
 0.39 V at ss_cold (VDSAT 0.29 V), 0.54 V at ff_hot and 0.54 V at ss_hot. The noise figure is an
 estimate: the steered output noise of `.noise` is referred to the conversion gain that the same
@@ -71,8 +77,11 @@ extracted layout:
 | wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 11.50 fF and 11.79 fF |
 | area (core.area_um2) | reported only | 2949 um2 (36.9 um x 80.0 um) |
 
-The wiring is sized for the kit's current-density limits, which our sign-off does not check, so
-the layout script asserts them itself. The wiring rows of DP and DN are missed after five recorded
+With the sixteen-unit quad (commit fbe48dd) the core carries 22.26 fF on CP, 22.21 fF on CN,
+17.23 fF on DP and 17.52 fF on DN, so the CP and CN rows are missed as well, and the steered gain
+is 3.71 V/V at worst. The page "Drawn Gilbert core" has the figures. The wiring is sized for the
+kit's current-density limits, which our sign-off does not check, so the layout script asserts
+them itself. The wiring rows of DP and DN are missed after five recorded
 attempts and stay open (failure note "Wiring capacitance of the drawn core over budget"). The page "Drawn Gilbert core" describes
 the floorplan and matching, with its picture. The corner crossings, the 200-sample offset run, the
 design review and the notes on each design failure are in doc/, each under its own title.

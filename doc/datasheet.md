@@ -15,7 +15,7 @@ extracted. The peaking coils stay off the core as lumped models.
        │   lpeak x2 (double-pi model, off the core)  R_EC               bias ◄── IREF 100 uA
        │   if_load: R_L x2 and PMOS bleed ◄── VBP    │                    │ VTAIL VCM_RF VCM_LO
    lo_buffer           │ CP/CN ──────────────────► ef_out ──► IFP/IFN     │ VB_LO VB_EF VBP
- LOP/LON ──► QBP/QBN ─► quad: 8 x npn13G2 Nx=1, common centroid           │
+ LOP/LON ──► QBP/QBN ─► quad: 16 x npn13G2 Nx=1, common centroid          │
  (100 ohm term)        │ DP/DN                                             │
  RFP/RFN ────────────► gm_stage: NMOS pair, tail, 100 ohm term ◄──────────┘
                        │

@@ -43,7 +43,10 @@ here as the current where fT has fallen to half its peak.
 | 3 | 7.59 / 7.56 | 347 / 312 | 18.8 |
 
 The on-device current of a quad switch is I_TAIL / 2 = 4 mA. Two Nx = 1 units per switch
-(Nx = 2 of emitter) put it at 4 / 5.3 = 0.76 of the peak-fT current, well below the knee.
+(Nx = 2 of emitter) put it at 4 / 5.3 = 0.76 of the peak-fT current, well below the knee. The
+quad now has four units per switch, at 1 mA each or 0.38 of the peak-fT current, because the
+kit's area mismatch per instance set the IF offset (failure note "IF offset at the slow
+corners"). The conversion gain did not drop.
 
 ## Follower
 

@@ -18,14 +18,14 @@ quad bases from the sides, and CP, CN, TP and TN leave at the top. From the bott
 | termination | the 210 fF MIM on the axis, a 50 ohm rppd on each side of it under the RF pins | VCM_RF joins both resistors and the MIM top plate on Metal2; the MIM bottom plate drops to the VSS ring |
 | tail | 16 units in two rows of eight, sources abutted, symmetric about the axis | VTAIL bus under each row, joined on Metal3 at the left; VSS and X on Metal2 bands over the active; four Metal3 risers carry X up to the pair |
 | RF pair | one row of 20 units of two fingers, a dummy at each end, gates down | RFP/RFN buses on Metal2 under the row, fed on Metal3 from the pins; the DP track (Metal3) lies over the drain ends and the DN track (Metal2) just above |
-| quad | 8 npn13G2 units in two rows of four on shared substrate rings | the two units of a column share an emitter net, so the upper emitter drops onto the lower one on Metal5 and the lower one takes both down to its track on Metal3; collectors up on Metal4; bases to two Metal2 tracks a row |
+| quad | 16 npn13G2 units in four rows of four on shared substrate rings | the four units of a column share an emitter net, so each upper emitter drops onto the one below on Metal5 and the lowest takes the column down to its track on Metal3; collectors up on Metal4; bases to two Metal2 tracks a row |
 | channel | CP track on Metal2 next to the quad, CN track on Metal5 0.7 um above it | collectors from below, bleed stubs and R_L straps from above |
 | bleed | 8 PMOS units of four 7 um fingers in one row, one n-well with a tap strip at each side | drains down to the channel, gates up to the VBP bus; VDD on a Metal2 band out to the tap strips |
 | load | R_L as eight 2 um rppd segments in one row, each over a bleed unit of its side, a dummy segment at each end | CP/CN ends down on Metal3 over the bleed to the channel, TP/TN ends up to their Metal2 buses |
 
-Each quad collector has a bleed unit and an R_L segment of its own side right above it, and
-together they give about the current the unit draws. The channel tracks therefore carry only what
-a slot leaves unmatched, and none of the CP/CN current has to travel along the cell. CP and CN
+Each column has a bleed unit and an R_L segment of each side right above it, and together they
+give about the current that the column's collectors of that side draw. The channel tracks
+therefore carry only what a slot leaves unmatched, and none of the CP/CN current has to travel along the cell. CP and CN
 leave at the top on a Metal5 riser over the R_L segment in place 4 and 3 of the row (x = +1.36 and
 -1.36 um). A p-tap ring on Metal1 (VSS) surrounds the cell, the npn rings are contacted and tied
 to it, and the load dummies are tied to it on Metal1.
@@ -55,20 +55,23 @@ its side. Not every count has such a pattern: an odd count a side has none, and 
 count of two, which is why R_L is drawn as four 2 um segments a side and the pair keeps units of
 two fingers (ten a side). The tail's two rows are symmetric about the axis.
 
-The quad's lower row is q1 q3 q2 q4 and its upper row is q2 q4 q1 q3. The two units of a column
-then share an emitter net, and each switching pair (q1 with q2 on DP, q3 with q4 on DN) is
-cross-coupled over two columns (0 and 2, or 1 and 3), so the two switches of a pair share their
-centroid. The mirror maps q1 to q4 and q2 to q3, under which CP, CN, DP and DN swap while QBP and
-QBN keep their place. That is the only mirror a Gilbert quad admits, because each switch ties one
-RF side, one LO side and one IF side together, so each base net runs as a full-width track in
-both rows. The centroids of the two switching pairs lie one column apart. The offset and the LO
-feedthrough come from the mismatch between the two switches of a pair, so a linear gradient across
-the quad leaves both pairs balanced.
+The quad has one row for each unit of a switch (QUAD_UNITS, four), in the order A B B A from the
+bottom, where row A is q1 q3 q2 q4 and row B is q2 q4 q1 q3. The units of a column then share an
+emitter net, and each switching pair (q1 with q2 on DP, q3 with q4 on DN) is cross-coupled over
+two columns (0 and 2, or 1 and 3), so the two switches of a pair share their centroid, and within
+each column too. The mirror maps q1 to q4 and q2 to q3, under which CP, CN, DP and DN swap while
+QBP and QBN keep their place. That is the only mirror a Gilbert quad admits, because each switch
+ties one RF side, one LO side and one IF side together, so each base net runs as a full-width
+track in every row. The centroids of the two switching pairs lie one column apart. The offset and
+the LO feedthrough come from the mismatch between the two switches of a pair, so a linear
+gradient across the quad leaves both pairs balanced.
 
-A lower unit's collector passes the upper device at the edge of its column, on the side that puts
-the eight collectors in the order of the bleed and the load above them. Where two lower
-collectors of one side meet on a column edge they share one strap. Every emitter column and every
-collector strap has its mirror image on the other net.
+A unit under the top row takes its collector past the devices above it at the edge of its column,
+on the side that puts the collectors in the order of the bleed and the load above them, and the
+top row goes straight up. Collectors of one side that meet on a column edge share one strap,
+stepped as it gathers them. The centre edge would carry both nets, so there each strap moves
+0.9 um into its own column (STRAP_PULL). Every emitter column and every collector strap has its
+mirror image on the other net.
 
 ## Current density
 
@@ -83,11 +86,17 @@ its height. Our sign-off does not check current density, so these assertions are
 
 A track that is fed and drained at several points (`Track`) is stepped, each stretch as wide as the
 current along it, from the points' currents. The widest wires are the X risers (1.13 um of Metal3,
-2.25 mA each), the quad's emitter straps (1.13 um of Metal3 for the two units of a column), the
-shared collector straps (1.13 um of Metal4) and the TP/TN buses (1.2 um of Metal2). The layouts
-of the earlier attempts ran their risers and tracks at several times these limits, and the
-failure note "Wiring capacitance of the drawn core over budget" tells how the floorplan was
+2.25 mA each), the quad's emitter straps (1.13 um of Metal3 for the four units of a column), the
+shared collector straps (0.57 um of Metal4 for two units) and the TP/TN buses (1.2 um of Metal2).
+The layouts of the earlier attempts ran their risers and tracks at several times these limits, and
+the failure note "Wiring capacitance of the drawn core over budget" tells how the floorplan was
 reworked to carry the currents within the budget.
+
+Up to commit 8929b7c one strap broke the limit without an assertion firing. The two lower
+collectors on the CP column edge at x = -5.8 um came out at -5.799999999999999 and
+-5.800000000000001, so the script did not see them as one strap and drew two overlapping 0.57 um
+straps for 2.25 mA (3.9 mA/um of Metal4). The CN edge happened to match. Collector positions are
+now compared within 1 fm.
 
 ## IF and emitter wiring
 
@@ -116,53 +125,61 @@ sees the same devices.
 
 Every group's size and count is a named value at the top of the script (PAIR_W, PAIR_PATTERN,
 TAIL_COUNT, QUAD_UNITS, LOAD_W, LOAD_SEGMENTS, LOAD_PATTERN, BLEED_W, BLEED_PATTERN, the contact
-counts, TRACK_SPACE, CHANNEL_SPACE, STUB_SHIFT, PIN_SLOT and the sizing currents), and the
-placement is computed from the PCells the script gets back. QUAD_UNITS must stay even, every MOS
-unit needs an even finger count (the units abut on shared sources), each pattern needs one letter
-a unit and the two properties above, the bleed needs one unit for each quad unit, and
+counts, TRACK_SPACE, CHANNEL_SPACE, STUB_SHIFT, STRAP_PULL, PIN_SLOT and the sizing currents),
+and the placement is computed from the PCells the script gets back. QUAD_UNITS, the quad's row
+count, must stay even, every MOS unit needs an even finger count (the units abut on shared
+sources), each pattern needs one letter a unit and the two properties above, the bleed needs two
+units for each quad column, and
 LOAD_SEGMENTS must divide LOAD_W into widths the PCell accepts. The script stops with an assertion
 where a change breaks one of these or a current limit.
 
 ## Results
 
 Every figure in this table is from the extracted layout (Magic, C only), from `signoff run
-signoff/core.toml` at commit d0ab984.
+signoff/core.toml` at commit fbe48dd, with the quad in four rows.
 
 | figure | value | limit |
 |---|---|---|
-| area (core.area_um2) | 2949 um2 (36.9 um x 80.0 um) | reported only |
-| wiring capacitance on CP (row wiring_cp) | 14.69 fF | at most 15 fF |
-| wiring capacitance on CN (row wiring_cn) | 14.85 fF | at most 15 fF |
-| wiring capacitance on DP (row wiring_dp) | 11.50 fF | at most 10 fF, missed |
-| wiring capacitance on DN (row wiring_dn) | 11.79 fF | at most 10 fF, missed |
-| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.15 V/V at tt, 4.42 at ss_cold, 3.74 at ff_hot | at least 2.0 V/V |
+| area (core.area_um2) | 3414 um2 (36.9 um x 92.5 um) | reported only |
+| wiring capacitance on CP (row wiring_cp) | 22.26 fF | at most 15 fF, missed |
+| wiring capacitance on CN (row wiring_cn) | 22.21 fF | at most 15 fF, missed |
+| wiring capacitance on DP (row wiring_dp) | 17.23 fF | at most 10 fF, missed |
+| wiring capacitance on DN (row wiring_dn) | 17.52 fF | at most 10 fF, missed |
+| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.10 V/V at tt, 4.38 at ss_cold, 3.71 at ff_hot | at least 2.0 V/V |
 
 The wiring figure is every capacitor of the extracted core with one plate on the net, to ground
-and to other nets alike (benches/post/wiring.tcl). Five attempts to bring all four within budget
-are recorded in the failure note "Wiring capacitance of the drawn core over budget", which lists
-what is left on DP and DN.
+and to other nets alike (benches/post/wiring.tcl). With the eight-unit quad (commit d0ab984) CP
+and CN met their 15 fF with 14.69 and 14.85 fF, and DP and DN carried 11.50 and 11.79 fF; five
+attempts at those budgets are recorded in the failure note "Wiring capacitance of the drawn core
+over budget". The sixteen-unit quad adds 7.4 to 7.6 fF on each IF net and 5.7 fF on each emitter net:
+eight more device cells, whose own metal couples to the emitters, bases and substrate, and the
+collector straps past the upper rows. Those budgets were set for eight units. The failure note "IF
+offset at the slow corners" tells why the quad doubled and how the peaking coil took up the added
+capacitance.
 
 The whole mixer runs the extracted core in place of gm_stage, quad and if_load. The next table
 compares it with the schematic core, which has no wire loads of its own since the core is drawn.
-The extracted figures are from `signoff run signoff/mixer.toml` at commit d0ab984, the schematic
-ones from `signoff sim signoff/mixer.toml conversion ifbw --corner C --schematic` at the same
-commit. The bandwidth is the worst over -20, 27 and 85 C, which is 85 C at every corner.
+All figures are from `signoff sim signoff/mixer.toml conversion ifbw --corner C` at commit
+fbe48dd, with `--schematic` for the schematic columns. The bandwidth is the worst over -20, 27
+and 85 C, which is 85 C at every corner.
 
 | corner | conversion gain, extracted | schematic | IF bandwidth, extracted | schematic | IF peaking, extracted |
 |---|---|---|---|---|---|
-| tt | 6.89 dB | 7.20 dB | 9.30 GHz | 10.14 GHz | 0.013 dB |
-| ss_cold | 7.10 dB | 7.54 dB | 7.55 GHz | 8.34 GHz | 0.011 dB |
-| ff_hot | 6.09 dB | 6.35 dB | 11.05 GHz | 11.96 GHz | 0.065 dB |
-| ss_hot | 3.13 dB | 3.77 dB | 10.07 GHz | 10.87 GHz | 0.015 dB |
+| tt | 7.00 dB | 7.50 dB | 8.08 GHz | 9.43 GHz | 0.013 dB |
+| ss_cold | 7.37 dB | 7.98 dB | 6.56 GHz | 7.83 GHz | 0.010 dB |
+| ff_hot | 6.13 dB | 6.60 dB | 9.56 GHz | 10.96 GHz | 0.123 dB |
+| ss_hot | 3.32 dB | 4.26 dB | 8.72 GHz | 9.97 GHz | 0.015 dB |
 
 The rows conv_gain (at least 1.5 dB), if_bw (at least 6 GHz) and if_peaking (at most 1.5 dB) hold
-at every corner on the extracted core. The drawn wiring costs 0.26 to 0.64 dB of gain, the most at
-ss_hot, and 0.8 to 0.9 GHz of bandwidth.
+at every corner on the extracted core. The drawn wiring costs 0.47 to 0.94 dB of gain, the most at
+ss_hot, and 1.25 to 1.40 GHz of bandwidth.
 
-The same run gives, on the extracted core, a least quad VCB of 80 mV (ss_hot) to 90 mV
-(ss_cold) at 2.375 V and -20 C, 38 mV for the mean less three sigma of 30 samples at ss_cold, a
-largest lv MOS voltage of 1.12 V and a largest HBT VCE of 1.42 V (both at ss_cold, 2.625 V). The
-headroom is about 10 mV less than with the bleed drawn as eight 3.5 um fingers a unit (commit
+The same commit gives, on the extracted core (`signoff sim signoff/mixer.toml stress --corner
+C`), a least quad VCB of 83 mV (ss_hot) to 103 mV (ss_cold) at 2.375 V and -20 C, 60 mV for the
+mean less three sigma of 30 samples at ss_cold, a largest lv MOS voltage of 1.13 V and a largest
+HBT VCE of 1.40 V (both at ss_cold, 2.625 V). The sixteen units run at a lower VBE than eight,
+which raised the quad's VCB by 3 to 13 mV over commit d0ab984. The headroom of the eight-unit
+quad was about 10 mV less than with the bleed drawn as eight 3.5 um fingers a unit (commit
 d5828c8). The bleed mirrors a VBP master of 4 um fingers, and units of four 7 um fingers take
 about 2% less current than units of eight 3.5 um ones, so R_L takes more and V_L rises by 11 mV, to
 0.487 V at tt (`signoff sim signoff/mixer.toml dc_point --corner tt --schematic` at commit d0ab984

@@ -1,10 +1,11 @@
 # IF offset over 200 mismatch samples
 
-The dc_offset row is judged on 30 fixed-seed mismatch samples at tt, which leaves the three-sigma
-figure uncertain by several millivolts. `make offset-long` runs the same offset bench on 200
-samples (`signoff sim signoff/mixer.toml offset --corner tt --samples 200`), with the core as its
-extracted layout and the other blocks from their schematics. It takes about 13 minutes on two
-cores and is not part of CI.
+The dc_offset row is judged on 30 fixed-seed mismatch samples at each of the four corners, which
+leaves the three-sigma figure uncertain by several millivolts. `make offset-long CORNER=C` runs
+the same offset bench on 200 samples at one corner (`signoff sim signoff/mixer.toml offset
+--corner C --samples 200 -j 2`, CORNER is tt unless given), with the core as its extracted layout
+and the other blocks from their schematics. It takes about 13 minutes on two cores and is not
+part of CI.
 
 | figure | 200 samples | 30 samples (the row) |
 |---|---|---|
@@ -14,14 +15,39 @@ cores and is not part of CI.
 | mean less 3 sigma | -33.0 mV | -30.7 mV |
 | smallest and largest sample | -29.1 and 32.6 mV | |
 
-The 200-sample run was made once with `make offset-long JOBS=2` at commit d0ab984. The 30-sample
-column is from `signoff run signoff/mixer.toml` at the same commit. Both are from the extracted
-core. The limit is 40 mV either way, so the longer run confirms about 6 mV of margin. An earlier
-run, at commit 4091eaf before the core's wiring was resized and its bleed redrawn in one row, gave
-a sigma of 10.5 mV and -31.8 to 31.3 mV.
+The 200-sample run was made once at tt with `make offset-long JOBS=2` at commit d0ab984, on the
+quad of eight units. The 30-sample column is from `signoff run signoff/mixer.toml` at the same
+commit. Both are from the extracted core. An earlier run, at commit 4091eaf before the core's
+wiring was resized and its bleed redrawn in one row, gave a sigma of 10.5 mV and -31.8 to 31.3 mV.
+The long record has not been run on the sixteen-unit quad yet. Its worst corner is ss_hot, so
+`make offset-long CORNER=ss_hot` is the one to run.
 
-Most of the spread comes from the quad. The kit draws one 10% emitter-area mismatch per npn13G2
-instance, which moves a switch's VBE by about 2.6 mV, and each millivolt at a quad base shifts the
-LO zero crossing and splits the tail current unevenly between CP and CN. The followers add their
-own VBE error directly, and the bleed and R_L add a little. The failure notes "IF offset at the
-edge of its limit" and "Conversion gain at ss_hot" tell how the spread was brought down.
+With the sixteen-unit quad (commit fbe48dd), the 30-sample figures of the extracted core are:
+
+| corner | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| sigma | 6.6 mV | 7.3 mV | 6.5 mV | 8.4 mV |
+| mean plus 3 sigma | 19.8 mV | 22.0 mV | 19.7 mV | 25.4 mV |
+
+(`signoff sim signoff/mixer.toml offset --corner C --samples 30 -j 2` at commit fbe48dd.)
+
+## Where the spread comes from
+
+Almost all of it comes from the quad. The kit draws one 10% emitter-area mismatch per npn13G2
+instance, whatever its Nx. At the LO zero crossing a unit's draw moves its threshold twice in
+the same direction: its VBE by V_T ln 1.1 (2 to 3 mV over temperature) and its I RE drop by 10%.
+With eight units at 1 mA each, RE (28.5 ohm for Nx = 1, more with wcs HBTs) made the second part
+as large as the first. A threshold error between the two switches of a pair moves the zero
+crossing and splits the tail current unevenly between CP and CN, and the split reaches the IF
+scaled by R_L over the LO swing at the quad bases. That is why the slow corners were worst: at
+ss_cold R_L is high, and at ss_hot the LO swing is 16% lower than at tt and V_T higher. When one
+device group at a time kept its mismatch, the quad carried 95 to 97% of the variance at the slow
+corners, the followers' own VBE error most of the rest (about 3 mV of sigma), and the bleed, R_L
+and follower sinks about 1 mV each. The pair, the tails, the LO buffer and the bias show nothing
+at the IF, because the pair's error is chopped to the LO frequency and the others reach both
+switching pairs alike.
+
+Each switch is now four Nx = 1 units, so each unit carries 0.5 mA at the crossing and four draws
+average where two did. That took the sigma at ss_hot from 14.0 to 8.4 mV. The failure notes "IF
+offset at the slow corners", "IF offset at the edge of its limit" and "Conversion gain at ss_hot"
+tell how the spread was brought down, with the split and the attempts that were not kept.
