@@ -16,7 +16,7 @@ lumped models.
        │   lpeak x2 (double-pi model, off the core)  R_EC               bias ◄── IREF 100 uA
        │   if_load: R_L x2 and PMOS bleed ◄── VBP    │                    │ VTAIL VCM_RF VCM_LO
    lo_buffer           │ CP/CN ──────────────────► ef_out ──► IFP/IFN     │ VB_LO VB_EF VBP
- LOP/LON ──► QBP/QBN ─► quad: 8 x npn13G2 Nx=1, common centroid           │
+ LOP/LON ──► QBP/QBN ─► quad: 16 x npn13G2 Nx=1, common centroid          │
  (100 ohm term)        │ DP/DN                                             │
  RFP/RFN ─► rf_term ─► gm_stage: NMOS pair and tail ◄─────────────────────┘
                        │
