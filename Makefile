@@ -75,6 +75,8 @@ datasheet: layout-png
 test:
 	tclsh tests/all.tcl
 
+# each configuration's wall time is printed after its verdict
 check: test layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	  echo "== signoff run $$config"; start=$$(date +%s); signoff run $$config; status=$$?; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit 1; done
