@@ -523,37 +523,38 @@ for x, net in bleed_at:
     under = [u["collector_x"] for u in quad_units if u["collector"] == net]
     assert min(abs(x - k) for k in under) < QUAD_PITCH[0] / 2, "a bleed unit far from the collectors of its side"
 
-# CP/CN channel between the quad and the bleed: CP on Metal2 next to the quad, CN on Metal5 next to
-# the bleed, and the R_L straps on Metal3. Each slot's bleed and R_L currents come down right over a
+# CP/CN channel between the quad and the bleed: CP on Metal2 next to the quad, CN on Metal3 next to
+# the bleed, and the R_L straps on Metal4. Each slot's bleed and R_L currents come down right over a
 # collector, so only what they and the collectors below leave unmatched runs along a track.
-c_level = {"CP": 2, "CN": 5}
-STRAP = 3
+c_level = {"CP": 2, "CN": 3}
+STRAP = 4
 slot_ma = QUAD_UNIT_MA * len(quad_units) / len(bleed_at)
 c_points = {net: [(u["collector_x"], -QUAD_UNIT_MA) for u in quad_units if u["collector"] == net]
             + [(x, slot_ma) for x, other in bleed_at if other == net] for net in c_level}
 c_track = {"CP": Track(METALS[c_level["CP"] - 1], quad_y[-1] + 3.58 + 0.4, c_points["CP"])}
 c_track["CN"] = Track(METALS[c_level["CN"] - 1], c_track["CP"].top + CHANNEL_SPACE, c_points["CN"])
 
+# The emitters of a column run down on Metal3 over the units' own Metal2 pads, so a unit needs one
+# cut level for its emitter. A collector rises from its bar on Metal1, runs along to its strap on
+# Metal2 and goes up on Metal4; the bases keep their Metal2 tracks.
 channel_landings = []
 base_track = [{"QBP": (-1.75, -1.45), "QBN": (-2.4, -2.1)}, {"QBN": (-1.75, -1.45), "QBP": (-2.4, -2.1)}]
 column_ma = len(quad_rows) * QUAD_UNIT_MA
 emitter_width = line_width("Metal3", column_ma)
-collector_width = line_width("Metal4", QUAD_UNIT_MA)
+collector_width = line_width("Metal2", QUAD_UNIT_MA)
+riser_half = line_width("Metal1", QUAD_UNIT_MA) / 2
+BAR = 1.01                   # the npn13G2 cell's collector bar starts this far above the emitter centre
+JOG = 1.6                    # a collector's Metal2 run to its strap, above the emitter centre
+RISE = 4                     # metal of the collector straps past the rows above
 for unit in quad_units:
     cx, yc, r = unit["x"], quad_y[unit["row"]], unit["row"]
     place(npn, cx, yc)
 
-    # emitter: each upper unit drops onto the one below on Metal5, a strap as wide as the units
-    # above carry, and the lowest takes the column down to the DP or DN track on Metal3. The lowest
-    # stack carries the upper units' current, so it widens until its cuts do.
-    above = (len(quad_rows) - 1) * QUAD_UNIT_MA if r == 0 else QUAD_UNIT_MA
-    half = 0.4
-    while stack_cuts(2 * half, 0.8) * CUT_CURRENT["Via2"] < above:
-        half += 0.24
-    stack(cx - half, yc - 0.4, cx + half, yc + 0.4, 2, 5, above)
+    # emitter: a Metal3 strap from this unit down to the one below, as wide as the units from here
+    # up carry, with the unit's own cuts onto its pad; the lowest takes the column to its track
+    width = line_width("Metal3", (len(quad_rows) - r) * QUAD_UNIT_MA)
     if r:
-        width = line_width("Metal5", (len(quad_rows) - r) * QUAD_UNIT_MA)
-        rect("Metal5", cx - width / 2, quad_y[r - 1], cx + width / 2, yc)
+        rect("Metal3", cx - width / 2, quad_y[r - 1], cx + width / 2, yc)
     else:
         net = emitter_net[unit["emitter"]]
         track = d_track[net].at(cx)
@@ -564,13 +565,16 @@ for unit in quad_units:
             if abs(x - cx) < emitter_width / 2 + drain_half + 0.21:
                 # a drain's pad close beside the strap is joined to it on the track's metal, leaving no notch
                 rect(METALS[d_level[net] - 1], min(x, cx), y1, max(x, cx), y2)
+    rect("Metal3", cx - width / 2, yc - 0.7, cx + width / 2, yc + 0.7)
+    count = cuts("Via2", cx - width / 2, yc - 0.7, cx + width / 2, yc + 0.7, 0.19, 0.29, 0.055)
+    assert count * CUT_CURRENT["Via2"] >= QUAD_UNIT_MA, "too few cuts on an emitter pad"
 
-    # collector: Metal4 up to the CP or CN track above the quad
-    rect("Metal1", cx - 0.6, yc + 1.0, cx + 0.6, yc + 2.35)
-    stack(cx - 0.4, yc + 1.55, cx + 0.4, yc + 2.35, 1, 4, QUAD_UNIT_MA)
+    # collector
     kx = unit["collector_x"]
-    jog = yc + 2.05
-    rect("Metal4", min(cx, kx) - collector_width / 2, jog - collector_width / 2,
+    jog = yc + JOG
+    rect("Metal1", cx - riser_half, yc + BAR, cx + riser_half, jog + collector_width / 2)
+    landing(cx, riser_half, (jog - collector_width / 2, jog + collector_width / 2), 1, 2, QUAD_UNIT_MA)
+    rect("Metal2", min(cx, kx) - collector_width / 2, jog - collector_width / 2,
          max(cx, kx) + collector_width / 2, jog + collector_width / 2)
     net = unit["collector"]
     track = c_track[net].at(kx)
@@ -581,13 +585,15 @@ for unit in quad_units:
     if unit is shared[0]:
         rows = sorted({u["row"] for u in shared})
         for k, row in enumerate(rows):
-            y2 = quad_y[rows[k + 1]] + 2.05 + collector_width / 2 if k + 1 < len(rows) else track[1]
-            width = line_width("Metal4", sum(u["row"] <= row for u in shared) * QUAD_UNIT_MA)
-            rect("Metal4", kx - width / 2, quad_y[row] + 2.05 - collector_width / 2, kx + width / 2, y2)
+            y1 = quad_y[row] + JOG - collector_width / 2
+            y2 = quad_y[rows[k + 1]] + JOG + collector_width / 2 if k + 1 < len(rows) else track[1]
+            width = line_width(METALS[RISE - 1], sum(u["row"] <= row for u in shared) * QUAD_UNIT_MA)
+            rect(METALS[RISE - 1], kx - width / 2, y1, kx + width / 2, y2)
+            landing(kx, width / 2, (y1, y1 + collector_width), 2, RISE, QUAD_UNIT_MA)
         ma = len(shared) * QUAD_UNIT_MA
-        width = line_width("Metal4", ma)
-        channel_landings.append({"net": net, "x": (kx - width / 2, kx + width / 2), "metals": (4, c_level[net]),
-                                 "ma": [-ma]})
+        if c_level[net] != RISE:
+            channel_landings.append({"net": net, "x": (kx - width / 2, kx + width / 2),
+                                     "metals": (RISE, c_level[net]), "ma": [-ma]})
 
     # base: down to the row's track
     t1, t2 = base_track[r % 2][unit["base"]]
