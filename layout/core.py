@@ -29,7 +29,6 @@ TRACK_SPACE = 1.0            # between the DP and DN tracks
 STUB_SHIFT = 0.6             # a bleed slot's stub moves this far from a neighbour of the other side
 CHANNEL_SPACE = 0.9          # between the CP and CN tracks, room for the CN stacks that grow down
 X_RISERS = 4                 # Metal3 feeds from the tail to the pair sources
-PIN_SLOT = 4                 # the CP pin rises over the R_L segment in this place of the row
 
 # DC currents the wiring is sized for, in mA: about 10% over the largest of the schematic's operating
 # points at the four corners (the tail gives 8.2 mA at ff_hot)
@@ -363,7 +362,7 @@ assert LOAD_W / LOAD_SEGMENTS >= 0.5 and abs(LOAD_W / LOAD_SEGMENTS * 100 - roun
 RING = 0.6
 QUAD_PITCH = (5.8, 6.21)      # npn13G2 cells share their substrate rings at this pitch
 STRAP_OFFSET = QUAD_PITCH[0] / 2   # a lower unit's collector passes the upper devices on its column's edge
-STRAP_PULL = 0.9             # how far into its column a strap moves from an edge shared with the other net
+STRAP_PULL = 1.6             # how far into its column a strap moves from an edge shared with the other net
 
 # quad plan: four columns, one row for each unit of a switch. The units of a column share their
 # emitter net, so the upper emitters drop straight onto the lowest one, and each switching pair is
@@ -523,15 +522,22 @@ for x, net in bleed_at:
     under = [u["collector_x"] for u in quad_units if u["collector"] == net]
     assert min(abs(x - k) for k in under) < QUAD_PITCH[0] / 2, "a bleed unit far from the collectors of its side"
 
-# CP/CN channel between the quad and the bleed: CP on Metal2 next to the quad, CN on Metal3 next to
-# the bleed, and the R_L straps on Metal4. Each slot's bleed and R_L currents come down right over a
-# collector, so only what they and the collectors below leave unmatched runs along a track.
+# CP/CN channel between the quad and the bleed, over the top row's cells: CP on Metal2 next to the
+# quad, CN on Metal3 next to the bleed, and the R_L straps on Metal4. Each slot's bleed and R_L
+# currents come down close to a collector, so little current runs along a track.
 c_level = {"CP": 2, "CN": 3}
 STRAP = 4
 slot_ma = QUAD_UNIT_MA * len(quad_units) / len(bleed_at)
+# two adjacent slots of one side share one R_L strap halfway between them, so a slot's bleed stub
+# and R_L strap may come down apart
+strap_x = [x for x, net in bleed_at]
+for k in range(len(bleed_at) - 1):
+    if bleed_at[k][1] == bleed_at[k + 1][1] and (k == 0 or bleed_at[k - 1][1] != bleed_at[k][1]):
+        strap_x[k] = strap_x[k + 1] = (bleed_at[k][0] + bleed_at[k + 1][0]) / 2
 c_points = {net: [(u["collector_x"], -QUAD_UNIT_MA) for u in quad_units if u["collector"] == net]
-            + [(x, slot_ma) for x, other in bleed_at if other == net] for net in c_level}
-c_track = {"CP": Track(METALS[c_level["CP"] - 1], quad_y[-1] + 3.58 + 0.4, c_points["CP"])}
+            + [(x, slot_ma / 2) for x, other in bleed_at if other == net]
+            + [(x, slot_ma / 2) for x, (_, other) in zip(strap_x, bleed_at) if other == net] for net in c_level}
+c_track = {"CP": Track(METALS[c_level["CP"] - 1], quad_y[-1] + 2.8, c_points["CP"])}
 c_track["CN"] = Track(METALS[c_level["CN"] - 1], c_track["CP"].top + CHANNEL_SPACE, c_points["CN"])
 
 # The emitters of a column run down on Metal3 over the units' own Metal2 pads, so a unit needs one
@@ -569,20 +575,28 @@ for unit in quad_units:
     count = cuts("Via2", cx - width / 2, yc - 0.7, cx + width / 2, yc + 0.7, 0.19, 0.29, 0.055)
     assert count * CUT_CURRENT["Via2"] >= QUAD_UNIT_MA, "too few cuts on an emitter pad"
 
-    # collector
+    # collector: up from the bar on Metal1, then along on Metal2 to its strap. A top-row collector
+    # rises on Metal1 straight into its track, so its run is a piece of that riser.
     kx = unit["collector_x"]
     jog = yc + JOG
+    run = "Metal2" if r < top_row else "Metal1"
     rect("Metal1", cx - riser_half, yc + BAR, cx + riser_half, jog + collector_width / 2)
-    landing(cx, riser_half, (jog - collector_width / 2, jog + collector_width / 2), 1, 2, QUAD_UNIT_MA)
-    rect("Metal2", min(cx, kx) - collector_width / 2, jog - collector_width / 2,
+    if r < top_row:
+        landing(cx, riser_half, (jog - collector_width / 2, jog + collector_width / 2), 1, 2, QUAD_UNIT_MA)
+    rect(run, min(cx, kx) - collector_width / 2, jog - collector_width / 2,
          max(cx, kx) + collector_width / 2, jog + collector_width / 2)
     net = unit["collector"]
     track = c_track[net].at(kx)
+    if r == top_row:
+        rect("Metal1", cx - riser_half, jog, cx + riser_half, track[1])
+        channel_landings.append({"net": net, "x": (cx - riser_half, cx + riser_half), "metals": (1, c_level[net]),
+                                 "ma": [-QUAD_UNIT_MA]})
 
     # a strap that several collectors join is stepped, each stretch as wide as the units below it.
     # One edge worked out from two columns differs in its last bits, so positions match within 1 fm.
-    shared = sorted((u for u in quad_units if abs(u["collector_x"] - kx) < 1e-6), key=lambda u: u["row"])
-    if unit is shared[0]:
+    shared = sorted((u for u in quad_units if u["row"] < top_row and abs(u["collector_x"] - kx) < 1e-6),
+                    key=lambda u: u["row"])
+    if r < top_row and unit is shared[0]:
         rows = sorted({u["row"] for u in shared})
         for k, row in enumerate(rows):
             y1 = quad_y[row] + JOG - collector_width / 2
@@ -600,11 +614,12 @@ for unit in quad_units:
     rect("Metal1", cx - 0.5, yc + t1, cx + 0.5, yc - 1.0)
     stack(cx - 0.45, yc + t1, cx + 0.45, yc + t2, 1, 2)
 
-# substrate ring contacts, drawn once over the rings the cells share. The top ring, under the CP/CN
-# channel, is left without Metal1, which would only add to the channel's capacitance.
+# substrate ring contacts, drawn once over the rings the cells share: on every ring between rows and
+# on the two outer sides. The rings between columns, under the collector straps, and the top ring,
+# under the CP/CN channel, are left without Metal1, which would only add to those nets' capacitance.
 ring_x = [c * QUAD_PITCH[0] - quad_half for c in range(columns + 1)]
 ring_y = [yc - 3.13 for yc in quad_y]
-for x in ring_x:
+for x in ring_x[::len(ring_x) - 1]:
     rect("Metal1", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + QUAD_PITCH[1] - 0.3)
     cuts("Cont", x - 0.25, ring_y[0], x + 0.25, ring_y[-1] + QUAD_PITCH[1] - 0.3, 0.16, 0.34, 0.17)
 for yr in ring_y:
@@ -652,8 +667,8 @@ for side in (-1, 1):
     label("Metal2", "VDD", side * (tap_x[1] - 0.5), sum(bleed["vdd_band"]) / 2)
 
 # R_L: one row of segments over the bleed units, with a dummy at each end. Each CP/CN end drops on
-# Metal3 over its bleed unit to the channel, where it lands with the unit's own stub; the TP/TN ends
-# go up to their buses.
+# Metal4 over the bleed to the channel, near its bleed unit's own stub; the TP/TN ends go up to their
+# buses.
 seg_w = LOAD_W / LOAD_SEGMENTS
 seg_pitch = (slots[-1] - shifts[-1] - slots[0] + shifts[0]) / (len(slots) - 1)
 assert LOAD_PATTERN == BLEED_PATTERN, "each R_L segment sits over a bleed unit of its side"
@@ -684,20 +699,25 @@ for k, side in enumerate(load_row):
     net = "C" + side
     taps([{"x": xc, "net": "T" + side}], top_end, t_bus, half=end_half, ma=LOAD_SEGMENT_MA)
 
-    # CP/CN end: a pad under the contact head, then Metal3 down to the channel, where one stack takes
-    # the strap and the bleed stub below it; the pin slots go on up to Metal5 and the top edge
-    pin = k - 1 in (PIN_SLOT, len(load_row) - 3 - PIN_SLOT)
-    head = (bottom - 0.4, load_y - 0.13)
-    rect("Metal1", xc - 0.4, head[0], xc + 0.4, head[1])
-    stack(xc - 0.4, head[0], xc + 0.4, head[1], 1, 5 if pin else STRAP, LOAD_SEGMENT_MA)
-    track = c_track[net].at(xc)
-    rect(METALS[STRAP - 1], xc - strap_half, track[0], xc + strap_half, head[1])
-    half = max(strap_half, 0.3)
-    channel_landings.append({"net": net, "x": (xc - half, xc + half), "metals": (2, STRAP, c_level[net]),
-                             "ma": [BLEED_UNIT_MA + LOAD_SEGMENT_MA]})
-    if pin:
-        rect("Metal5", xc - 0.2, head[0], xc + 0.2, y_top)
-        label("Metal5", net, xc, y_top - 0.3)
+    # CP/CN end: a pad under the contact head, just tall enough for its cuts, and a strap down to the
+    # channel. Two segments of one side side by side join on the strap metal and share one strap.
+    head = (bottom - 0.6, load_y - 0.13)
+    rect("Metal1", xc - 0.2, head[0], xc + 0.2, head[1])
+    stack(xc - 0.2, head[0], xc + 0.2, head[1], 1, STRAP, LOAD_SEGMENT_MA)
+    sx = strap_x[k - 1]
+    track = c_track[net].at(sx)
+    if sx != xc:
+        rect(METALS[STRAP - 1], min(xc, sx) - strap_half, head[1] - 2 * strap_half, max(xc, sx) + strap_half, head[1])
+    shared = strap_x.count(sx)
+    width = line_width(METALS[STRAP - 1], shared * LOAD_SEGMENT_MA)
+    if strap_x.index(sx) == k - 1:
+        rect(METALS[STRAP - 1], sx - width / 2, track[0], sx + width / 2, head[1])
+        half = max(width / 2, 0.3)
+        channel_landings.append({"net": net, "x": (sx - half, sx + half), "metals": (STRAP, c_level[net]),
+                                 "ma": [shared * LOAD_SEGMENT_MA]})
+    if c_level[net] != 2:
+        channel_landings.append({"net": net, "x": (xc - 0.3, xc + 0.3), "metals": (2, c_level[net]),
+                                 "ma": [BLEED_UNIT_MA]})
 
 # the channel's via stacks: those of one side that meet are drawn as one, so no two cut arrays
 # overlap. Such a stack carries at most what its feeds (+) or its drains (-) add up to. CP's grow
@@ -760,6 +780,15 @@ for yc in quad_y:
 for x, yc in load_dummies:
     side = 1 if x > 0 else -1
     rect("Metal1", x, yc - 0.3, side * (half - RING / 2), yc + 0.3)
+
+# CP and CN leave at the sides from the far end of their tracks, CP to the right and CN to the
+# left, which is shorter than a riser over the load to the top edge
+for net, side in (("CP", 1), ("CN", -1)):
+    track = c_track[net]
+    end = side * (half - RING - 0.4)
+    start = max(a for a, b, w in track.steps) if side > 0 else min(a for a, b, w in track.steps)
+    rect(track.metal, min(start, end), track.y, max(start, end), track.y + 0.3)
+    label(track.metal, net, end - side * 0.2, track.y + 0.15, 0.1)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
