@@ -13,29 +13,33 @@ mixer can feed two cores from one termination.
 ## Floorplan
 
 The cell is mirrored about one vertical axis (x = 0). RF enters at the bottom, the LO reaches the
-quad bases from the sides, and CP, CN, TP and TN leave at the top. From the bottom up:
+quad bases from the sides, CP and CN leave at the sides at the top of the quad, and TP and TN leave
+at the top. From the bottom up:
 
 | block | what is placed | routing |
 |---|---|---|
 | tail | 16 units in two rows of eight, sources abutted, symmetric about the axis | VTAIL bus under each row, joined on Metal3 at the left; VSS and X on Metal2 bands over the active; four Metal3 risers carry X up to the pair |
 | RF pair | one row of 20 units of two fingers, a dummy at each end, gates down | RFP/RFN buses on Metal2 under the row, fed on Metal3 straight up from the pins past the tail; the DP track (Metal3) lies over the drain ends and the DN track (Metal2) just above |
-| quad | 16 npn13G2 units in four rows of four on shared substrate rings | the four units of a column share an emitter net, so each upper emitter drops onto the one below on Metal5 and the lowest takes the column down to its track on Metal3; collectors up on Metal4; bases to two Metal2 tracks a row |
-| channel | CP track on Metal2 next to the quad, CN track on Metal5 0.7 um above it | collectors from below, bleed stubs and R_L straps from above |
+| quad | 16 npn13G2 units in four rows of four on shared substrate rings | the four units of a column share an emitter net, so one Metal3 strap runs down each column over the units' own Metal2 emitter pads to its track; a collector rises on Metal1, runs along on Metal2 and goes up past the rows above on Metal4, and the top row's rise straight into their track on Metal1; bases to two Metal2 tracks a row |
+| channel | over the top row's cells: CP track on Metal2 next to the quad, CN track on Metal3 0.9 um above it | collectors from below, bleed stubs and R_L straps from above; CP runs out to the right side and CN to the left |
 | bleed | 8 PMOS units of four 7 um fingers in one row, one n-well with a tap strip at each side | drains down to the channel, gates up to the VBP bus; VDD on a Metal2 band out to the tap strips |
-| load | R_L as eight 2 um rppd segments in one row, each over a bleed unit of its side, a dummy segment at each end | CP/CN ends down on Metal3 over the bleed to the channel, TP/TN ends up to their Metal2 buses |
+| load | R_L as eight 2 um rppd segments in one row, each over a bleed unit of its side, a dummy segment at each end | CP/CN ends down on Metal4 over the bleed to the channel, two neighbours of one side on one strap; TP/TN ends up to their Metal2 buses |
 
 Each column has a bleed unit and an R_L segment of each side right above it, and together they
 give about the current that the column's collectors of that side draw. The channel tracks
-therefore carry only what a slot leaves unmatched, and none of the CP/CN current has to travel along the cell. CP and CN
-leave at the top on a Metal5 riser over the R_L segment in place 4 and 3 of the row (x = +1.36 and
--1.36 um). A p-tap ring on Metal1 (VSS) surrounds the cell, the npn rings are contacted and tied
-to it, and the load dummies are tied to it on Metal1.
+therefore carry little current along the cell. Where two R_L segments of one side stand side by
+side (places 1 and 2, and 5 and 6 of the row), they come down on one strap halfway between them.
+CP leaves on its Metal2 track at the right side of the cell and CN on its Metal3 track at the left,
+at the height of the channel, which is shorter than a riser over the load to the top edge. A p-tap
+ring on Metal1 (VSS) surrounds the cell, the npn rings are contacted between the rows and on the
+two outer sides and tied to it, and the load dummies are tied to it on Metal1.
 
 | port | metal | where |
 |---|---|---|
 | RFP, RFN | Metal3 | bottom edge |
 | QBP, QBN | Metal3 | left and right of the quad |
-| CP, CN | Metal5 | top edge |
+| CP | Metal2 | right edge, at the channel |
+| CN | Metal3 | left edge, at the channel |
 | TP, TN | Metal3 | top edge |
 | VTAIL | Metal3 | left of the tail |
 | VBP | Metal2 | on the VBP bus at the axis |
@@ -70,7 +74,7 @@ A unit under the top row takes its collector past the devices above it at the ed
 on the side that puts the collectors in the order of the bleed and the load above them, and the
 top row goes straight up. Collectors of one side that meet on a column edge share one strap,
 stepped as it gathers them. The centre edge would carry both nets, so there each strap moves
-0.9 um into its own column (STRAP_PULL). Every emitter column and every collector strap has its
+1.6 um into its own column (STRAP_PULL), which keeps the two straps 3.2 um apart. Every emitter column and every collector strap has its
 mirror image on the other net.
 
 ## Current density
@@ -107,8 +111,21 @@ above the quad, and the emitters meet the pair drains on two tracks right under 
 to the far track crosses the near one, the two tracks lie on different metals. In a bleed slot
 with a neighbour of the other side on one hand only (or at an end of the row), the drain stub and
 the R_L strap move 0.6 um (STUB_SHIFT) away from that neighbour. Via stacks of one net that would
-meet in the channel are drawn as one. The quad's top substrate ring, right under the channel, has
-no Metal1.
+meet in the channel are drawn as one. The quad's top substrate ring, right under the channel, and
+the rings between its columns, under the collector straps, have no Metal1.
+
+Each level of a via stack adds its own edges, about 0.1 fF for a pad of 0.8 um, so the quad keeps
+its levels few. An emitter needs one cut level, because the column's Metal3 strap runs over the
+cell's own Metal2 pad. A lower collector needs two (Metal1 to Metal2, then Metal2 to Metal4), since
+its strap crosses the Metal2 base tracks and passes the Metal3 emitter straps, and a top-row
+collector needs one or two into its track. The R_L heads carry stacks 0.4 um wide with two cuts a
+level, as many as their 0.6 mA needs.
+
+Moving a line to another metal or further from a neighbour mostly moves its capacitance from one
+net to another in Magic's model. What does cost is two parallel lines of different nets close
+together on one metal (37 to 53 aF/um divided by their gap in um), so CP and CN straps are kept
+at least 3 um apart. The failure note "Wiring capacitance of the drawn core over budget" gives the
+trials behind these rules.
 
 The DP track lies over the contacted end of the pair's drains, so a DP drain goes straight up into
 it, while the DN drains pass under it on Metal1 to the DN track.
@@ -125,7 +142,7 @@ sees the same devices.
 
 Every group's size and count is a named value at the top of the script (PAIR_W, PAIR_PATTERN,
 TAIL_COUNT, QUAD_UNITS, LOAD_W, LOAD_SEGMENTS, LOAD_PATTERN, BLEED_W, BLEED_PATTERN, the contact
-counts, TRACK_SPACE, CHANNEL_SPACE, STUB_SHIFT, STRAP_PULL, PIN_SLOT and the sizing currents),
+counts, TRACK_SPACE, CHANNEL_SPACE, STUB_SHIFT, STRAP_PULL and the sizing currents),
 and the placement is computed from the PCells the script gets back. QUAD_UNITS, the quad's row
 count, must stay even, every MOS unit needs an even finger count (the units abut on shared
 sources), each pattern needs one letter a unit and the two properties above, the bleed needs two
@@ -136,26 +153,28 @@ where a change breaks one of these or a current limit.
 ## Results
 
 Every figure in this table is from the extracted layout (Magic, C only), from `signoff run
-signoff/core.toml` at commit fbe48dd, with the quad in four rows.
+signoff/core.toml` at commit 556cb80, with the quad in four rows.
 
 | figure | value | limit |
 |---|---|---|
-| area (core.area_um2) | 3414 um2 (36.9 um x 92.5 um) | reported only |
-| wiring capacitance on CP (row wiring_cp) | 22.26 fF | at most 15 fF, missed |
-| wiring capacitance on CN (row wiring_cn) | 22.21 fF | at most 15 fF, missed |
-| wiring capacitance on DP (row wiring_dp) | 17.23 fF | at most 10 fF, missed |
-| wiring capacitance on DN (row wiring_dn) | 17.52 fF | at most 10 fF, missed |
-| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.10 V/V at tt, 4.38 at ss_cold, 3.71 at ff_hot | at least 2.0 V/V |
+| area (core.area_um2) | 2737 um2 | reported only |
+| wiring capacitance on CP (row wiring_cp) | 19.67 fF | at most 15 fF, missed |
+| wiring capacitance on CN (row wiring_cn) | 19.74 fF | at most 15 fF, missed |
+| wiring capacitance on DP (row wiring_dp) | 16.30 fF | at most 10 fF, missed |
+| wiring capacitance on DN (row wiring_dn) | 16.58 fF | at most 10 fF, missed |
+| steered gain, RF pins to CP/CN at 2 GHz (row steered_gain) | 4.12 V/V at tt, 4.40 at ss_cold, 3.72 at ff_hot | at least 2.0 V/V |
 
-The wiring figure is every capacitor of the extracted core with one plate on the net, to ground
-and to other nets alike (benches/post/wiring.tcl). With the eight-unit quad (commit d0ab984) CP
-and CN met their 15 fF with 14.69 and 14.85 fF, and DP and DN carried 11.50 and 11.79 fF; five
-attempts at those budgets are recorded in the failure note "Wiring capacitance of the drawn core
-over budget". The sixteen-unit quad adds 7.4 to 7.6 fF on each IF net and 5.7 fF on each emitter net:
-eight more device cells, whose own metal couples to the emitters, bases and substrate, and the
-collector straps past the upper rows. Those budgets were set for eight units. The failure note "IF
-offset at the slow corners" tells why the quad doubled and how the peaking coil took up the added
-capacitance.
+DRC, LVS and the planted collector-landing fault pass at the same commit. The wiring figure is
+every capacitor of the extracted core with one plate on the net, to ground and to other nets alike
+(benches/post/wiring.tcl). With the eight-unit quad (commit d0ab984) CP and CN met their 15 fF with
+14.69 and 14.85 fF, and DP and DN carried 11.50 and 11.79 fF. The sixteen-unit quad first gave
+22.26, 22.21, 17.23 and 17.52 fF (commit 725d4c9). Those budgets were set for eight units. The
+devices alone now bring about 3.8 fF to each IF net (eight npn13G2 collectors and four rppd ends)
+and 6.7 fF to each emitter net (eight npn13G2 emitters and ten pair drain stripes), twice what the
+npn13G2 cells brought before. The failure note "Wiring capacitance of the drawn core over budget"
+records every attempt, where the rest of the capacitance sits and why the rows stay open. The
+failure note "IF offset at the slow corners" tells why the quad doubled and how the peaking coil
+took up the added capacitance.
 
 Taking the termination out left all four wiring figures and the steered gain as they were at commit
 d0ab984, to the digits printed. The resistors and the MIM sat under the tail, far from the IF and
@@ -164,22 +183,26 @@ emitter nets, and the RF feeds now run straight up from the pins. The cell lost 
 
 The whole mixer runs the extracted core in place of gm_stage, quad and if_load. The next table
 compares it with the schematic core, which has no wire loads of its own since the core is drawn.
-All figures are from `signoff sim signoff/mixer.toml conversion ifbw --corner C` at commit
-fbe48dd, with `--schematic` for the schematic columns. The bandwidth is the worst over -20, 27
-and 85 C, which is 85 C at every corner.
+The extracted columns are from `signoff sim signoff/mixer.toml conversion ifbw --corner C` at commit
+556cb80, and the schematic ones from the same command with `--schematic` at commit fbe48dd, whose
+cells the core still has. The bandwidth is the worst over -20, 27 and 85 C, which is 85 C at every
+corner.
 
 | corner | conversion gain, extracted | schematic | IF bandwidth, extracted | schematic | IF peaking, extracted |
 |---|---|---|---|---|---|
-| tt | 7.00 dB | 7.50 dB | 8.08 GHz | 9.43 GHz | 0.013 dB |
-| ss_cold | 7.37 dB | 7.98 dB | 6.56 GHz | 7.83 GHz | 0.010 dB |
-| ff_hot | 6.13 dB | 6.60 dB | 9.56 GHz | 10.96 GHz | 0.123 dB |
-| ss_hot | 3.32 dB | 4.26 dB | 8.72 GHz | 9.97 GHz | 0.015 dB |
+| tt | 7.02 dB | 7.50 dB | 8.29 GHz | 9.43 GHz | 0.013 dB |
+| ss_cold | 7.39 dB | 7.98 dB | 6.76 GHz | 7.83 GHz | 0.011 dB |
+| ff_hot | 6.14 dB | 6.60 dB | 9.77 GHz | 10.96 GHz | 0.177 dB |
+| ss_hot | 3.33 dB | 4.26 dB | 8.91 GHz | 9.97 GHz | 0.023 dB |
 
 The rows conv_gain (at least 1.5 dB), if_bw (at least 6 GHz) and if_peaking (at most 1.5 dB) hold
-at every corner on the extracted core. The drawn wiring costs 0.47 to 0.94 dB of gain, the most at
-ss_hot, and 1.25 to 1.40 GHz of bandwidth.
+at every corner on the extracted core. The drawn wiring costs 0.46 to 0.93 dB of gain, the most at
+ss_hot, and 1.06 to 1.19 GHz of bandwidth. The offset at ss_hot, the worst corner, is -29.0 to
+23.4 mV for the mean less and plus three sigma of 30 samples (sigma 8.74 mV) on the extracted core
+of commit 556cb80 (`signoff sim signoff/mixer.toml offset --corner ss_hot --samples 30 -j 2`),
+within its 40 mV.
 
-The same commit gives, on the extracted core (`signoff sim signoff/mixer.toml stress --corner
+Commit fbe48dd gives, on its extracted core (`signoff sim signoff/mixer.toml stress --corner
 C`), a least quad VCB of 83 mV (ss_hot) to 103 mV (ss_cold) at 2.375 V and -20 C, 60 mV for the
 mean less three sigma of 30 samples at ss_cold, a largest lv MOS voltage of 1.13 V and a largest
 HBT VCE of 1.40 V (both at ss_cold, 2.625 V). The sixteen units run at a lower VBE than eight,

@@ -123,3 +123,106 @@ from the pins to the pair's gate buses. `signoff run signoff/core.toml` at commi
 layout) reads the same wiring as attempt 5: 14.69 fF on CP, 14.85 fF on CN, 11.50 fF on DP and
 11.79 fF on DN. The resistors and the MIM lay under the tail, away from these nets, so the move
 neither helps nor hurts DP and DN, which stay 1.50 and 1.79 fF over.
+
+## Sixteen-unit quad
+
+**Seen:** with the quad at four npn13G2 units a switch in four rows, `signoff run signoff/core.toml`
+at commit 725d4c9 gave 22.26 fF on CP, 22.21 fF on CN, 17.23 fF on DP and 17.52 fF on DN
+(extracted layout), against 15 fF and 10 fF. DRC, LVS, steered_gain and the planted fault passed.
+
+**What the devices bring alone.** We extracted the kit's cells without any wiring of ours, with
+Magic's C extraction run the way `signoff extract` runs it:
+
+| part | on one terminal | on each IF net | on each emitter net |
+|---|---|---|---|
+| npn13G2, 4 x 4 array on shared rings | collector 0.28 fF, emitter 0.62 fF | 2.23 fF (8 units) | 4.95 fF (8 units) |
+| RF pair drain stripes as drawn (three contacts, with the RF buses and X band, no tracks) | | | 1.72 fF (10 units) |
+| rppd segment, 2 um x 7.23 um, one end | 0.39 fF (0.30 to substrate, 0.08 to its body) | 1.56 fF (4 segments) | |
+
+So about 3.8 fF of CP and CN (plus the bleed's own drain stripes) and 6.7 fF of DP and DN come
+with the devices. The 10 fF budget of an emitter net leaves 3.3 fF for two emitter columns of four
+units and a track along the pair, less than those can be drawn in.
+
+**Where the rest sits.** To split a net's figure by place, we cut its metal into pieces 0.2 um
+apart, labelled each piece and extracted again. At commit 725d4c9, of the 22.26 fF on CP, the
+collectors of the three lower quad rows with their straps took 9.0 fF, the top row 2.1 fF, the
+channel with its via stacks 4.0 fF, the R_L straps over the bleed with their heads 4.9 fF, the
+Metal5 pin riser 0.8 fF and the bleed stubs 1.4 fF. Three things about Magic's model decide
+what helps:
+
+- An edge costs about 30 to 40 aF/um whatever its metal, and its fringe goes to whatever lies
+  nearest, so a line moved to another metal or further from a neighbour mostly moves its
+  capacitance from one net to another (R_L straps on Metal3, 4 or 5, or CP and CN tracks 0.9 to
+  2.5 um apart, changed CP by 0.1 fF or less). Only length, width and the number of edges count.
+- Every level of a via stack adds its own edges, about 0.1 fF for a pad of 0.8 um. At commit
+  725d4c9 each quad unit had a Metal1 pad and a stack to Metal4 for its collector and a stack
+  from Metal2 to Metal5 for its emitter.
+- Two parallel lines of different nets on one metal add 37 to 53 aF/um divided by their gap in
+  um, so two straps 0.35 um apart cost as much again as the straps themselves.
+
+**Fix:** each attempt below is one layout, measured with `signoff run signoff/core.toml` on the
+extracted layout unless said otherwise.
+
+| # | commit | change | CP (fF) | CN (fF) | DP (fF) | DN (fF) |
+|---|---|---|---|---|---|---|
+| | 725d4c9 | sixteen-unit quad in four rows, as found | 22.26 | 22.21 | 17.23 | 17.52 |
+| 6 | fe29a09 | emitters on Metal3 over the units' own pads, collectors up on Metal1, along on Metal2 and up on Metal4; CN track on Metal3, R_L straps on Metal4 | 21.74 | 21.45 | 16.32 | 16.60 |
+| 7 | none | bleed turned over so that each R_L end meets its bleed unit above the bleed, one Metal2 strap a slot down across the bleed, VDD on Metal3 and VBP on Metal1; the lower collectors of one net in a column pair on one strap | 25.30 | 25.48 | 16.16 | 16.44 |
+| 8 | 556cb80 | attempt 6 with adjacent R_L segments of one side on one strap, smaller R_L head stacks, top-row collectors straight up on Metal1, the centre collector straps 1.6 um into their columns, no Metal1 on the rings between columns, the channel over the top row, CP and CN out at the cell's sides | 19.67 | 19.74 | 16.30 | 16.58 |
+
+Attempt 6 gives each unit one cut level for its emitter instead of three, since the Metal3 column
+strap runs over the cell's own Metal2 pad. It took 0.9 fF off DP and DN. The collector of a
+lower unit still needs two levels, Metal1 to Metal2 and Metal2 to Metal4, because its strap has to
+cross the base tracks (Metal2) and pass the emitter straps (Metal3).
+
+Attempt 7 was drawn on the working tree of commit fe29a09 and never committed, because it failed
+DRC and LVS. Its figures come from Magic's C extraction of that tree run the way `signoff extract`
+runs it, with DP and DN labelled for the count. It was dropped on its figures. Each slot strap
+cost 1.6 fF where it crossed the bleed, against 1.0 fF for an R_L strap before, because where a
+Metal2 strap crosses the source ends the VDD stacks on the source stripes stand 0.28 um from it,
+and the Metal1 VBP bus runs under every strap. Sharing one strap a column pair put the CP and CN straps 0.35 um apart for 15 to 21 um, which
+cost 2.9 fF of CP to CN coupling and left the quad no better than before.
+
+Attempt 8 gathers the changes that each took a few tenths of a femtofarad off CP and CN on the
+working tree of commit fe29a09, measured one at a time with the same extraction: CP and CN taken
+out at the sides from the ends of their channel tracks instead of up a 13 um riser over the load
+(0.5 fF), adjacent R_L segments of one side joined under their heads on one strap (0.4 fF), the
+straps on the centre edge moved from 0.9 to 1.6 um into their columns (0.35 fF), R_L head stacks
+0.4 um wide with two cuts a level (0.25 fF), the channel 1.2 um lower, over the top row's cells
+(0.2 fF), and no Metal1 on the rings between columns (0.2 fF; the rings stay contacted between
+rows and on the two outer sides). Top-row collectors that rise on Metal1 straight into their track
+were kept, though they changed little (CP 0.06 fF less, CN 0.3 fF more). Trials that moved nothing or made things worse,
+each with the same extraction: emitter straps on Metal4 with the collector straps on Metal5 (no
+change), the collector run at 1.45 to 1.9 um above the emitter (within 0.15 fF), the channel 1.8 um
+lower (its tracks meet the top-row collectors), the DP track 0.6 um higher (DP 0.15 fF more), a
+lower X band (DP 0.02 fF less) and a DP track on Metal1 over the drain ends (the stacks shorted DP to DN).
+
+**Two rows of eight** was not drawn again. A first layout of it, with the bleed and R_L split into
+sixteen units, put 25.7 fF on CP and CN (failure note "IF offset at the slow corners"). From the
+parts measured on the way to attempt 8, a collector strap past one row costs about 0.45 fF and the channel
+about 3.3 fF for 20 um: two rows of eight would cut the collectors' row passes from seven to two
+(about 2.3 fF) but double the length of the channel and of the DP and DN tracks (each about 1.5 fF),
+so CP and CN would gain about 1 fF and DP and DN lose about 1.5 fF. This is an estimate, not a
+measurement.
+
+**Left over:** at commit 556cb80 the layout passes DRC, LVS and the planted fault, and gives a
+steered gain of 4.12 V/V at tt, 4.40 at ss_cold and 3.72 at ff_hot. CP is 4.67 fF over its
+budget, CN 4.74 fF, DP 6.30 fF and DN 6.58 fF. Split by place as above, CP has 9.5 fF in the quad
+(2.2 fF of it the npn13G2 cells), 3.9 fF in the channel with the run out to the side, 3.5 fF where
+the R_L straps and bleed stubs cross the bleed and 2.6 fF at the R_L heads (1.6 fF of it the rppd
+ends). DP has 5.5 fF at the pair's drain ends and the DP track (1.7 fF of it the drain stripes) and
+10.1 fF in the quad (5.0 fF of it the npn13G2 cells), where its two Metal3 columns cross two base
+tracks a row. The budgets were set for the eight-unit quad, with half the device floor.
+
+The whole mixer still meets its rows with the core of commit 556cb80 (extracted core, other
+blocks from their schematics; `signoff sim signoff/mixer.toml conversion ifbw --corner C` and
+`signoff sim signoff/mixer.toml offset --corner ss_hot --samples 30 -j 2` at that commit):
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| conv_gain | >= 1.5 dB | 7.02 dB | 7.39 dB | 6.14 dB | 3.33 dB |
+| if_bw, worst of -20/27/85 C | >= 6 GHz | 8.29 GHz | 6.76 GHz | 9.77 GHz | 8.91 GHz |
+| if_peaking | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.177 dB | 0.023 dB |
+| dc_offset, mean plus and less 3 sigma of 30 samples (sigma) | within 40 mV | | | | -29.0 to 23.4 mV (8.74 mV) |
+
+The bandwidth at ss_cold rose from 6.56 to 6.76 GHz with the lighter IF nodes.
