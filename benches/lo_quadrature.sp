@@ -1,0 +1,62 @@
+* lo_quadrature: quadrature LO path into two quads, beside the single mixer's LO buffer into one
+.include ../cells/core.sp
+.include ../cells/bias.sp
+.include ../cells/lo_buffer.sp
+.include ../cells/lo_ef.sp
+.include ../cells/lo_ppf.sp
+.include ../cells/lo_drv.sp
+
+* peak EMF of a 100 ohm differential source of P dBm available is sqrt(8 R P)
+.param emf_6={sqrt(800*1e-3*pwr(10, -0.6))}
+.param emf_9={sqrt(800*1e-3*pwr(10, -0.9))}
+.param emf_3={sqrt(800*1e-3*pwr(10, -0.3))}
+
+* LO steps from -6 to -9 dBm at 25 periods and to -3 dBm at 35, so the phase runs on unbroken
+.param period={1/22g}
+.param t9={25*period}
+.param t3={35*period}
+
+vvdd vdd 0 {vdd}
+iref vdd iref 100u
+xbias iref vtail vcm_rf vcm_lo vb_lo vb_ef vbp vdd 0 bias
+
+* quadrature path, from a floating source of 50 ohm a side
+vq6 qs_p qs_a dc 0 sin(0 {emf_6} 22g)
+vq9 qs_a qs_b dc 0 sin(0 {emf_9-emf_6} 22g {t9})
+vq3 qs_b qs_n dc 0 sin(0 {emf_3-emf_9} 22g {t3})
+rqp qs_p lop 50
+rqn qs_n lon 50
+xpre lop lon prep pren vcm_lo vb_lo vdd 0 lo_buffer
+xef prep pren efp efn vb_lo vdd 0 lo_ef
+xppf efp efn ip in qp qn 0 lo_ppf
+xdrvi ip in qbip qbin vb_lo vdd 0 lo_drv
+xdrvq qp qn qbqp qbqn vb_lo vdd 0 lo_drv
+
+* each driver into the quad of a whole core, RF pins on VCM_RF and load tops on VDD
+xcorei rfip rfin qbip qbin vdd vdd cpi cni vcm_rf vtail vbp vdd 0 core
+rrfip rfip vcm_rf 50
+rrfin rfin vcm_rf 50
+xcoreq rfqp rfqn qbqp qbqn vdd vdd cpq cnq vcm_rf vtail vbp vdd 0 core
+rrfqp rfqp vcm_rf 50
+rrfqn rfqn vcm_rf 50
+
+* the single mixer's LO buffer into one core, from a source of its own with the same steps
+vs6 ss_p ss_a dc 0 sin(0 {emf_6} 22g)
+vs9 ss_a ss_b dc 0 sin(0 {emf_9-emf_6} 22g {t9})
+vs3 ss_b ss_n dc 0 sin(0 {emf_3-emf_9} 22g {t3})
+rsp ss_p lsp 50
+rsn ss_n lsn 50
+xsingle lsp lsn qbsp qbsn vcm_lo vb_lo vdd 0 lo_buffer
+xcores rfsp rfsn qbsp qbsn vdd vdd cps cns vcm_rf vtail vbp vdd 0 core
+rrfsp rfsp vcm_rf 50
+rrfsn rfsn vcm_rf 50
+
+.save v(vdd) v(qbip) v(qbin) v(qbqp) v(qbqn) v(qbsp) v(qbsn)
+.tran 1p {45*period+2p} 0 1p
+
+.control
+run
+set filetype=ascii
+write lo_quadrature.raw v(vdd) v(qbip) v(qbin) v(qbqp) v(qbqn) v(qbsp) v(qbsn)
+.endc
+.end

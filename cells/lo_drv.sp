@@ -1,0 +1,56 @@
+* LO driver: a gain stage and the output stage of lo_buffer, from the polyphase filter to one quad
+.subckt lo_drv INP INN QBP QBN VB_LO VDD VSS
+
+* input coupling
+* The filter passes the followers' DC, about 0.5 V at 2.375 V and -20 C, which would leave the
+* tail no room. MIMs block it, and the bases take the common mode of this stage's own
+* collectors, 0.9 V under VDD like the preamp's bases. VCB then sits at zero, and VCM_LO, whose
+* 8.6 kohm feed is sized for one buffer, carries no base current of the two drivers.
+xccp INP BP cap_cmim w=14u l=14u               ; 300 fF
+xccn INN BN cap_cmim w=14u l=14u
+xrbp BP MC VSS rppd w=1u l=11.3u b=0           ; 3 kohm, 160 MHz corner with the MIMs
+xrbn BN MC VSS rppd w=1u l=11.3u b=0
+xrcp MP MC VSS rppd w=1u l=11.3u b=0           ; MC is the collectors' midpoint
+xrcn MN MC VSS rppd w=1u l=11.3u b=0
+xwbp BP VSS cparasitic c=5f
+xwbn BN VSS cparasitic c=5f
+
+* gain stage
+* The filter leaves about 60 mV at the bases, too little to switch the output pair, so this
+* stage lifts it to about 0.2 V. Its collectors sit 0.9 V under VDD, where VCM_LO puts the
+* preamp's bases, so the output pair and its tail run as in lo_buffer.
+xq3 MN BP TAIL1 VSS npn13G2 Nx=2
+xq4 MP BN TAIL1 VSS npn13G2 Nx=2
+xr1p TOP1 MP VSS rppd w=6u l=6.66u b=0         ; 300 ohm, the 22 GHz gain is set by the output pair's 70 fF
+xr1n TOP1 MN VSS rppd w=6u l=6.66u b=0
+xr1cm VDD TOP1 VSS rppd w=12u l=7.23u b=0      ; 163 ohm
+xwmp MP VSS cparasitic c=5f
+xwmn MN VSS cparasitic c=5f
+xmg1 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg2 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg3 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg4 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg5 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg6 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+
+* output pair
+xq1 QBN MP TAIL VSS npn13G2 Nx=4
+xq2 QBP MN TAIL VSS npn13G2 Nx=4
+
+* loads and level shift, R_LO and R_CM of lo_buffer
+xrlp TOP LP VSS rsil w=2u l=16.7u b=0          ; R_LO 126 ohm, half rsil and half rppd as in lo_buffer
+xrlp2 LP QBP VSS rppd w=6u l=1.19u b=0
+xrln TOP LN VSS rsil w=2u l=16.7u b=0
+xrln2 LN QBN VSS rppd w=6u l=1.19u b=0
+xrcm VDD TOP VSS rppd w=12u l=10.02u b=0       ; R_CM 223 ohm, D_LO 0.90 V
+xcwqp QBP VSS cparasitic c=10f
+xcwqn QBN VSS cparasitic c=10f
+
+* tail, I_LO of lo_buffer
+xmt1 TAIL VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmt2 TAIL VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmt3 TAIL VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmt4 TAIL VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmt5 TAIL VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmt6 TAIL VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+.ends lo_drv
