@@ -19,8 +19,12 @@ xwbn BN VSS cparasitic c=5f
 * The filter leaves about 60 mV at the bases, too little to switch the output pair, so this
 * stage lifts it to about 0.2 V. Its collectors sit 0.9 V under VDD, where VCM_LO puts the
 * preamp's bases, so the output pair and its tail run as in lo_buffer.
-xq3 MN BP TAIL1 VSS npn13G2 Nx=2
-xq4 MP BN TAIL1 VSS npn13G2 Nx=2
+* The kit draws one area mismatch of 10% per npn13G2 instance, and the I and Q drivers' delays
+* must agree to 0.13 ps for each degree, so every device is split into Nx=1 units.
+xq3a MN BP TAIL1 VSS npn13G2 Nx=1
+xq3b MN BP TAIL1 VSS npn13G2 Nx=1
+xq4a MP BN TAIL1 VSS npn13G2 Nx=1
+xq4b MP BN TAIL1 VSS npn13G2 Nx=1
 xr1p TOP1 MP VSS rppd w=6u l=6.66u b=0         ; 300 ohm, the 22 GHz gain is set by the output pair's 70 fF
 xr1n TOP1 MN VSS rppd w=6u l=6.66u b=0
 xr1cm VDD TOP1 VSS rppd w=12u l=7.23u b=0      ; 163 ohm
@@ -33,9 +37,15 @@ xmg4 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u 
 xmg5 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
 xmg6 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
 
-* output pair
-xq1 QBN MP TAIL VSS npn13G2 Nx=4
-xq2 QBP MN TAIL VSS npn13G2 Nx=4
+* output pair, the Nx=4 devices of lo_buffer as four units each
+xq1a QBN MP TAIL VSS npn13G2 Nx=1
+xq1b QBN MP TAIL VSS npn13G2 Nx=1
+xq1c QBN MP TAIL VSS npn13G2 Nx=1
+xq1d QBN MP TAIL VSS npn13G2 Nx=1
+xq2a QBP MN TAIL VSS npn13G2 Nx=1
+xq2b QBP MN TAIL VSS npn13G2 Nx=1
+xq2c QBP MN TAIL VSS npn13G2 Nx=1
+xq2d QBP MN TAIL VSS npn13G2 Nx=1
 
 * loads and level shift, R_LO and R_CM of lo_buffer
 xrlp TOP LP VSS rsil w=2u l=16.7u b=0          ; R_LO 126 ohm, half rsil and half rppd as in lo_buffer
