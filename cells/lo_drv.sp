@@ -21,21 +21,31 @@ xwbn BN VSS cparasitic c=5f
 * preamp's bases, so the output pair and its tail run as in lo_buffer.
 * The kit draws one area mismatch of 10% per npn13G2 instance, and the I and Q drivers' delays
 * must agree to 0.13 ps for each degree, so every device is split into Nx=1 units.
-xq3a MN BP TAIL1 VSS npn13G2 Nx=1
-xq3b MN BP TAIL1 VSS npn13G2 Nx=1
-xq4a MP BN TAIL1 VSS npn13G2 Nx=1
-xq4b MP BN TAIL1 VSS npn13G2 Nx=1
+xq3a MN BP TAIL1P VSS npn13G2 Nx=1
+xq3b MN BP TAIL1P VSS npn13G2 Nx=1
+xq4a MP BN TAIL1N VSS npn13G2 Nx=1
+xq4b MP BN TAIL1N VSS npn13G2 Nx=1
 xr1p TOP1 MP VSS rppd w=6u l=6.66u b=0         ; 300 ohm, the 22 GHz gain is set by the output pair's 70 fF
 xr1n TOP1 MN VSS rppd w=6u l=6.66u b=0
 xr1cm VDD TOP1 VSS rppd w=12u l=7.23u b=0      ; 163 ohm
 xwmp MP VSS cparasitic c=5f
 xwmn MN VSS cparasitic c=5f
-xmg1 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg2 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg3 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg4 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg5 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg6 TAIL1 VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+
+* split tail, degenerated at DC only
+* The output pair is DC coupled, so this stage's own offset reaches it times the stage's DC
+* gain. Mismatch samples with one tail node showed 60 to 300 mV there, enough to unbalance the
+* output pair and move the I phase by up to 24 deg. R_E takes the DC gain down to about 1.3,
+* and the MIM shorts it above 400 MHz, so the 22 GHz gain is kept.
+xre TAIL1P TAIL1N VSS rppd w=2u l=3.00u b=0    ; 400 ohm
+xce TAIL1P TAIL1N cap_cmim w=26u l=26u         ; 1 pF, 7 ohm at 22 GHz
+xwep TAIL1P VSS cparasitic c=5f
+xwen TAIL1N VSS cparasitic c=5f
+xmg1 TAIL1P VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg2 TAIL1P VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg3 TAIL1P VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg4 TAIL1N VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg5 TAIL1N VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmg6 TAIL1N VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
 
 * output pair, the Nx=4 devices of lo_buffer as four units each
 xq1a QBN MP TAIL VSS npn13G2 Nx=1
