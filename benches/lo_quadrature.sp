@@ -11,7 +11,8 @@
 .param emf_9={sqrt(800*1e-3*pwr(10, -0.9))}
 .param emf_3={sqrt(800*1e-3*pwr(10, -0.3))}
 
-* LO steps from -6 to -9 dBm at 25 periods and to -3 dBm at 35, so the phase runs on unbroken
+* LO at -6 dBm from the start, -9 dBm from period 25 and -3 dBm from period 35, each step on a
+* whole period so the phase runs on unbroken; the post reads the last five periods of each level
 .param period={1/22g}
 .param t9={25*period}
 .param t3={35*period}
@@ -41,6 +42,8 @@ rrfqp rfqp vcm_rf 50
 rrfqn rfqn vcm_rf 50
 
 * the single mixer's LO buffer into one core, from a source of its own with the same steps
+* Its VCM_LO also carries the preamp's base current, so its inputs sit about 40 mV lower than in
+* the single mixer (tt); the swing hardly depends on that level.
 vs6 ss_p ss_a dc 0 sin(0 {emf_6} 22g)
 vs9 ss_a ss_b dc 0 sin(0 {emf_9-emf_6} 22g {t9})
 vs3 ss_b ss_n dc 0 sin(0 {emf_3-emf_9} 22g {t3})
@@ -52,6 +55,8 @@ rrfsp rfsp vcm_rf 50
 rrfsn rfsn vcm_rf 50
 
 .save v(vdd) v(qbip) v(qbin) v(qbqp) v(qbqn) v(qbsp) v(qbsn)
+
+* 1 ps steps: at 2 ps the Gear method damps the drivers' swing 1.6% more than the single's
 .tran 1p {45*period+2p} 0 1p
 
 .control

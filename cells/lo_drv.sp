@@ -34,7 +34,7 @@ xwmn MN VSS cparasitic c=5f
 * split tail, degenerated at DC only
 * The output pair is DC coupled, so this stage's own offset reaches it times the stage's DC
 * gain. Mismatch samples with one tail node showed 60 to 300 mV there, enough to unbalance the
-* output pair and move the I phase by up to 24 deg. R_E takes the DC gain down to about 1.3,
+* output pair and move the I phase by up to 24 deg. R_E takes the DC gain down to about 1.2,
 * and the MIM shorts it above 400 MHz, so the 22 GHz gain is kept.
 xre TAIL1P TAIL1N VSS rppd w=2u l=3.00u b=0    ; 400 ohm
 xce TAIL1P TAIL1N cap_cmim w=26u l=26u         ; 1 pF, 7 ohm at 22 GHz

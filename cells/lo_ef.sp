@@ -3,12 +3,12 @@
 
 * preamp output filter
 * The preamp's outputs carry 7% third harmonic and a common-mode second harmonic of a quarter
-* of the fundamental. The polyphase filter turns both into unequal I and Q waveforms, which the
-* limiting drivers read as 2 to 3 deg of phase error. These MIMs put a pole near 20 GHz on the
-* preamp's outputs against R_LO, in both modes, and bring the error under 0.5 deg for 3.6 dB
-* of swing.
-xcfp VDD INP cap_cmim w=5.42u l=5.42u          ; 45 fF
-xcfn VDD INN cap_cmim w=5.42u l=5.42u
+* of the fundamental. The polyphase filter passes both unequally to I and Q, and the limiting
+* drivers turn that into 2 to 3 deg of phase error. These MIMs put a pole near 16 GHz on the
+* preamp's outputs against R_LO, in both modes, which keeps the error within 0.8 deg at every
+* corner for about 4 dB of swing.
+xcfp VDD INP cap_cmim w=6.00u l=6.00u          ; 55 fF
+xcfn VDD INN cap_cmim w=6.00u l=6.00u
 
 * collector drop
 * The bases sit D_LO below VDD, so with the collectors on VDD the VCE would reach 1.9 V at

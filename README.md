@@ -91,6 +91,50 @@ The mixer has no logic, so the logic bench, reset test and OpenROAD flow of the 
 not apply. It has no feedback loop and no self-biased block (every bias is a mirror of IREF), so
 no stability or start-up row applies.
 
+## Quadrature LO path
+
+The quadrature mixer (mixer_iq) will run two cores on one RF input, each quad from its own LO
+phase. Its LO path is built and held to its rows by `signoff/mixer_iq.toml`; the top cell
+itself is assembled later.
+
+```
+ LOP/LON ─► lo_buffer (preamp, as in the single mixer) ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
+                                                                           └─► lo_drv Q ─► quad of core Q
+```
+
+| block | design |
+|---|---|
+| lo_ef | Nx=4 followers at 1.9 mA a side on four VB_LO units, a shared 156 ohm collector drop; 45 fF MIMs from the preamp's outputs to VDD filter its harmonics |
+| lo_ppf | two RC stages of 150 ohm rppd with 58 and 40 fF MIMs (poles at 18.3 and 26.4 GHz); only two inputs of the first stage are driven and the other two meet at the common mode, so that stage is an RC-CR pair and the quadrature holds at any RC |
+| lo_drv | 300 fF input MIMs; a gain stage (four Nx=1 units, 2.9 mA, 300 ohm loads, split tails with 400 ohm and 1 pF between them) whose bases take its own collectors' common mode; then the output stage of lo_buffer (R_LO, R_CM, six tail units, the Nx=4 devices as Nx=1 units) |
+
+The preamp's outputs carry harmonics that the filter passes unequally to I and Q, and the
+limiting drivers turn that into phase, hence the filter MIMs in lo_ef. The gain stage is
+degenerated at DC because its offset otherwise unbalanced the DC-coupled output pair under
+mismatch. Both are described in the failure notes of doc/failures. The gain stage's bias loop
+(bases from the collectors' midpoint) has a loop gain far below one, since the pair's common mode
+is fed by a current-source tail, so it has one operating point. The path needs no new bias net:
+the followers and both driver stages use VB_LO units, and VCM_LO still feeds the preamp alone.
+
+The bench `lo_quadrature` runs the preamp, lo_ef, lo_ppf and two lo_drv into two whole cores,
+beside the single mixer's lo_buffer into a third, on one bias cell, with the LO stepped from -6
+to -9 and -3 dBm. Its post reads Fourier phasors over five whole LO periods at the end of each
+level. The phase error is the phase of the Q quad bases less that of the I bases, less 90 deg (Q
+leads I). A run takes about 25 s. Figures from `signoff sim signoff/mixer_iq.toml lo_quadrature
+--corner tt,ss_cold,ff_hot,ss_hot --samples 30 -j 2` at commit COMMIT (schematic LO path,
+extracted cores):
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+ROWS
+
+The swing ratio at ss_cold and ss_hot and the limiting at ss_hot are missed and listed in
+signoff/pending (failure note "LO drivers short of the single mixer's swing at the slow
+corners"): the gain stage runs out of transconductance there, and the LO path already draws
+18.2 mA by its unit count against the 13 mA of the mode's power estimate. The planted fault
+lo_ppf_swap (one branch of the filter with its resistor and capacitor exchanged) moves the phase
+by 11.4 deg at tt and fails lo_phase.
+
 ## Commands
 
     make              # the whole mixer at the typical corner; CORNER=ss_cold, ff_hot or ss_hot
@@ -127,7 +171,7 @@ long for CI and were run once, as their pages say.
 | benches/ | ngspice testbenches; post/ holds the Tcl measurements, model/ the model bench with its block decks |
 | model/ | the Verilog-A model |
 | layout/ | the core's layout script and its picture script |
-| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, pending |
+| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, mixer_iq.toml (the quadrature LO path), pending |
 | crossings/ | the configuration and scripts of make crossings |
 | tests/ | tests of the measurements, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the datasheet, device figures, the layout, the model and its records, crossings, offset, the design review, notes on design failures; plots/ holds the gnuplot scripts |
