@@ -120,26 +120,32 @@ The bench `lo_quadrature` runs the preamp, lo_ef, lo_ppf and two lo_drv into two
 beside the single mixer's lo_buffer into a third, on one bias cell, with the LO stepped from -6
 to -9 and -3 dBm. Its post reads Fourier phasors over five whole LO periods at the end of each
 level. The phase error is the phase of the Q quad bases less that of the I bases, less 90 deg (Q
-leads I). A run takes about 25 s. Figures from `signoff sim signoff/mixer_iq.toml lo_quadrature
---corner tt,ss_cold,ff_hot,ss_hot --samples 30 -j 2` at commit COMMIT (schematic LO path,
-extracted cores):
+leads I). A run takes about 25 s. Figures from `signoff run signoff/mixer_iq.toml -j 2` at commit
+c62ae19 (schematic LO path, extracted cores), which ends SIGNOFF OPEN:
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-ROWS
+| LO phase error, Q less I less 90 deg (lo_phase) | within +-2 deg | +0.15 | -0.79 | +0.73 | -0.35 |
+| smaller I/Q swing over the single mixer's (lo_swing_ratio) | >= 0.95 | 0.955 | 0.877 | 1.024 | 0.731 |
+| I swing change, LO -9 to -3 dBm (lo_limiting) | within +-1 dB | 0.39 | 0.39 | 0.40 | 1.26 |
+| phase error, mean -+ 3 sigma of 30 samples (lo_phase_mismatch) | within +-3 deg | -2.06 to +2.15 | -2.93 to +1.08 | -1.55 to +2.87 | -2.48 to +1.60 |
+
+At tt each quad gets 0.34 V of differential LO swing and a D_LO of 0.886 V, against 0.890 V for
+the single mixer's LO buffer, and the I/Q amplitude ratio is within 0.2 dB at every corner.
 
 The swing ratio at ss_cold and ss_hot and the limiting at ss_hot are missed and listed in
 signoff/pending (failure note "LO drivers short of the single mixer's swing at the slow
 corners"): the gain stage runs out of transconductance there, and the LO path already draws
 18.2 mA by its unit count against the 13 mA of the mode's power estimate. The planted fault
 lo_ppf_swap (one branch of the filter with its resistor and capacitor exchanged) moves the phase
-by 11.4 deg at tt and fails lo_phase.
+error to +7.6 to +11.1 deg over the corners and fails lo_phase.
 
 ## Commands
 
     make              # the whole mixer at the typical corner; CORNER=ss_cold, ff_hot or ss_hot
     make check        # tests of our own measurements, the layout, then signoff run on each configuration
     make layout       # build/gds/core.gds from layout/core.py (GDS is never committed)
+    signoff sim signoff/mixer_iq.toml lo_quadrature --corner tt   # the quadrature LO path at one corner
     make layout-png   # redraw doc/core_layout.png from the GDS
     make crossings    # every block bench at the corner crossings, 40 min with JOBS=7, writes doc/crossings.md
     make offset-long  # the offset bench on 200 mismatch samples at tt, about 13 min with JOBS=2

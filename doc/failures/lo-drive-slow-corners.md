@@ -27,9 +27,11 @@ except the two commits, which come from the command above.
 | 4 | edited cells | as 2, gain pair Nx=4 | 0.700 | 1.41 |
 | 5 | commit fc82fa2 | as 2, 45 fF preamp filter and 300 ohm loads | 0.773 | 1.15 |
 | 6 | commit 92d500a | as 5, devices in Nx=1 units and the gain stage degenerated at DC | 0.764 | 1.10 |
+| 7 | commit c62ae19 | as 6, 55 fF preamp filter for the phase spread under mismatch | 0.731 | 1.26 |
 
-What is left is current. By hand, making up the missing 4 dB at ss_hot needs the gain stage's
-transconductance about 1.6 times higher, some 2 mA more in each driver, while the LO path
-(preamp, followers and two drivers, 38 tail units of 0.48 mA) already draws 18.2 mA against the
-13 mA of the mode's power estimate. The rows stay open until the power
-budget of mixer_iq is settled.
+What is left is current. By hand, making up the 4 dB of drive that the output pair lacks at
+ss_hot needs the gain stage's transconductance about 1.6 times higher, some 2 mA more in each
+driver, while the LO path (preamp, followers and two drivers, 38 tail units of 0.48 mA) already
+draws 18.2 mA against the 13 mA of the mode's power estimate. Attempt 7 gave back some swing for
+the phase row (ss_cold 0.877, tt 0.955). The rows stay open until the power budget of mixer_iq
+is settled.

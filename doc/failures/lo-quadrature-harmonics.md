@@ -17,11 +17,19 @@ gave +0.10 deg, 8.6% of third harmonic gave -0.85 to +1.08 deg depending on its 
 common-mode second harmonic of 13 mV gave +0.52 to +1.10 deg. Replaying the followers' own
 waveforms gave +1.9 deg.
 
-**Fix:** two 45 fF MIMs from the preamp's outputs to VDD, inside lo_ef, put a pole near 20 GHz on
-both modes against R_LO. The swing at the filter input falls by 3.6 dB, which the gain stage of
-lo_drv (Nx=2, six units, 300 ohm) makes up. With the committed cells the phase error is +0.15
-deg at tt, -0.84 deg at ss_cold, +0.77 deg at ff_hot and -0.37 deg at ss_hot (`signoff sim
-signoff/mixer_iq.toml lo_quadrature --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j 2` at
-commit fc82fa2, schematic LO path, extracted cores). A bypass capacitor on the gain stage's common
-load point and ideal tail sources in the drivers were also tried, and each took off less than
-0.7 deg, so neither was kept.
+**Fix:** two MIMs from the preamp's outputs to VDD, inside lo_ef, put a pole on both modes
+against R_LO. The swing at the filter input falls by about 4 dB, which the gain stage of lo_drv
+(four Nx=1 units, 2.9 mA, 300 ohm) makes up. A bypass capacitor on the gain stage's common load
+point and ideal tail sources in the drivers were also tried on the run deck, and each took off
+less than 0.7 deg, so neither was kept. The filter was sized in two steps, each a commit run with
+`signoff sim signoff/mixer_iq.toml lo_quadrature --corner tt,ss_cold,ff_hot,ss_hot` (schematic
+LO path, extracted cores), nominal with `--samples 0` and under mismatch with `--samples 30 -j 2`.
+
+| commit | filter | tt | ss_cold | ff_hot | ss_hot | ff_hot, mean -+ 3 sigma of 30 samples |
+|---|---|---|---|---|---|---|
+| 92d500a | 45 fF | +0.50 | -0.51 | +1.04 | -0.21 | -1.25 to +3.19 |
+| c62ae19 | 55 fF | +0.15 | -0.79 | +0.73 | -0.35 | -1.55 to +2.87 |
+
+The phase errors are in degrees. With 45 fF the mismatch row missed at ff_hot, where the
+nominal error is largest. With 55 fF it holds there, and ss_cold, now the other edge, gives
+-2.93 to +1.08 deg. The larger filter costs about 2% of swing ratio at every corner.
