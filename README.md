@@ -109,11 +109,61 @@ The mixer has no logic, so the logic bench, reset test and OpenROAD flow of the 
 not apply. It has no feedback loop and no self-biased block (every bias is a mirror of IREF), so
 no stability or start-up row applies.
 
+## Quadrature LO path
+
+The quadrature mixer (mixer_iq) will run two cores on one RF input, each quad from its own LO
+phase. Its LO path is built and held to its rows by `signoff/mixer_iq.toml`; the top cell
+itself is assembled later.
+
+```
+ LOP/LON ─► lo_buffer (preamp, as in the single mixer) ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
+                                                                           └─► lo_drv Q ─► quad of core Q
+```
+
+| block | design |
+|---|---|
+| lo_ef | Nx=4 followers at 1.9 mA a side on four VB_LO units, a shared 156 ohm collector drop; 45 fF MIMs from the preamp's outputs to VDD filter its harmonics |
+| lo_ppf | two RC stages of 150 ohm rppd with 58 and 40 fF MIMs (poles at 18.3 and 26.4 GHz); only two inputs of the first stage are driven and the other two meet at the common mode, so that stage is an RC-CR pair and the quadrature holds at any RC |
+| lo_drv | 300 fF input MIMs; a gain stage (four Nx=1 units, 2.9 mA, 300 ohm loads, split tails with 400 ohm and 1 pF between them) whose bases take its own collectors' common mode; then the output stage of lo_buffer (R_LO, R_CM, six tail units, the Nx=4 devices as Nx=1 units) |
+
+The preamp's outputs carry harmonics that the filter passes unequally to I and Q, and the
+limiting drivers turn that into phase, hence the filter MIMs in lo_ef. The gain stage is
+degenerated at DC because its offset otherwise unbalanced the DC-coupled output pair under
+mismatch. Both are described in the failure notes of doc/failures. The gain stage's bias loop
+(bases from the collectors' midpoint) has a loop gain far below one, since the pair's common mode
+is fed by a current-source tail, so it has one operating point. The path needs no new bias net:
+the followers and both driver stages use VB_LO units, and VCM_LO still feeds the preamp alone.
+
+The bench `lo_quadrature` runs the preamp, lo_ef, lo_ppf and two lo_drv into two whole cores,
+beside the single mixer's lo_buffer into a third, on one bias cell, with the LO stepped from -6
+to -9 and -3 dBm. Its post reads Fourier phasors over five whole LO periods at the end of each
+level. The phase error is the phase of the Q quad bases less that of the I bases, less 90 deg (Q
+leads I). A run takes about 25 s. Figures from `signoff run signoff/mixer_iq.toml -j 2` at commit
+c62ae19 (schematic LO path, extracted cores), which ends SIGNOFF OPEN:
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| LO phase error, Q less I less 90 deg (lo_phase) | within +-2 deg | +0.15 | -0.79 | +0.73 | -0.35 |
+| smaller I/Q swing over the single mixer's (lo_swing_ratio) | >= 0.95 | 0.955 | 0.877 | 1.024 | 0.731 |
+| I swing change, LO -9 to -3 dBm (lo_limiting) | within +-1 dB | 0.39 | 0.39 | 0.40 | 1.26 |
+| phase error, mean -+ 3 sigma of 30 samples (lo_phase_mismatch) | within +-3 deg | -2.06 to +2.15 | -2.93 to +1.08 | -1.55 to +2.87 | -2.48 to +1.60 |
+
+At tt each quad gets 0.34 V of differential LO swing and a D_LO of 0.886 V, against 0.890 V for
+the single mixer's LO buffer, and the I/Q amplitude ratio is within 0.2 dB at every corner.
+
+The swing ratio at ss_cold and ss_hot and the limiting at ss_hot are missed and listed in
+signoff/pending (failure note "LO drivers short of the single mixer's swing at the slow
+corners"): the gain stage runs out of transconductance there, and the LO path already draws
+18.2 mA by its unit count against the 13 mA of the mode's power estimate. The planted fault
+lo_ppf_swap (one branch of the filter with its resistor and capacitor exchanged) moves the phase
+error to +7.6 to +11.1 deg over the corners and fails lo_phase.
+
 ## Commands
 
     make              # the whole mixer at the typical corner; CORNER=ss_cold, ff_hot or ss_hot
     make check        # tests of our own measurements, the layout, then signoff run on each configuration
     make layout       # build/gds/core.gds from layout/core.py (GDS is never committed)
+    signoff sim signoff/mixer_iq.toml lo_quadrature --corner tt   # the quadrature LO path at one corner
     make layout-png   # redraw doc/core_layout.png from the GDS
     make crossings    # every block bench at the corner crossings, 40 min with JOBS=7, writes doc/crossings.md
     make offset-long  # the offset bench on 200 mismatch samples at CORNER (tt), about 13 min with JOBS=2
@@ -145,7 +195,7 @@ long for CI and were run once, as their pages say.
 | benches/ | ngspice testbenches; post/ holds the Tcl measurements, model/ the model bench with its block decks |
 | model/ | the Verilog-A model |
 | layout/ | the core's layout script and its picture script |
-| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, pending |
+| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, mixer_iq.toml (the quadrature LO path), pending |
 | crossings/ | the configuration and scripts of make crossings |
 | tests/ | tests of the measurements, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the datasheet, device figures, the layout, the model and its records, crossings, offset, the design review, notes on design failures; plots/ holds the gnuplot scripts |
