@@ -34,10 +34,10 @@ xdrvi ip in qbip qbin vb_lo vdd 0 lo_drv
 xdrvq qp qn qbqp qbqn vb_lo vdd 0 lo_drv
 
 * each driver into the quad of a whole core, RF pins on VCM_RF and load tops on VDD
-xcorei rfip rfin qbip qbin vdd vdd cpi cni vcm_rf vtail vbp vdd 0 core
+xcorei rfip rfin qbip qbin vdd vdd cpi cni vtail vbp vdd 0 core
 rrfip rfip vcm_rf 50
 rrfin rfin vcm_rf 50
-xcoreq rfqp rfqn qbqp qbqn vdd vdd cpq cnq vcm_rf vtail vbp vdd 0 core
+xcoreq rfqp rfqn qbqp qbqn vdd vdd cpq cnq vtail vbp vdd 0 core
 rrfqp rfqp vcm_rf 50
 rrfqn rfqn vcm_rf 50
 
@@ -50,7 +50,7 @@ vs3 ss_b ss_n dc 0 sin(0 {emf_3-emf_9} 22g {t3})
 rsp ss_p lsp 50
 rsn ss_n lsn 50
 xsingle lsp lsn qbsp qbsn vcm_lo vb_lo vdd 0 lo_buffer
-xcores rfsp rfsn qbsp qbsn vdd vdd cps cns vcm_rf vtail vbp vdd 0 core
+xcores rfsp rfsn qbsp qbsn vdd vdd cps cns vtail vbp vdd 0 core
 rrfsp rfsp vcm_rf 50
 rrfsn rfsn vcm_rf 50
 
