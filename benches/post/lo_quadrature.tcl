@@ -40,15 +40,9 @@ proc lo_quadrature::figures {data} {
     # Q leads I by 90 deg plus the phase error
     set errors [dict create]
     foreach level {6 9 3} {
-        lassign [dict get $tones $level i] amplitude_i phase_i
-        lassign [dict get $tones $level q] amplitude_q phase_q
-        set error [expr {fmod($phase_q - $phase_i - 90.0, 360.0)}]
-        if {$error > 180.0} {
-            set error [expr {$error - 360.0}]
-        } elseif {$error <= -180.0} {
-            set error [expr {$error + 360.0}]
-        }
-        dict set errors $level $error
+        set i [lrange [dict get $tones $level i] 0 1]
+        set q [lrange [dict get $tones $level q] 0 1]
+        dict set errors $level [lindex [measure::quadrature $i $q 90] 1]
     }
 
     lassign [dict get $tones 6 i] swing_i - dlo_i
