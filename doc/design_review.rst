@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, and a third time after the
-first circuit had run at its corners and at crossings of them. Each finding below is a case
-that the reviewers worked through, with what we changed and the testbench or row that now
-covers it. In the first two tables, figures are from the schematic in ``signoff run
-signoff/mixer.toml`` at commit bd57214, unless a row says otherwise. The third table gives its
-own runs.
+The plan was reviewed twice before and during the first circuit, a third time after the
+first circuit had run at its corners and at crossings of them, and a fourth time before the
+quadrature and image-reject modes were built. Each finding below is a case that the reviewers
+worked through, with what we changed and the testbench or row that now covers it. In the first
+two tables, figures are from the schematic in ``signoff run signoff/mixer.toml`` at commit
+bd57214, unless a row says otherwise. The third and fourth tables give their own runs.
 
 First review
 ------------
@@ -204,3 +204,74 @@ blocks from their schematics. The attempts named below are in the failure notes.
      - make crossings (the generated page "Corner crossings", commit e5f3094, extracted core):
        every row met at 27 crossings but power, which is held at typical only; largest quad VCE
        1.456 V, least pair margin over VDSAT 65 mV.
+
+Fourth review
+-------------
+
+This round read the plan for the quadrature and image-reject modes after the single mixer was
+signed off (commit 490a753), and ran the extracted single mixer at every corner. M2, M3 and M6
+concern the image-reject mixer and the model, which are later work; they are listed as open in
+signoff/pending and name the runs that will answer them. Figures marked "extracted" below are
+from the runs named in each row, with the cores as their extracted layout and the other blocks
+from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The LO buffer's outputs are currents into 126 ohm. A two-stage RC polyphase filter
+       looks like about 50 ohm a side at 22 GHz, so driven straight from the buffer it would
+       leave the quad drivers 20 to 40 mV, too little to switch the quads. The offset grows as
+       the LO swing falls, so at ss_cold it would reach about 70 mV.
+     - high
+     - LO_M1_FIX
+     - LO_M1_RUN
+   * - M2
+     - The IF polyphase filter of the image-reject mixer passes DC, so a third follower after it
+       would sit two VBE below the collectors and saturate its sinks; at ss_cold the outputs
+       fall near 0 V.
+     - high
+     - Later work: if_amp, a degenerated CML pair after if_ppf, restores the level before the
+       output follower. Listed as mixer_ir in signoff/pending.
+     - The stress scan of mixer_ir (every HBT of the IF chain with VCB at most 0 V at every
+       corner), when mixer_ir is built.
+   * - M3
+     - The three-stage IF filter loses 3 to 4 dB for the passed sequence, which with a third
+       follower takes mixer_ir's gain at ss_hot to about -0.6 dB against 1.5 dB.
+     - high
+     - Later work: if_amp with a gain of 2 to 3, and the I and Q followers of mixer_ir at about
+       1.5 mA a side to pay for it. Listed as mixer_ir.
+     - conv_gain of mixer_ir at every corner and its power at tt, when built.
+   * - M4
+     - Image rejection as four transients a mismatch sample costs about 99 core-minutes for 30
+       samples, near 12 minutes of CI on 8 cores before anything else runs.
+     - medium
+     - Each bench holds only the windows its figure needs, and ``make check`` prints each
+       configuration's run time. The image bench of mixer_ir will run two transients a sample,
+       each with a wanted tone and an image on a 250 MHz grid that land on different IFs.
+     - The times printed by .ci/run: CI_TIMES.
+   * - M5
+     - The offset row was held at tt alone. At ss_hot, where the LO swing at the quad is
+       smallest, its mean plus three sigma was 43.7 mV, and 43.3 mV at ss_cold, against 40 mV;
+       both modes reuse this core.
+     - high
+     - The lock now holds dc_offset at every corner. The quad carried 95 to 97% of the variance
+       (failure note "IF offset at the slow corners"). Each switch is now four Nx=1 units
+       instead of two, which halves each unit's current and averages four area draws. The
+       units now run at 0.38 of their peak-fT current, listed as quad_density. A larger LO
+       swing was tried first and spent the quad and pair headroom.
+     - M5_RUN
+   * - M6
+     - The model's third-order term comes from the pair's static transfer, so its IIP3 stands 2
+       to 4 dB above a transistor two-tone of the extracted mixer. The row passes with margin,
+       but a system designer would read the wrong linearity from the model.
+     - medium
+     - Later work: fit the third-order term from block runs that see the whole path at 24 GHz,
+       and record a transistor two-tone at every corner. Listed as model_linearity.
+     - The model bench's iip3 at every corner and the two-tone record, when built.
