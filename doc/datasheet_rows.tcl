@@ -126,6 +126,12 @@ proc rows::source {spec} {
     if {[string match noise.* $figure]} {
         return "estimate: transistors (extracted core), steered .noise referred to the measured conversion gain"
     }
+    if {[string match lo_quadrature.* $figure]} {
+        return "transistors (LO path alone into extracted cores)"
+    }
+    if {[string match iq_* $figure]} {
+        return "transistors (extracted cores)"
+    }
     return "transistors (extracted core)"
 }
 
@@ -196,12 +202,12 @@ proc rows::table {name commit} {
 
 proc rows::main {datasheet} {
     set commit [string trim [exec git rev-parse --short HEAD]]
-    set sources {cells layout model benches tests/faults signoff/mixer.toml signoff/mixer.limits.toml signoff/core.toml}
+    set sources {cells layout model benches tests/faults signoff/mixer.toml signoff/mixer.limits.toml signoff/core.toml signoff/mixer_iq.toml}
     if {[string trim [exec git status --porcelain -- {*}$sources]] ne ""} {
         error "changes not committed in [join $sources {, }]: commit first"
     }
     set text [measure::read_text $datasheet]
-    foreach name {mixer core} {
+    foreach name {mixer core mixer_iq} {
         set begin "<!-- rows $name: begin (made by doc/datasheet_rows.tcl; do not edit) -->"
         set end "<!-- rows $name: end -->"
         set first [string first $begin $text]

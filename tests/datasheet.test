@@ -58,4 +58,11 @@ test specs-2.1 {a row without a figure} -body {
     rows::specs [file join $cases nofigure.toml]
 } -returnCodes error -match glob -result {a \[\[spec\]\] table in * has no name or figure}
 
+test source-1.1 {the source named for each kind of figure} -body {
+    lmap figure {conversion.gain_db iq_conversion.gain_q_db lo_quadrature.swing_ratio model.iip3_dbm
+            model.gain_err_db core.area_um2 wiring.cp_ff noise.nf_dsb_db} {
+        rows::source [dict create figure $figure]
+    }
+} -result {{transistors (extracted core)} {transistors (extracted cores)} {transistors (LO path alone into extracted cores)} {model (fitted from block runs on the extracted core)} {model against transistors (extracted core)} {extracted layout} {extracted layout} {estimate: transistors (extracted core), steered .noise referred to the measured conversion gain}}
+
 cleanupTests

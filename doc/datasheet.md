@@ -132,6 +132,41 @@ response reads the pair at 24 GHz, while the transistors' reads the pair at that
 puts the model's curve up to 0.6 dB (at ss_hot) under the transistors' at low frequency, and has
 no effect on the conversion gain, which the model_gain row compares at 24 GHz.
 
+## Quadrature mixer (mixer_iq)
+
+mixer_iq runs two Gilbert cores on one RF input, each quad switched by its own phase of the LO.
+The RF pins carry one termination (rf_term) and a centre-tapped shunt coil (lrf, 0.55 nH
+differential, Q 10 at 24 GHz) that tunes out the input capacitance of both pairs. The LO enters
+through the single mixer's LO buffer, now a preamp, which drives a pair of emitter followers
+(lo_ef), a two-stage RC polyphase filter (lo_ppf) and one limiting driver (lo_drv) for each quad.
+Each core drives its own two peaking coils and follower pair into its own 100 ohm load, and one
+bias cell serves the whole top.
+
+```
+ RFP/RFN ─► rf_term + lrf ─┬─► core I ─► lpeak x2, ef_out I ─► IFIP/IFIN
+                           └─► core Q ─► lpeak x2, ef_out Q ─► IFQP/IFQN
+ LOP/LON ─► lo_buffer ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
+                                           └─► lo_drv Q ─► quad of core Q
+ bias ◄── IREF 100 uA
+```
+
+| port | kind | level |
+|---|---|---|
+| VDD, VSS | supply | 2.375 to 2.625 V |
+| RFP, RFN | RF input, 100 ohm differential, terminated and tuned on chip | 24.0 to 24.25 GHz; DC set inside, AC couple the source |
+| LOP, LON | LO input, 100 ohm differential, terminated on chip | 22 GHz at -6 dBm available; DC set inside |
+| IFIP, IFIN | I output, emitter followers, DC coupled | 2 GHz into 100 ohm differential |
+| IFQP, IFQN | Q output, emitter followers, DC coupled | 2 GHz into 100 ohm differential |
+| IREF | bias input | 100 uA sunk from a reference fed from VDD |
+
+The Q quad's LO leads the I quad's by 90 degrees. For RF above the LO (the wanted band, 24.0 to
+24.25 GHz against 22 GHz), the Q output therefore lags the I output by 90 degrees at the IF; for
+an RF below the LO it leads. The phase rows of the table below are written against that sign, so
+a path or an LO phase swapped would read as 180 degrees of error.
+
+<!-- rows mixer_iq: begin (made by doc/datasheet_rows.tcl; do not edit) -->
+<!-- rows mixer_iq: end -->
+
 ## Model
 
 model/mixer.va is a continuous-time Verilog-A model, pin for pin the mixer. Its gain,
