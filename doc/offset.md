@@ -3,33 +3,38 @@
 The dc_offset row is judged on 30 fixed-seed mismatch samples at each of the four corners, which
 leaves the three-sigma figure uncertain by several millivolts. `make offset-long CORNER=C` runs
 the same offset bench on 200 samples at one corner (`signoff sim signoff/mixer.toml offset
---corner C --samples 200 -j 2`, CORNER is tt unless given), with the core as its extracted layout
-and the other blocks from their schematics. It takes about 13 minutes on two cores and is not
-part of CI.
+--corner C --samples 200 -j JOBS`, CORNER is tt unless given), with the core as its extracted
+layout and the other blocks from their schematics. It takes about 5 minutes with JOBS=4 and is
+not part of CI.
 
-| figure | 200 samples | 30 samples (the row) |
+The quad of sixteen units is worst at ss_hot, where the LO swing at its bases is smallest, so the
+long record was made there, once, with `make offset-long CORNER=ss_hot JOBS=4` at commit f1a0f86.
+The 30-sample column is the dc_offset row at ss_hot of `signoff run signoff/mixer.toml --only
+faults` at commit 163ccbc, whose clean reference run holds every row, on the same cells and layout.
+Both are from the extracted core.
+
+| figure at ss_hot | 200 samples | 30 samples (the row) |
 |---|---|---|
-| mean | 0.57 mV | 1.44 mV |
-| sigma | 11.2 mV | 10.7 mV |
-| mean plus 3 sigma | 34.1 mV | 33.5 mV |
-| mean less 3 sigma | -33.0 mV | -30.7 mV |
-| smallest and largest sample | -29.1 and 32.6 mV | |
+| mean | 0.29 mV | -2.79 mV |
+| sigma | 9.62 mV | 8.74 mV |
+| mean plus 3 sigma | 29.1 mV | 23.4 mV |
+| mean less 3 sigma | -28.6 mV | -29.0 mV |
+| smallest and largest sample | -25.1 and 30.4 mV | |
 
-The 200-sample run was made once at tt with `make offset-long JOBS=2` at commit d0ab984, on the
-quad of eight units. The 30-sample column is from `signoff run signoff/mixer.toml` at the same
-commit. Both are from the extracted core. An earlier run, at commit 4091eaf before the core's
-wiring was resized and its bleed redrawn in one row, gave a sigma of 10.5 mV and -31.8 to 31.3 mV.
-The long record has not been run on the sixteen-unit quad yet. Its worst corner is ss_hot, so
-`make offset-long CORNER=ss_hot` is the one to run.
-
-With the sixteen-unit quad (commit fbe48dd), the 30-sample figures of the extracted core are:
+The limit is 40 mV either way, so the long run leaves about 11 mV of margin at the worst corner.
+The 30-sample figure sits inside the 200-sample one, as the 5 mV scatter of a 30-sample
+statistic allows. The other corners are lower on 30 samples:
 
 | corner | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
 | sigma | 6.6 mV | 7.3 mV | 6.5 mV | 8.4 mV |
 | mean plus 3 sigma | 19.8 mV | 22.0 mV | 19.7 mV | 25.4 mV |
 
-(`signoff sim signoff/mixer.toml offset --corner C --samples 30 -j 2` at commit fbe48dd.)
+(`signoff sim signoff/mixer.toml offset --corner C --samples 30 -j 2` at commit fbe48dd, the same
+quad before its wiring was reworked.)
+
+The eight-unit quad gave 34.1 mV for mean plus three sigma over 200 samples at tt (sigma 11.2 mV,
+`make offset-long JOBS=2` at commit d0ab984), and 43.7 mV at ss_hot on 30 samples.
 
 ## Where the spread comes from
 
