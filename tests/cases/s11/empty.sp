@@ -1,0 +1,1 @@
+* Stand-in that defines no mixer
