@@ -1,7 +1,7 @@
 * Stepped RF source of the compression benches, floating between rfs_p and rfs_n
 
-* steps of 2 dB from -24 to 0 dBm available, the first 2 ns long and the rest 1.5 ns:
-* 0.5 ns to settle, then two IF periods that the post script reads
+* steps of 2 dB from -24 to 0 dBm available, the first 1.5 ns long and the rest 1 ns:
+* 0.5 ns to settle, then one IF period that the post script reads
 .param emf0={sqrt(800*1e-3*pwr(10, -24/10))}
 .param emf1={sqrt(800*1e-3*pwr(10, -22/10))}
 .param emf2={sqrt(800*1e-3*pwr(10, -20/10))}
@@ -15,7 +15,7 @@
 .param emf10={sqrt(800*1e-3*pwr(10, -4/10))}
 .param emf11={sqrt(800*1e-3*pwr(10, -2/10))}
 .param emf12={sqrt(800*1e-3*pwr(10, 0/10))}
-.param dwell=1.5n ramp=20p
+.param dwell=1n ramp=20p
 
 * stepped envelope and a floating RF source made from it
 vamp amp 0 pwl(

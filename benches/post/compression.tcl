@@ -1,7 +1,7 @@
 # Input 1-dB compression point from the compression bench's stepped transient
 
-# Each RF level is a plateau of v(amp), the differential source EMF. The last 1 ns of a
-# plateau is two IF periods, read after the level has settled.
+# Each RF level is a plateau of v(amp), the differential source EMF. The last 0.5 ns of a
+# plateau is one IF period, read after the level has settled.
 # Arguments name the outputs as triples of a label and two nodes (i ifip ifin q ifqp ifqn);
 # with none, the single mixer's IFP and IFN are read and the figures carry no label.
 set outputs [expr {[llength $argv] ? $argv : {{} ifp ifn}}]
@@ -16,7 +16,7 @@ if {[catch {
     set columns [dict get $data columns]
     set time [dict get $columns time]
     set rf [measure::difference $columns v(rfp) v(rfn)]
-    set steps [measure::plateaus $time [dict get $columns v(amp)] 1.2e-9]
+    set steps [measure::plateaus $time [dict get $columns v(amp)] 0.8e-9]
 
     set report {}
     foreach {label plus minus} $outputs {
@@ -26,7 +26,7 @@ if {[catch {
         set gains {}
         foreach plateau $steps {
             lassign $plateau t_start t_end emf
-            set t0 [expr {$t_end - 1e-9}]
+            set t0 [expr {$t_end - 0.5e-9}]
             set rf_amplitude [lindex [measure::fourier $time $rf 24e9 1 $t0 $t_end] 0]
             set if_amplitude [lindex [measure::fourier $time $if 2e9 1 $t0 $t_end] 0]
 

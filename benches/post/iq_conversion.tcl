@@ -5,7 +5,7 @@
 # degrees of phase error.
 set q_lead_expected -90
 
-# The last 2 ns of the record are four IF periods and a whole number of RF and LO periods.
+# The last 1 ns of the record is two IF periods and a whole number of RF and LO periods.
 if {[catch {
     source [file join [file dirname [info script]] measure.tcl]
 
@@ -14,7 +14,7 @@ if {[catch {
     set columns [dict get $data columns]
     set time [dict get $columns time]
     set t1 [lindex $time end]
-    set t0 [expr {$t1 - 2e-9}]
+    set t0 [expr {$t1 - 1e-9}]
 
     set rf [measure::difference $columns v(rfp) v(rfn)]
     set rf_amplitude [lindex [measure::fourier $time $rf 24e9 1 $t0 $t1] 0]
