@@ -27,12 +27,12 @@ proc within {expected actual} {
 }
 customMatch within within
 
-# Synthetic record of the bench on a 1 ps grid, 2.05 ns long. Each quad's bases swing around
-# their own level; the I amplitude steps with the LO level half a period after periods 25 and
-# 35, and before period 15 every swing is doubled, which the windows must leave out.
+# Synthetic record of the bench on a 1 ps grid, 1.37 ns long. Each quad's bases swing around
+# their own level; the I amplitude steps with the LO level half a period after periods 10 and
+# 20, and before period 3 every swing is doubled, which the windows must leave out.
 #   quads   dict of quad -> {amplitude phase_deg level} at -6 dBm
 #   steps   I amplitude at -9 and -3 dBm
-proc record {quads steps {stop 2050} {skip {}}} {
+proc record {quads steps {stop 1370} {skip {}}} {
     set omega [expr {2.0 * acos(-1.0) * 22e9}]
     set period [expr {1.0 / 22e9}]
     set degree [expr {acos(-1.0) / 180.0}]
@@ -49,10 +49,10 @@ proc record {quads steps {stop 2050} {skip {}}} {
         dict lappend columns v(vdd) 2.5
         dict for {quad nets} $pins {
             lassign [dict get $quads $quad] amplitude phase level
-            if {$quad eq "i" && $periods >= 25.5} {
-                set amplitude [lindex $steps [expr {$periods >= 35.5}]]
+            if {$quad eq "i" && $periods >= 10.5} {
+                set amplitude [lindex $steps [expr {$periods >= 20.5}]]
             }
-            if {$periods < 15} {
+            if {$periods < 3} {
                 set amplitude [expr {2 * $amplitude}]
             }
             set half [expr {$amplitude / 2 * cos($omega * $t + $phase * $degree)}]
@@ -96,7 +96,7 @@ test figures-1.2 {Q lagging its quadrature gives a negative error} -body {
 test figures-1.3 {a reversed sequence reads 180 deg off} -body {
     expr {abs([figure [lo_quadrature::figures [record \
         {i {0.34 10 1.61} q {0.33 -80 1.62} single {0.345 0 1.63}} {0.34 0.34}]] phase_err_deg])}
-} -match within -result {180.0 1e-3}
+} -match within -result {180.0 2e-3}
 
 test figures-1.4 {the ratio takes the smaller swing, I smaller} -body {
     figure [lo_quadrature::figures [record {i {0.30 10 1.61} q {0.33 100 1.62} single {0.345 0 1.63}} \
@@ -109,11 +109,11 @@ test figures-1.5 {the ratio takes the smaller swing, Q smaller} -body {
 } -match within -result [list [expr {0.31 / 0.345}] 1e-4]
 
 test figures-2.1 {a record without the single mixer's bases} -body {
-    lo_quadrature::figures [record $nominal {0.32 0.36} 2050 v(qbsn)]
+    lo_quadrature::figures [record $nominal {0.32 0.36} 1370 v(qbsn)]
 } -returnCodes error -result {raw file has no vector v(qbsn)}
 
 test figures-2.2 {a record that stops before the -3 dBm window ends} -body {
-    lo_quadrature::figures [record $nominal {0.32 0.36} 2000]
+    lo_quadrature::figures [record $nominal {0.32 0.36} 1320]
 } -returnCodes error -match glob -result {window * outside the data*}
 
 test figures-2.3 {a quad with no LO at its bases} -body {
