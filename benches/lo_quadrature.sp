@@ -5,6 +5,7 @@
 .include ../cells/lo_ef.sp
 .include ../cells/lo_ppf.sp
 .include ../cells/lo_drv.sp
+.include ../cells/lo_coil.sp
 
 * peak EMF of a 100 ohm differential source of P dBm available is sqrt(8 R P)
 .param emf_6={sqrt(800*1e-3*pwr(10, -0.6))}
@@ -28,6 +29,7 @@ vq3 qs_b qs_n dc 0 sin(0 {emf_3-emf_9} 22g {t3})
 rqp qs_p lop 50
 rqn qs_n lon 50
 xpre lop lon prep pren vcm_lo vb_lo vdd 0 lo_buffer
+xlc prep pren 0 lo_coil
 xef prep pren efp efn vb_lo vdd 0 lo_ef
 xppf efp efn ip in qp qn 0 lo_ppf
 xdrvi ip in qbip qbin vb_lo vdd 0 lo_drv

@@ -25,6 +25,7 @@ xefq CPQ CNQ IFQP IFQN VB_EF VDD VSS ef_out
 
 * quadrature LO: preamp, followers, polyphase filter, one driver a quad
 xlo LOP LON PREP PREN VCM_LO VB_LO VDD VSS lo_buffer
+xlc PREP PREN VSS lo_coil
 xloef PREP PREN EFP EFN VB_LO VDD VSS lo_ef
 xppf EFP EFN LOIP LOIN LOQP LOQN VSS lo_ppf
 xdrvi LOIP LOIN QBIP QBIN VB_LO VDD VSS lo_drv
