@@ -30,8 +30,8 @@ xq3a MN BP TAIL1P VSS npn13G2 Nx=1
 xq3b MN BP TAIL1P VSS npn13G2 Nx=1
 xq4a MP BN TAIL1N VSS npn13G2 Nx=1
 xq4b MP BN TAIL1N VSS npn13G2 Nx=1
-xr1p TOP1 MP VSS rppd w=2u l=8.46u b=0         ; 1.13 kohm
-xr1n TOP1 MN VSS rppd w=2u l=8.46u b=0
+xr1p TOP1 MP VSS rppd w=2u l=7.20u b=0         ; 967 ohm
+xr1n TOP1 MN VSS rppd w=2u l=7.20u b=0
 xr1cm VDD TOP1 VSS rppd w=12u l=2.31u b=0      ; 56 ohm
 xwmp MP VSS cparasitic c=5f
 xwmn MN VSS cparasitic c=5f
@@ -39,24 +39,23 @@ xwmn MN VSS cparasitic c=5f
 * split tail, degenerated at DC only
 * The output pair is DC coupled, so this stage's own offset reaches it times the stage's DC
 * gain. Mismatch samples with one tail node showed 60 to 300 mV there, enough to unbalance the
-* output pair and move the I phase by up to 24 deg. R_E takes the DC gain down to about 1.3,
+* output pair and move the I phase by up to 24 deg. R_E takes the DC gain down to about 1.1,
 * and the MIM shorts it above 100 MHz, so the 22 GHz gain is kept.
 xre TAIL1P TAIL1N VSS rppd w=2u l=12.31u b=0   ; 1.6 kohm
 xce TAIL1P TAIL1N cap_cmim w=26u l=26u         ; 1 pF, 7 ohm at 22 GHz
 xwep TAIL1P VSS cparasitic c=5f
 xwen TAIL1N VSS cparasitic c=5f
 
-* tail sinks, one and a half VB_LO units a side
+* tail sinks, one and three quarter VB_LO units a side, 0.84 mA
 * The filter hands on the followers' common-mode second harmonic, which moves the emitters,
 * and the sinks' drain capacitance turns that into a 44 GHz tail current. Mixed with the LO it
-* shifts the phase, by a different amount in I and Q. The resistors hide that capacitance and
-* leave the sinks 0.25 V at 2.375 V and -20 C.
-xrtp TAIL1P SP VSS rppd w=1u l=1.62u b=0       ; 490 ohm
-xrtn TAIL1N SN VSS rppd w=1u l=1.62u b=0
+* shifts the phase, by a different amount in I and Q. The resistors hide that capacitance.
+xrtp TAIL1P SP VSS rppd w=1u l=1.30u b=0       ; 407 ohm
+xrtn TAIL1N SN VSS rppd w=1u l=1.30u b=0
 xmg1 SP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg2 SP VB_LO VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=3.8p ps=26.32u pd=21.52u   ; half unit
+xmg2 SP VB_LO VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=41.88u pd=32.28u   ; six fingers of the unit
 xmg3 SN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmg4 SN VB_LO VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=3.8p ps=26.32u pd=21.52u
+xmg4 SN VB_LO VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=41.88u pd=32.28u
 xwsp SP VSS cparasitic c=5f
 xwsn SN VSS cparasitic c=5f
 
