@@ -16,8 +16,8 @@ xwbp BP VSS cparasitic c=5f
 xwbn BN VSS cparasitic c=5f
 
 * gain stage
-* The filter leaves about 85 mV at the bases at ss_hot, too little to switch the output pair,
-* so this stage lifts it to about 0.22 V. At 22 GHz its gain is set by the 36 fF a side on its
+* The filter leaves about 80 mV at the bases at ss_hot, too little to switch the output pair,
+* so this stage lifts it to about 0.23 V. At 22 GHz its gain is set by the 36 fF a side on its
 * collectors, and the loads are as large as the 0.9 V drop allows. The collectors sit 0.9 V
 * under VDD, where VCM_LO puts the preamp's bases, so the output pair and its tail run as in
 * lo_buffer.

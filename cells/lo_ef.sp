@@ -2,11 +2,11 @@
 .subckt lo_ef INP INN OUTP OUTN VB_LO VDD VSS
 
 * preamp output filter
-* The preamp's outputs carry 7% third harmonic and a common-mode second harmonic of a quarter
-* of the fundamental. The polyphase filter passes both unequally to I and Q, and the limiting
-* drivers turn that into phase error. These MIMs are part of the tank that lo_coil forms on the
-* preamp's outputs, about 115 fF a side, which keeps the third harmonic there under 4%; for the
-* common mode they are the only filter.
+* The preamp switches, so its output currents carry a third harmonic and a common-mode second
+* harmonic. The polyphase filter passes both unequally to I and Q, and the limiting drivers turn
+* that into phase error. These MIMs are part of the tank that lo_coil forms on the preamp's
+* outputs, about 115 fF a side, which holds the third harmonic there near 3%. For the common
+* mode they are the only filter.
 xcfp VDD INP cap_cmim w=6.00u l=6.00u          ; 55 fF
 xcfn VDD INN cap_cmim w=6.00u l=6.00u
 
