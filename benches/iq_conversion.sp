@@ -22,8 +22,8 @@ xdut rfp rfn lop lon ifip ifin ifqp ifqn iref vdd 0 mixer_iq
 rifi ifip ifin 100
 rifq ifqp ifqn 100
 
-* 1.5 ns of settling, then two IF periods
-.tran 1p 2.5n 1.4n 1p
+* 1 ns of settling, then two IF periods
+.tran 1p 2n 0.9n 1p
 
 .control
 run

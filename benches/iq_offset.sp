@@ -19,15 +19,15 @@ xdut rfp rfn lop lon ifip ifin ifqp ifqn iref vdd 0 mixer_iq
 rifi ifip ifin 100
 rifq ifqp ifqn 100
 
-* mean over eleven LO periods after 0.5 ns
-.tran 1p 1n 0.4n 1p
+* mean over five LO periods after 0.5 ns
+.tran 1p 0.73n 0.4n 1p
 
 .control
 run
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
-meas tran vos_i_volts avg vif_i from=0.5n to=1n
-meas tran vos_q_volts avg vif_q from=0.5n to=1n
+meas tran vos_i_volts avg vif_i from=0.5n to=0.72727n
+meas tran vos_q_volts avg vif_q from=0.5n to=0.72727n
 let vos_i_mv = vos_i_volts * 1000
 let vos_q_mv = vos_q_volts * 1000
 echo vos_i_mv = $&vos_i_mv

@@ -12,11 +12,11 @@
 .param emf_9={sqrt(800*1e-3*pwr(10, -0.9))}
 .param emf_3={sqrt(800*1e-3*pwr(10, -0.3))}
 
-* LO at -6 dBm from the start, -9 dBm from period 10 and -3 dBm from period 20, each step on a
-* whole period so the phase runs on unbroken; the post reads the last five periods of each level
+* LO at -6 dBm from the start, -9 dBm from period 8 and -3 dBm from period 16, each step on a
+* whole period so the phase runs on unbroken; the post reads the last three periods of each level
 .param period={1/22g}
-.param t9={10*period}
-.param t3={20*period}
+.param t9={8*period}
+.param t3={16*period}
 
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -59,7 +59,7 @@ rrfsn rfsn vcm_rf 50
 .save v(vdd) v(qbip) v(qbin) v(qbqp) v(qbqn) v(qbsp) v(qbsn)
 
 * 1 ps steps: at 2 ps the Gear method damps the drivers' swing 1.6% more than the single's
-.tran 1p {30*period+2p} 0 1p
+.tran 1p {24*period+2p} 0 1p
 
 .control
 run

@@ -18,13 +18,13 @@ rlon los_n lon 50
 xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer
 rif ifp ifn 100
 
-* mean over eleven LO periods after 0.5 ns
-.tran 1p 1n 0.4n 1p
+* mean over five LO periods after 0.5 ns
+.tran 1p 0.73n 0.4n 1p
 
 .control
 run
 let vif = v(ifp) - v(ifn)
-meas tran vos_volts avg vif from=0.5n to=1n
+meas tran vos_volts avg vif from=0.5n to=0.72727n
 let vos_mv = vos_volts * 1000
 echo vos_mv = $&vos_mv
 .endc

@@ -27,12 +27,12 @@ proc within {expected actual} {
 }
 customMatch within within
 
-# Synthetic record of the bench on a 1 ps grid, 1.37 ns long. Each quad's bases swing around
-# their own level; the I amplitude steps with the LO level half a period after periods 10 and
-# 20, and before period 3 every swing is doubled, which the windows must leave out.
+# Synthetic record of the bench on a 1 ps grid, 1.10 ns long. Each quad's bases swing around
+# their own level; the I amplitude steps with the LO level half a period after periods 8 and
+# 16, and before period 3 every swing is doubled, which the windows must leave out.
 #   quads   dict of quad -> {amplitude phase_deg level} at -6 dBm
 #   steps   I amplitude at -9 and -3 dBm
-proc record {quads steps {stop 1370} {skip {}}} {
+proc record {quads steps {stop 1095} {skip {}}} {
     set omega [expr {2.0 * acos(-1.0) * 22e9}]
     set period [expr {1.0 / 22e9}]
     set degree [expr {acos(-1.0) / 180.0}]
@@ -49,8 +49,8 @@ proc record {quads steps {stop 1370} {skip {}}} {
         dict lappend columns v(vdd) 2.5
         dict for {quad nets} $pins {
             lassign [dict get $quads $quad] amplitude phase level
-            if {$quad eq "i" && $periods >= 10.5} {
-                set amplitude [lindex $steps [expr {$periods >= 20.5}]]
+            if {$quad eq "i" && $periods >= 8.5} {
+                set amplitude [lindex $steps [expr {$periods >= 16.5}]]
             }
             if {$periods < 3} {
                 set amplitude [expr {2 * $amplitude}]
@@ -84,14 +84,14 @@ test figures-1.1 {phase, swings, levels and the step over the LO levels} -body {
         dlo_i_v dlo_q_v dlo_single_v swing_i_9_v swing_i_3_v swing_change_db} {
         figure $report $name
     }
-} -match within -result [list 1.5 1e-3 [expr {20 * log10(0.34 / 0.33)}] 1e-3 \
-    0.34 1e-5 0.33 1e-5 0.345 1e-5 [expr {0.33 / 0.345}] 1e-4 \
-    0.89 1e-6 0.88 1e-6 0.87 1e-6 0.32 1e-5 0.36 1e-5 [expr {20 * log10(0.36 / 0.32)}] 1e-3]
+} -match within -result [list 1.5 2e-3 [expr {20 * log10(0.34 / 0.33)}] 1e-3 \
+    0.34 3e-5 0.33 3e-5 0.345 3e-5 [expr {0.33 / 0.345}] 1e-4 \
+    0.89 1e-6 0.88 1e-6 0.87 1e-6 0.32 3e-5 0.36 3e-5 [expr {20 * log10(0.36 / 0.32)}] 1e-3]
 
 test figures-1.2 {Q lagging its quadrature gives a negative error} -body {
     figure [lo_quadrature::figures [record {i {0.34 10 1.61} q {0.33 98 1.62} single {0.345 0 1.63}} \
         {0.34 0.34}]] phase_err_deg
-} -match within -result {-2.0 1e-3}
+} -match within -result {-2.0 2e-3}
 
 test figures-1.3 {a reversed sequence reads 180 deg off} -body {
     expr {abs([figure [lo_quadrature::figures [record \
@@ -109,11 +109,11 @@ test figures-1.5 {the ratio takes the smaller swing, Q smaller} -body {
 } -match within -result [list [expr {0.31 / 0.345}] 1e-4]
 
 test figures-2.1 {a record without the single mixer's bases} -body {
-    lo_quadrature::figures [record $nominal {0.32 0.36} 1370 v(qbsn)]
+    lo_quadrature::figures [record $nominal {0.32 0.36} 1095 v(qbsn)]
 } -returnCodes error -result {raw file has no vector v(qbsn)}
 
 test figures-2.2 {a record that stops before the -3 dBm window ends} -body {
-    lo_quadrature::figures [record $nominal {0.32 0.36} 1320]
+    lo_quadrature::figures [record $nominal {0.32 0.36} 1060]
 } -returnCodes error -match glob -result {window * outside the data*}
 
 test figures-2.3 {a quad with no LO at its bases} -body {

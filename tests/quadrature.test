@@ -150,7 +150,7 @@ proc iq_signals {{q_lead -91.5} {i_mv 20} {q_mv 10}} {
 
 test iq_conversion-1.1 {gains, balance and power of a known record} -body {
     set path [folder iq]
-    record [file join $path iq_conversion.raw] 1400 2500 [iq_signals]
+    record [file join $path iq_conversion.raw] 900 2000 [iq_signals]
     run_post $path iq_conversion
 } -match within -result [list 0 0 {} {} \
     gain_i_db {} 6.0206 1e-3 gain_q_db {} 0.0 1e-3 imbalance_db {} 6.0206 1e-3 \
@@ -159,7 +159,7 @@ test iq_conversion-1.1 {gains, balance and power of a known record} -body {
 
 test iq_conversion-1.2 {Q larger than I, and Q leading where it should lag} -body {
     set path [folder iq_lead]
-    record [file join $path iq_conversion.raw] 1400 2500 [iq_signals 80.0 10 20]
+    record [file join $path iq_conversion.raw] 900 2000 [iq_signals 80.0 10 20]
     lrange [run_post $path iq_conversion] 4 15
 } -match within -result [list \
     gain_q_db {} 6.0206 1e-3 imbalance_db {} 6.0206 1e-3 i_over_q_db {} -6.0206 1e-3 \
@@ -167,13 +167,13 @@ test iq_conversion-1.2 {Q larger than I, and Q leading where it should lag} -bod
 
 test iq_conversion-2.1 {a record without the Q output prints no figure} -body {
     set path [folder iq_no_q]
-    record [file join $path iq_conversion.raw] 1400 2500 [dict remove [iq_signals] v(ifqn)]
+    record [file join $path iq_conversion.raw] 900 2000 [dict remove [iq_signals] v(ifqn)]
     run_post $path iq_conversion
 } -result {1 {iq_conversion: no vector v(ifqn) in the record}}
 
 test iq_conversion-2.2 {a record shorter than the window prints no figure} -body {
     set path [folder iq_short]
-    record [file join $path iq_conversion.raw] 1600 2500 [iq_signals]
+    record [file join $path iq_conversion.raw] 1100 2000 [iq_signals]
     run_post $path iq_conversion
 } -match glob -result {1 {iq_conversion: window * outside the data*}}
 

@@ -1,7 +1,7 @@
 # LO quadrature, swing and base level at the quad bases of the quadrature path and the single mixer
 
-# The deck holds the LO at -6 dBm until period 10, at -9 dBm until period 20 and at -3 dBm until
-# period 30. Each level is read over the last five periods of its span, once the coupling
+# The deck holds the LO at -6 dBm until period 8, at -9 dBm until period 16 and at -3 dBm until
+# period 24. Each level is read over the last three periods of its span, once the coupling
 # capacitors of the drivers have settled.
 namespace eval lo_quadrature {}
 
@@ -18,7 +18,7 @@ proc lo_quadrature::figures {data} {
     set vdd [lindex [dict get $columns v(vdd)] 0]
 
     set bases {i {v(qbip) v(qbin)} q {v(qbqp) v(qbqn)} single {v(qbsp) v(qbsn)}}
-    set windows {6 {5 10} 9 {15 20} 3 {25 30}}
+    set windows {6 {5 8} 9 {13 16} 3 {21 24}}
     set tones [dict create]
     dict for {level span} $windows {
         lassign $span first last
