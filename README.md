@@ -111,52 +111,81 @@ no stability or start-up row applies.
 
 ## Quadrature LO path
 
-The quadrature mixer (mixer_iq) will run two cores on one RF input, each quad from its own LO
-phase. Its LO path is built and held to its rows by `signoff/mixer_iq.toml`; the top cell
-itself is assembled later.
+The quadrature mixer (mixer_iq) runs two cores on one RF input, each quad from its own LO phase.
+Its LO path is held to its rows by `signoff/mixer_iq.toml`.
 
 ```
  LOP/LON ─► lo_buffer (preamp, as in the single mixer) ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
-                                                                           └─► lo_drv Q ─► quad of core Q
+                 lo_coil across the preamp's outputs                       └─► lo_drv Q ─► quad of core Q
 ```
 
 | block | design |
 |---|---|
-| lo_ef | Nx=4 followers at 1.9 mA a side on four VB_LO units, a shared 156 ohm collector drop; 45 fF MIMs from the preamp's outputs to VDD filter its harmonics |
-| lo_ppf | two RC stages of 150 ohm rppd with 58 and 40 fF MIMs (poles at 18.3 and 26.4 GHz); only two inputs of the first stage are driven and the other two meet at the common mode, so that stage is an RC-CR pair and the quadrature holds at any RC |
-| lo_drv | 300 fF input MIMs; a gain stage (four Nx=1 units, 2.9 mA, 300 ohm loads, split tails with 400 ohm and 1 pF between them) whose bases take its own collectors' common mode; then the output stage of lo_buffer (R_LO, R_CM, six tail units, the Nx=4 devices as Nx=1 units) |
+| lo_coil | 0.95 nH in series (1.05 nH differential at 22 GHz), Q 9.8, across the preamp's outputs; a lumped double-pi model like lpeak and lrf, off every drawn block |
+| lo_ef | Nx=4 followers on three VB_LO units a side (1.4 mA) behind 316 ohm, a shared 206 ohm collector drop; 55 fF MIMs from the preamp's outputs to VDD, part of the tank |
+| lo_ppf | two RC stages of 216 ohm rppd with 39 and 27 fF MIMs (poles at 19.0 and 27.4 GHz); only two inputs of the first stage are driven and the other two meet at the common mode, so that stage is an RC-CR pair and the quadrature holds at any RC |
+| lo_drv | 300 fF input MIMs; a gain stage (four Nx=1 units at 0.84 mA a side on 1.75 VB_LO units behind 407 ohm, 967 ohm loads, split tails with 1.6 kohm and 1 pF between them) whose bases take its own collectors' common mode; then the output stage of lo_buffer (R_LO, R_CM, six tail units) with two Nx=1 units a side |
 
-The preamp's outputs carry harmonics that the filter passes unequally to I and Q, and the
-limiting drivers turn that into phase, hence the filter MIMs in lo_ef. The gain stage is
-degenerated at DC because its offset otherwise unbalanced the DC-coupled output pair under
-mismatch. Both are described in the failure notes of doc/failures. The gain stage's bias loop
+The coil resonates the 115 fF on each of the preamp's outputs, so the preamp, which already
+switches, delivers nearly twice the swing it gives into its RC load (0.41 against 0.23 V at
+ss_hot). The tank sits before the split into I and Q, so its phase, which follows every
+capacitor on those nodes, moves both paths alike. The drivers keep resistive loads for the same
+reason: a coil on their gain stage would give its gain at a third of the current, but the kit
+draws a 10% area mismatch on every output-pair unit, and a tank turns that capacitance error
+into I/Q phase (4.6 deg sigma at ss_hot in a small-signal mismatch run, against about 0.5 deg
+with resistors). With two output units a side the gain stage drives 36 fF a side.
+
+Harmonics need care at this swing. The preamp's outputs carry a third harmonic and a common-mode
+second harmonic, which the filter passes unequally to I and Q and the limiting drivers turn into
+phase. The 55 fF MIMs in lo_ef are part of the tank and keep the third harmonic near 3%. The
+followers' sinks put enough drain capacitance on their outputs to cut them off and add common
+mode, and the gain stage's sinks turn that common mode into phase, so resistors sit between the
+followers and their sinks and between the gain stage's emitters and its sinks. The gain stage is
+also degenerated at DC, because its offset otherwise unbalanced the DC-coupled output pair under
+mismatch. All three are described in the failure notes of doc/failures. The gain stage's bias loop
 (bases from the collectors' midpoint) has a loop gain far below one, since the pair's common mode
 is fed by a current-source tail, so it has one operating point. The path needs no new bias net:
-the followers and both driver stages use VB_LO units, and VCM_LO still feeds the preamp alone.
+the followers and both driver stages use VB_LO units, and VCM_LO still feeds the preamp alone. It
+draws 31 tail units, and mixer_iq takes 117.2 mW at tt.
 
-The bench `lo_quadrature` runs the preamp, lo_ef, lo_ppf and two lo_drv into two whole cores,
-beside the single mixer's lo_buffer into a third, on one bias cell, with the LO stepped from -6
-to -9 and -3 dBm. Its post reads Fourier phasors over five whole LO periods at the end of each
-level. The phase error is the phase of the Q quad bases less that of the I bases, less 90 deg (Q
-leads I). A run takes about 25 s. Figures from `signoff run signoff/mixer_iq.toml -j 2` at commit
-c62ae19 (schematic LO path, extracted cores), which ends SIGNOFF OPEN:
+The bench `lo_quadrature` runs the preamp with its coil, lo_ef, lo_ppf and two lo_drv into two
+whole cores, beside the single mixer's lo_buffer into a third, on one bias cell, with the LO
+stepped from -6 to -9 and -3 dBm. Its post reads Fourier phasors over five whole LO periods at
+the end of each level. The phase error is the phase of the Q quad bases less that of the I
+bases, less 90 deg (Q leads I). A run takes about 25 s. Figures from `signoff sim
+signoff/mixer_iq.toml lo_quadrature --corner C`, nominal with `--samples 0` and under mismatch
+with `--samples 30 -j 2`, at commit 7ca5d5d (schematic LO path, extracted cores):
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| LO phase error, Q less I less 90 deg (lo_phase) | within +-2 deg | +0.15 | -0.79 | +0.73 | -0.35 |
-| smaller I/Q swing over the single mixer's (lo_swing_ratio) | >= 0.95 | 0.955 | 0.877 | 1.024 | 0.731 |
-| I swing change, LO -9 to -3 dBm (lo_limiting) | within +-1 dB | 0.39 | 0.39 | 0.40 | 1.26 |
-| phase error, mean -+ 3 sigma of 30 samples (lo_phase_mismatch) | within +-3 deg | -2.06 to +2.15 | -2.93 to +1.08 | -1.55 to +2.87 | -2.48 to +1.60 |
+| LO phase error, Q less I less 90 deg (lo_phase) | within +-2 deg | +0.08 | +0.78 | -0.65 | +0.73 |
+| smaller I/Q swing over the single mixer's (lo_swing_ratio) | >= 0.95 | 1.130 | 1.076 | 1.185 | 0.991 |
+| I swing change, LO -9 to -3 dBm (lo_limiting) | within +-1 dB | 0.27 | 0.24 | 0.33 | 0.72 |
+| phase error, mean -+ 3 sigma of 30 samples (lo_phase_mismatch) | within +-3 deg | -1.34 to +1.75 | -0.47 to +2.25 | -2.25 to +1.26 | -0.72 to +2.44 |
 
-At tt each quad gets 0.34 V of differential LO swing and a D_LO of 0.886 V, against 0.890 V for
-the single mixer's LO buffer, and the I/Q amplitude ratio is within 0.2 dB at every corner.
+The quads get more swing than the single mixer's at every corner but ss_hot (0.288 against 0.255 V
+at tt, 0.209 against 0.211 V at ss_hot), and the Q swing exceeds the I swing by 0.14 to 0.26 dB.
+Their D_LO is 0.896 V at tt against 0.892 V for the single mixer's LO buffer, and within 20 mV of
+it at every corner (0.903 against 0.883 V at ss_cold, where the gain stage's sinks have 0.26 V).
 
-The swing ratio at ss_cold and ss_hot and the limiting at ss_hot are missed and listed in
-signoff/pending (failure note "LO drivers short of the single mixer's swing at the slow
-corners"): the gain stage runs out of transconductance there, and the LO path already draws
-18.2 mA by its unit count against the 13 mA of the mode's power estimate. The planted fault
-lo_ppf_swap (one branch of the filter with its resistor and capacitor exchanged) moves the phase
-error to +7.6 to +11.1 deg over the corners and fails lo_phase.
+The mixer_iq rows that the LO path sets, from `signoff sim signoff/mixer_iq.toml BENCH --corner C`
+at the same commit, `-j 2` over the corners:
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| conversion gain, I and Q (conv_gain_i, conv_gain_q) | >= 1.5 dB | 7.05, 7.04 | 7.34, 7.35 | 6.25, 6.23 | 3.12, 3.19 |
+| IF phase error (iq_phase) | within +-2 deg | +0.24 | -0.27 | +0.59 | -0.59 |
+| I/Q gain imbalance (iq_gain_imbalance) | <= 0.3 dB | 0.01 | 0.01 | 0.02 | 0.08 |
+| power (power_iq) | <= 120 mW at tt | 117.2 | | | |
+| IF offset, mean -+ 3 sigma of 30 samples (dc_offset_i, dc_offset_q) | within +-40 mV | | | | -32.0 to +24.0, -25.8 to +25.1 |
+| quad headroom, at 2.375 V and -20 C (quad_headroom_iq) | >= 0 V | | 0.116 | 0.085 | |
+| lv MOS stress, at 2.625 V, -20 and 85 C (mos_stress_iq) | <= 1.2 V | | 1.116 | 1.081 | |
+| HBT VCE, at 2.625 V, -20 and 85 C (hbt_stress_iq) | <= 1.5 V | | 1.400 | 1.319 | |
+
+The offset ran at ss_hot alone, where the weak LO of the earlier drivers put it at -41.6 mV, and
+the stress rows at ss_cold and ff_hot. The planted fault lo_ppf_swap (one branch of the filter
+with its resistor and capacitor exchanged) moves the phase error to +9.3 to +12.0 deg over the
+corners and fails lo_phase (the same command with the fault's patch applied).
 
 ## Commands
 

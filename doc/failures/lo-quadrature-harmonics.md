@@ -33,3 +33,29 @@ LO path, extracted cores), nominal with `--samples 0` and under mismatch with `-
 The phase errors are in degrees. With 45 fF the mismatch row missed at ff_hot, where the
 nominal error is largest. With 55 fF it holds there, and ss_cold, now the other edge, gives
 -2.93 to +1.08 deg. The larger filter costs about 2% of swing ratio at every corner.
+
+## Common mode at the tank's swing
+
+**Seen:** with lo_coil across the preamp's outputs (attempt 8 of the failure note "LO drivers
+short of the single mixer's swing at the slow corners") the phase error at ss_hot went from
+-0.35 to +1.36 deg, and to +1.65 and +1.98 deg in attempts 9 and 10, where the followers ran on
+fewer sinks. Their outputs carried a common-mode second harmonic of 24 to 34 mV, against 4 mV
+before the coil. These are design runs on the run deck of `signoff sim signoff/mixer_iq.toml
+lo_quadrature --corner ss_hot` with the cells edited as stated there.
+
+**Cause:** a VB_LO sink unit puts 23 fF on the follower's output. At the tank's swing, 0.13 V a
+side, three units and the filter draw more than the followers' 1.4 mA on the falling edges, so
+the followers cut off. Driven from an ideal differential source they still made 24 mV of common
+mode at 44 GHz, and 10 mV with ideal current sinks in place of the units. The filter passes the
+common mode unequally to I and Q. In the drivers it moves the gain stage's emitters, the sinks'
+drain capacitance turns that into tail current at 44 GHz, and the product with the LO shifts the
+phase. On a reduced design deck (the filter and two drivers into 100 fF in place of the quads,
+from ideal sources through 20 ohm, ss_hot) 27 mV of common mode at 44 GHz gave -2.1 to +1.9 deg
+depending on its phase, and 4% of third harmonic less than 0.25 deg.
+
+**Fix:** 316 ohm between each follower and its sinks hides their capacitance at 22 GHz, the
+filter at 216 ohm needs less current for the same swing, and resistors between the gain stage's
+emitters and its sinks took the drivers' response to the same 27 mV from about +-2 to +-0.8 deg
+on the reduced deck. The followers' outputs still carry 20 mV of common mode at ss_hot, and the
+nominal phase error stays within -0.65 to +0.78 deg at the four corners (failure note "LO drivers
+short of the single mixer's swing at the slow corners", section Within the power budget).
