@@ -230,8 +230,18 @@ from their schematics.
        leave the quad drivers 20 to 40 mV, too little to switch the quads. The offset grows as
        the LO swing falls, so at ss_cold it would reach about 70 mV.
      - high
-     - LO_M1_FIX
-     - LO_M1_RUN
+     - lo_ef, a follower pair after the preamp, drives the filter at 216 ohm, and each quad has
+       its own limiting driver, lo_drv: a resistive gain stage degenerated at DC, then the output
+       stage of lo_buffer. A coil across the preamp's outputs (lo_coil) tunes them before the
+       split into I and Q and nearly doubles their swing at ss_hot. A coil on the drivers' own
+       gain stage was tried and dropped, because it turned the output pair's capacitance
+       mismatch into 4.6 deg sigma of I/Q phase (failure note "LO drivers short of the single
+       mixer's swing at the slow corners").
+     - lo_quadrature in ``signoff run signoff/mixer_iq.toml`` at commit 6652f95 (schematic LO
+       path, extracted cores): each quad gets 0.99 (ss_hot) to 1.19 times the single mixer's
+       swing, which moves at most 0.72 dB from -9 to -3 dBm of LO, and the phase error is within
+       0.70 deg, -2.27 to +2.36 deg over 30 samples. dc_offset_i and dc_offset_q of the same run
+       are -32.1 to 25.2 mV at worst (ss_hot), and power_iq is 117.4 mW.
    * - M2
      - The IF polyphase filter of the image-reject mixer passes DC, so a third follower after it
        would sit two VBE below the collectors and saturate its sinks; at ss_cold the outputs
@@ -255,7 +265,12 @@ from their schematics.
      - Each bench holds only the windows its figure needs, and ``make check`` prints each
        configuration's run time. The image bench of mixer_ir will run two transients a sample,
        each with a wanted tone and an image on a 250 MHz grid that land on different IFs.
-     - The times printed by .ci/run: CI_TIMES.
+     - The times printed by .ci/run on a clean clone at commit 6652f95: core.toml 12 s,
+       mixer.toml 254 s, mixer_iq.toml 912 s, make check 1184 s in all. The offset benches
+       average five LO periods after 0.5 ns, the quadrature conversion reads two IF periods after
+       1 ns, the compression steps dwell 1 ns, and lo_quadrature holds each LO level for eight
+       periods; each cut moved its figures by at most 0.07 mV, 0.01 dB or 0.03 deg at the
+       corners where it was compared.
    * - M5
      - The offset row was held at tt alone. At ss_hot, where the LO swing at the quad is
        smallest, its mean plus three sigma was 43.7 mV, and 43.3 mV at ss_cold, against 40 mV;
@@ -266,7 +281,11 @@ from their schematics.
        instead of two, which halves each unit's current and averages four area draws. The
        units now run at 0.38 of their peak-fT current, listed as quad_density. A larger LO
        swing was tried first and spent the quad and pair headroom.
-     - M5_RUN
+     - dc_offset in ``signoff run signoff/mixer.toml`` at commit 6652f95 (extracted core, 30
+       samples a corner): -22.1 to 18.0 mV at tt, -25.4 to 20.2 mV at ss_cold, -21.4 to 17.8 mV
+       at ff_hot and -29.1 to 23.5 mV at ss_hot. ``make offset-long CORNER=ss_hot`` at commit
+       f1a0f86 (200 samples): mean 0.29 mV, sigma 9.62 mV, -28.6 to 29.1 mV (page "IF offset
+       over 200 mismatch samples").
    * - M6
      - The model's third-order term comes from the pair's static transfer, so its IIP3 stands 2
        to 4 dB above a transistor two-tone of the extracted mixer. The row passes with margin,

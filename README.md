@@ -7,6 +7,12 @@ to current, an npn13G2 quad switches it, a poly load with shunt peaking and a PM
 it back into voltage, and emitter followers drive the IF load. A CML buffer drives the quad,
 and a mirror network biases everything from a 100 uA reference.
 
+The IP has two top cells built from the same blocks: the single mixer (cells/mixer.sp) and the
+quadrature mixer mixer_iq (cells/mixer_iq.sp), which runs two cores on one RF input from a
+quadrature LO path. The image-reject mixer of the specification's later work is not built yet.
+
+## Single mixer
+
 ```
  VDD ──┬──────────────────┬─────────────────────────┬────────────────────┐
        │   lpeak x2 (double-pi model, off the core)  R_EC               bias ◄── IREF 100 uA
@@ -28,91 +34,125 @@ and a mirror network biases everything from a 100 uA reference.
 | IFP, IFN | IF output, emitter followers | 2 GHz into 100 ohm differential, DC coupled |
 | IREF | bias input | 100 uA sunk by the IP from a reference fed from VDD |
 
-## Results
+### Results
 
 The whole mixer runs its Gilbert core as the extracted layout of `layout/core.py` (Magic, C only),
-and the LO buffer, followers, bias and peaking coils from their schematics, which are never
-drawn. Every figure below is from `signoff run signoff/mixer.toml` at commit d0ab984, so "extracted"
-here means that extracted core in the whole mixer. The signoff table labels these figures
-"schematic", which is listed as a tool row in signoff/pending. A row with conditions gives its worst
-value over them at each corner.
+and rf_term, the LO buffer, followers, bias and peaking coils from their schematics. Every figure
+below is from `signoff run signoff/mixer.toml` in `make check` at commit 6652f95, run by `.ci/run` on a
+clean clone, which ends SIGNOFF PASS, so "extracted" here means that extracted core in the whole mixer. The signoff table
+labels these figures "schematic", which is listed as a tool row in signoff/pending. A row with
+conditions gives its worst value over them at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot | source |
 |---|---|---|---|---|---|---|
-| conversion gain (conv_gain, function_tt at tt) | >= 1.5 dB | 6.89 dB | 7.10 dB | 6.09 dB | 3.13 dB | extracted |
-| input P1dB (ip1db) | >= -18 dBm | -7.7 dBm | -8.0 dBm | -6.5 dBm | -5.2 dBm | extracted |
-| IIP3, two tones 10 MHz apart (iip3) | >= -9 dBm | 4.84 dBm | 4.64 dBm | 5.95 dBm | 7.08 dBm | model, fitted at the corner |
-| IF 3 dB bandwidth, quad steered, -20/27/85 C (if_bw) | >= 6 GHz | 9.30 GHz | 7.55 GHz | 11.05 GHz | 10.07 GHz | extracted |
-| IF peaking, quad steered, -20/27/85 C (if_peaking) | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.065 dB | 0.015 dB | extracted |
-| IF DC offset, mean plus and less 3 sigma, 30 samples (dc_offset) | within 40 mV | -30.7 to 33.5 mV | | | | extracted, mismatch |
-| power (power) | <= 52 mW | 49.7 mW (19.9 mA) | | | | extracted |
-| model gain less transistor gain (model_gain) | within 1 dB | +0.04 dB | +0.03 dB | +0.05 dB | +0.05 dB | model against extracted |
-| quad collector above base, 2.375 V, -20 C (quad_headroom) | >= 0 V | 89 mV | 90 mV | 87 mV | 80 mV | extracted |
-| largest lv MOS voltage, 2.625 V, -20/85 C (mos_stress) | <= 1.2 V | 1.06 V | 1.12 V | 1.08 V | 1.08 V | extracted |
-| largest HBT VCE, 2.625 V, -20/85 C (hbt_stress) | <= 1.5 V | 1.39 V | 1.42 V | 1.35 V | 1.33 V | extracted |
-| DSB noise figure, stretch (nf_dsb) | <= 12 dB | 11.5 dB | 11.0 dB | 12.5 dB | 14.3 dB | extracted, .noise estimate |
-| quad headroom, mean less 3 sigma of 30 samples (quad_headroom_mismatch, project row) | >= 0 V | | 38 mV | | | extracted, mismatch |
+| conversion gain (conv_gain, function_tt at tt) | >= 1.5 dB | 7.02 dB | 7.40 dB | 6.14 dB | 3.33 dB | extracted |
+| input P1dB (ip1db) | >= -18 dBm | -7.7 dBm | -8.3 dBm | -6.6 dBm | -5.2 dBm | extracted |
+| IIP3, two tones 10 MHz apart (iip3) | >= -9 dBm | 4.70 dBm | 4.39 dBm | 5.88 dBm | 6.95 dBm | model, fitted at the corner |
+| IF 3 dB bandwidth, quad steered, -20/27/85 C (if_bw) | >= 6 GHz | 8.29 GHz | 6.76 GHz | 9.77 GHz | 8.91 GHz | extracted |
+| IF peaking, quad steered, -20/27/85 C (if_peaking) | <= 1.5 dB | 0.013 dB | 0.011 dB | 0.177 dB | 0.023 dB | extracted |
+| IF DC offset, mean less and plus 3 sigma of 30 samples (dc_offset) | within 40 mV | -22.1 to 18.0 mV | -25.4 to 20.2 mV | -21.4 to 17.8 mV | -29.1 to 23.5 mV | extracted, mismatch |
+| power (power) | <= 52 mW | 49.7 mW | | | | extracted |
+| model gain less transistor gain (model_gain) | within 1 dB | +0.08 dB | +0.06 dB | +0.09 dB | +0.09 dB | model against extracted |
+| quad collector above base, 2.375 V, -20 C (quad_headroom) | >= 0 V | 97 mV | 103 mV | 89 mV | 83 mV | extracted |
+| largest lv MOS voltage, 2.625 V, -20/85 C (mos_stress) | <= 1.2 V | 1.06 V | 1.13 V | 1.08 V | 1.09 V | extracted |
+| largest HBT VCE, 2.625 V, -20/85 C (hbt_stress) | <= 1.5 V | 1.38 V | 1.40 V | 1.35 V | 1.32 V | extracted |
+| DSB noise figure, stretch (nf_dsb) | <= 12 dB | 11.4 dB | 10.7 dB | 12.5 dB | 14.2 dB | extracted, .noise estimate |
+| RF input S11, worse of 24.0 and 24.25 GHz, quad steered (s11, project row) | <= -10 dB | -10.95 dB | -10.51 dB | -11.28 dB | -11.20 dB | extracted |
+| quad headroom, mean less 3 sigma of 30 samples (quad_headroom_mismatch, project row) | >= 0 V | | 58 mV | | | extracted, mismatch |
 
-The quad has since gone from eight to sixteen units, and the peaking coil has grown by 1.2 times
-to take up the added capacitance (commit fbe48dd). That brings the offset within its limit at
-every corner, 25.4 mV at worst (ss_hot), where the eight-unit quad gave 43.7 mV. Until the next
-full run, the figures of that design at every corner are in the failure note "IF offset at the
-slow corners", from `signoff sim` of each bench at that commit.
+The offset is held at every corner now, and it is worst at ss_hot, where the LO swing at the quad
+is smallest. The 200 samples of `make offset-long CORNER=ss_hot` give -28.6 to 29.1 mV there
+(page "IF offset over 200 mismatch samples"). The pair's least VDS at rated input and 2.375 V,
+printed beside the stress rows, is 0.47 V at tt, 0.41 V at ss_cold (VDSAT 0.29 V), 0.54 V at
+ff_hot and 0.57 V at ss_hot. The noise figure is an estimate: the steered output noise of `.noise`
+is referred to the conversion gain that the same bench measures at that corner, so the mixer's
+noise while switching is taken as its steered noise, and the quad's noise during the LO edges is
+left out. It misses the 12 dB stretch row at ff_hot and ss_hot, which gates nothing.
 
-The pair's least VDS at rated input and 2.375 V, printed beside the stress rows, is 0.46 V at tt,
-0.39 V at ss_cold (VDSAT 0.29 V), 0.54 V at ff_hot and 0.54 V at ss_hot. The noise figure is an
-estimate: the steered output noise of `.noise` is referred to the conversion gain that the same
-bench measures at that corner, so the mixer's noise while switching is taken as its steered
-noise, and the quad's noise during the LO edges is left out. It misses the 12 dB stretch row at
-ff_hot and ss_hot, which gates nothing.
+The RF termination is the cell rf_term, off the core, so that mixer_iq can feed two cores from
+one termination. The single mixer meets the s11 row without a coil, with a thin margin where the
+poly is high-resistance and the die is cold (page "RF input match").
 
-The RF input match (row s11, at most -10 dB for the worse of 24.0 and 24.25 GHz, quad steered)
-came after that run, together with the move of the termination out of the core into its own cell,
-rf_term. It was run alone with `signoff sim signoff/mixer.toml s11 --corner C` at commit 368e438,
-on the extracted core, and gives -10.65 dB at tt, -10.19 dB at ss_cold, -11.03 dB at ff_hot and
--10.89 dB at ss_hot. The margin is thin where the poly is high-resistance, and the page "RF input
-match" gives the figures at the corner crossings and the shunt coil lrf that the quadrature mixer
-will need for two cores on one input. The conversion gain at tt of the same commit is 6.89 dB, as
-in the table.
+### Drawn core
 
-The drawn core alone is judged by `signoff run signoff/core.toml` at commit 368e438, all from the
-extracted layout. Moving the termination out left every figure but the area as it was at d0ab984.
+The drawn core alone is judged by `signoff run signoff/core.toml` in the same `make check`, all
+from the extracted layout. It ends SIGNOFF OPEN on its four wiring rows, which are listed.
 
 | row | limit | result |
 |---|---|---|
 | DRC (kit deck) and LVS | zero errors, match | pass |
-| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.74 V/V at worst |
-| wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 14.69 fF and 14.85 fF |
-| wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 11.50 fF and 11.79 fF |
-| area (core.area_um2) | reported only | 2315 um2 (36.9 um x 62.8 um) |
+| steered gain, RF pins to CP/CN at 2 GHz, tt, ss_cold and ff_hot (steered_gain) | >= 2.0 V/V | 3.72 V/V at worst (ff_hot) |
+| wiring capacitance on CP and CN (wiring_cp, wiring_cn) | <= 15 fF | 19.67 fF and 19.74 fF, missed |
+| wiring capacitance on DP and DN (wiring_dp, wiring_dn) | <= 10 fF | 16.30 fF and 16.58 fF, missed |
+| area (core.area_um2) | reported only | 2737 um2 |
 
-With the sixteen-unit quad (commit fbe48dd) the core carries 22.26 fF on CP, 22.21 fF on CN,
-17.23 fF on DP and 17.52 fF on DN, so the CP and CN rows are missed as well, and the steered gain
-is 3.71 V/V at worst. The page "Drawn Gilbert core" has the figures. The wiring is sized for the
-kit's current-density limits, which our sign-off does not check, so the layout script asserts
-them itself. The wiring rows of DP and DN are missed after five recorded
-attempts and stay open (failure note "Wiring capacitance of the drawn core over budget"). The page "Drawn Gilbert core" describes
-the floorplan and matching, with its picture. The corner crossings, the 200-sample offset run, the
-design review and the notes on each design failure are in doc/, each under its own title.
+The sixteen-unit quad that holds the offset brought twice the devices to the IF and emitter nets,
+and the wiring is sized for the kit's current-density limits, which our sign-off does not check,
+so the layout script asserts them itself. The four wiring rows stay open after eight recorded
+attempts (failure note "Wiring capacitance of the drawn core over budget"). Every whole-mixer row
+above is met on this extraction, so the extra capacitance costs margin but no row. The page
+"Drawn Gilbert core" describes the floorplan and matching, with its picture. The corner
+crossings, the 200-sample offset run, the design review and the notes on each design failure are
+in doc/, each under its own title.
 
 The model rows come from model/mixer.va, fitted at each corner by the `model` bench from block
 runs on the extracted core and compared with the whole mixer's conversion bench (the page
-"Verilog-A model"). The datasheet ("asapeak-mixer datasheet") gathers every row at every corner with the
-plots of `make datasheet`.
+"Verilog-A model"). The datasheet ("asapeak-mixer datasheet") gathers every row at every corner
+with the plots of `make datasheet`.
 
-What is still open, with its reason, is listed in signoff/pending: the DP and DN wiring rows, the
-noise stretch row, the RF pair's density, and signoff's netlist label. The pair runs at 0.10 mA/um rather than at its peak-fT density, because
-the kit's NMOS reaches that peak only above the 1.2 V stress limit (the device figures page,
-section "RF pair").
+## Quadrature mixer (mixer_iq)
 
-The mixer has no logic, so the logic bench, reset test and OpenROAD flow of the specification do
-not apply. It has no feedback loop and no self-biased block (every bias is a mirror of IREF), so
-no stability or start-up row applies.
+```
+ RFP/RFN ─► rf_term + lrf ─┬─► core I ─► lpeak x2, ef_out I ─► IFIP/IFIN
+                           └─► core Q ─► lpeak x2, ef_out Q ─► IFQP/IFQN
+ LOP/LON ─► lo_buffer + lo_coil ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
+                                                      └─► lo_drv Q ─► quad of core Q
+ bias ◄── IREF 100 uA
+```
 
-## Quadrature LO path
+The two cores are the drawn core of the single mixer. One rf_term terminates the shared RF pins,
+and lrf, a centre-tapped shunt coil (0.555 nH differential, Q 10.1 at 24 GHz, a lumped model
+like lpeak), tunes out the gate capacitance of both pairs (page "RF input match"). Each core
+drives its own two peaking coils and follower pair. The ports are those of the single mixer with
+two IF outputs, IFIP/IFIN and IFQP/IFQN.
 
-The quadrature mixer (mixer_iq) runs two cores on one RF input, each quad from its own LO phase.
-Its LO path is held to its rows by `signoff/mixer_iq.toml`.
+The Q quad's LO leads the I quad's by 90 degrees, so for RF above the LO (the wanted band, 24.0 to
+24.25 GHz) the Q output lags the I output by 90 degrees at the IF, and for RF below the LO it
+leads. The conversion bench prints the lead (q_lead_deg, -89.75 deg at tt) and its phase row is
+written against that sign, so a swapped path reads as 180 degrees of error.
+
+### Results
+
+Every figure below is from `signoff run signoff/mixer_iq.toml` in the same `make check` at commit
+6652f95, which ends SIGNOFF PASS. Both cores are the extracted layout; rf_term, lrf, the coils,
+followers, bias and the whole LO path run from their schematics. A row with conditions gives its
+worst value over them at each corner.
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| conversion gain, I and Q (conv_gain_i, conv_gain_q) | >= 1.5 dB | 7.06, 7.05 dB | 7.35, 7.36 dB | 6.26, 6.24 dB | 3.13, 3.21 dB |
+| I/Q gain imbalance (iq_gain_imbalance) | <= 0.3 dB | 0.006 dB | 0.010 dB | 0.023 dB | 0.075 dB |
+| I/Q phase error at the IF, Q less I plus 90 deg (iq_phase) | within 2 deg | +0.25 deg | -0.25 deg | +0.59 deg | -0.59 deg |
+| I/Q phase error, mean less and plus 3 sigma of 30 samples (iq_phase_mismatch) | within 3 deg | -1.17 to +1.57 deg | | | |
+| input P1dB, I and Q (ip1db_i, ip1db_q) | >= -18 dBm | -7.8, -7.8 dBm | -8.4, -8.4 dBm | -6.7, -6.6 dBm | -5.4, -5.5 dBm |
+| RF input S11, worse of 24.0 and 24.25 GHz, quads at rest (s11_iq) | <= -10 dB | -22.6 dB | -25.9 dB | -19.4 dB | -19.3 dB |
+| IF DC offset of I, mean less and plus 3 sigma of 30 samples (dc_offset_i) | within 40 mV | -22.0 to 16.9 mV | -26.6 to 20.0 mV | -20.4 to 15.9 mV | -32.1 to 24.1 mV |
+| IF DC offset of Q, the same (dc_offset_q) | within 40 mV | -19.1 to 18.9 mV | -23.0 to 22.5 mV | -17.6 to 17.6 mV | -26.0 to 25.2 mV |
+| power (power_iq) | <= 120 mW | 117.4 mW (47.0 mA) | | | |
+| quad collector above base, 2.375 V, -20 C (quad_headroom_iq) | >= 0 V | 97 mV | 116 mV | 85 mV | 84 mV |
+| largest lv MOS voltage, 2.625 V, -20/85 C (mos_stress_iq) | <= 1.2 V | 1.05 V | 1.12 V | 1.08 V | 1.08 V |
+| largest HBT VCE, 2.625 V, -20/85 C (hbt_stress_iq) | <= 1.5 V | 1.37 V | 1.40 V | 1.32 V | 1.31 V |
+| LO phase error at the quad bases, Q less I less 90 deg (lo_phase) | within 2 deg | +0.03 deg | +0.70 deg | -0.66 deg | +0.66 deg |
+| LO phase error, mean less and plus 3 sigma of 30 samples (lo_phase_mismatch) | within 3 deg | -1.39 to +1.70 deg | -0.57 to +2.17 deg | -2.27 to +1.24 deg | -0.79 to +2.36 deg |
+| smaller I/Q quad swing over the single mixer's (lo_swing_ratio) | >= 0.95 | 1.131 | 1.077 | 1.186 | 0.991 |
+| I quad swing change, LO -9 to -3 dBm (lo_limiting) | within 1 dB | 0.27 dB | 0.24 dB | 0.33 dB | 0.72 dB |
+
+Every source is extracted cores with schematic blocks around them, and the mismatch rows use the
+kit's mismatch models on both. The IF offset is worst at ss_hot, as in the single mixer, and the
+planted fault lo_ppf_swap (one branch of the filter with its resistor and capacitor exchanged)
+moves the LO phase error to +7.8 to +11.3 deg over the corners and fails lo_phase in the same run.
+
+### Quadrature LO path
 
 ```
  LOP/LON ─► lo_buffer (preamp, as in the single mixer) ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
@@ -142,50 +182,44 @@ followers' sinks put enough drain capacitance on their outputs to cut them off a
 mode, and the gain stage's sinks turn that common mode into phase, so resistors sit between the
 followers and their sinks and between the gain stage's emitters and its sinks. The gain stage is
 also degenerated at DC, because its offset otherwise unbalanced the DC-coupled output pair under
-mismatch. All three are described in the failure notes of doc/failures. The gain stage's bias loop
-(bases from the collectors' midpoint) has a loop gain far below one, since the pair's common mode
-is fed by a current-source tail, so it has one operating point. The path needs no new bias net:
-the followers and both driver stages use VB_LO units, and VCM_LO still feeds the preamp alone. It
-draws 31 tail units, and mixer_iq takes 117.2 mW at tt.
+mismatch. All three are described in the failure notes of doc/failures. The path needs no new
+bias net: the followers and both driver stages use VB_LO units, and VCM_LO still feeds the preamp
+alone. It draws 31 tail units.
 
 The bench `lo_quadrature` runs the preamp with its coil, lo_ef, lo_ppf and two lo_drv into two
 whole cores, beside the single mixer's lo_buffer into a third, on one bias cell, with the LO
-stepped from -6 to -9 and -3 dBm. Its post reads Fourier phasors over five whole LO periods at
-the end of each level. The phase error is the phase of the Q quad bases less that of the I
-bases, less 90 deg (Q leads I). A run takes about 25 s. Figures from `signoff sim
-signoff/mixer_iq.toml lo_quadrature --corner C`, nominal with `--samples 0` and under mismatch
-with `--samples 30 -j 2`, at commit 7ca5d5d (schematic LO path, extracted cores):
-
-| row | limit | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|---|
-| LO phase error, Q less I less 90 deg (lo_phase) | within +-2 deg | +0.08 | +0.78 | -0.65 | +0.73 |
-| smaller I/Q swing over the single mixer's (lo_swing_ratio) | >= 0.95 | 1.130 | 1.076 | 1.185 | 0.991 |
-| I swing change, LO -9 to -3 dBm (lo_limiting) | within +-1 dB | 0.27 | 0.24 | 0.33 | 0.72 |
-| phase error, mean -+ 3 sigma of 30 samples (lo_phase_mismatch) | within +-3 deg | -1.34 to +1.75 | -0.47 to +2.25 | -2.25 to +1.26 | -0.72 to +2.44 |
-
-The quads get more swing than the single mixer's at every corner but ss_hot (0.288 against 0.255 V
+stepped from -6 to -9 and -3 dBm. Its post reads Fourier phasors over three whole LO periods at
+the end of each level, five periods after each step. The phase error is the phase of the Q quad
+bases less that of the I bases, less 90 deg (Q leads I). Its rows are in the table above. The
+quads get more swing than the single mixer's at every corner but ss_hot (0.288 against 0.255 V
 at tt, 0.209 against 0.211 V at ss_hot), and the Q swing exceeds the I swing by 0.14 to 0.26 dB.
 Their D_LO is 0.896 V at tt against 0.892 V for the single mixer's LO buffer, and within 20 mV of
 it at every corner (0.903 against 0.883 V at ss_cold, where the gain stage's sinks have 0.26 V).
+These levels are from `signoff sim signoff/mixer_iq.toml lo_quadrature --corner C` at commit
+7ca5d5d, whose LO cells are those of the table's run. The earlier drivers without the coil gave
+only 0.73 of the single mixer's swing at ss_hot and missed the power row at 127 mW (failure note
+"LO drivers short of the single mixer's swing at the slow corners").
 
-The mixer_iq rows that the LO path sets, from `signoff sim signoff/mixer_iq.toml BENCH --corner C`
-at the same commit, `-j 2` over the corners:
+## Open items
 
-| row | limit | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|---|
-| conversion gain, I and Q (conv_gain_i, conv_gain_q) | >= 1.5 dB | 7.05, 7.04 | 7.34, 7.35 | 6.25, 6.23 | 3.12, 3.19 |
-| IF phase error (iq_phase) | within +-2 deg | +0.24 | -0.27 | +0.59 | -0.59 |
-| I/Q gain imbalance (iq_gain_imbalance) | <= 0.3 dB | 0.01 | 0.01 | 0.02 | 0.08 |
-| power (power_iq) | <= 120 mW at tt | 117.2 | | | |
-| IF offset, mean -+ 3 sigma of 30 samples (dc_offset_i, dc_offset_q) | within +-40 mV | | | | -32.0 to +24.0, -25.8 to +25.1 |
-| quad headroom, at 2.375 V and -20 C (quad_headroom_iq) | >= 0 V | | 0.116 | 0.085 | |
-| lv MOS stress, at 2.625 V, -20 and 85 C (mos_stress_iq) | <= 1.2 V | | 1.116 | 1.081 | |
-| HBT VCE, at 2.625 V, -20 and 85 C (hbt_stress_iq) | <= 1.5 V | | 1.400 | 1.319 | |
+Everything not yet met or not yet built is listed with its reason and best figure in
+signoff/pending, which CI prints.
 
-The offset ran at ss_hot alone, where the weak LO of the earlier drivers put it at -41.6 mV, and
-the stress rows at ss_cold and ff_hot. The planted fault lo_ppf_swap (one branch of the filter
-with its resistor and capacitor exchanged) moves the phase error to +9.3 to +12.0 deg over the
-corners and fails lo_phase (the same command with the fault's patch applied).
+| item | best figure | reason |
+|---|---|---|
+| wiring capacitance of the drawn core (core.toml rows wiring_cp, wiring_cn, wiring_dp, wiring_dn) | 19.67, 19.74, 16.30 and 16.58 fF against 15, 15, 10 and 10 fF | eight recorded attempts; the sixteen-unit quad doubles the devices on these nets |
+| DSB noise figure, stretch row | 14.2 dB at ss_hot against 12 dB (estimate) | gates nothing |
+| RF pair at its peak-fT density (pair_density) | 0.10 mA/um against 0.34 mA/um | over the 1.2 V stress limit there; three recorded attempts |
+| quad at its peak-fT current (quad_density) | 0.38 of it | fewer, denser units miss the offset at ss_hot |
+| signoff's netlist label (extracted_label) | | tool: the whole-mixer figures are labelled "schematic" though the cores are extracted |
+| image-reject mixer (mixer_ir), the model's modes and linearity (model_modes, model_linearity), the other blocks drawn (drawn_blocks) | | later work, not built |
+| the architecture's LO path and mode budget (lo_path_architecture) | | they describe the LO path before the tank coil |
+
+The mixer has no logic, so the logic bench, reset test and OpenROAD flow of the specification do
+not apply. Every bias is a mirror of IREF except the input bias of the LO drivers' gain stage in
+mixer_iq, whose bases take the common mode of its own collectors. That loop closes through the
+pair's common mode, which a current-source tail holds, so its gain is far below one and it has a
+single operating point. No stability or start-up row applies.
 
 ## Commands
 
@@ -195,19 +229,20 @@ corners and fails lo_phase (the same command with the fault's patch applied).
     signoff sim signoff/mixer_iq.toml lo_quadrature --corner tt   # the quadrature LO path at one corner
     make layout-png   # redraw doc/core_layout.png from the GDS
     make crossings    # every block bench at the corner crossings, 40 min with JOBS=7, writes doc/crossings.md
-    make offset-long  # the offset bench on 200 mismatch samples at CORNER (tt), about 13 min with JOBS=2
+    make offset-long  # the offset bench on 200 mismatch samples at CORNER (tt), a few minutes with JOBS=4
     make model-records  # the fitted model swept from -40 to 0 dBm at each corner, writes doc/model-records.md
     make datasheet    # the datasheet's tables from the last signoff runs, and its plots
 
 `make devices` and `make blocks` run the design testbenches. CI runs `.ci/run`, which installs
-what it needs and calls `make check`; `make crossings`, `make offset-long` and `make model-records` are too
-long for CI and were run once, as their pages say.
+what it needs, calls `make check` and prints the time of each configuration's run and of the
+whole; `make crossings`, `make offset-long` and `make model-records` are too long for CI and were
+run once, as their pages say.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off. `signoff run signoff/mixer.toml` runs every testbench at every corner and holds each figure to its row; `signoff run signoff/core.toml` runs DRC, LVS and the extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| signoff | the project's sign-off. `signoff run signoff/mixer.toml` and `signoff run signoff/mixer_iq.toml` run every testbench at every corner and hold each figure to its row; `signoff run signoff/core.toml` runs DRC, LVS and the extraction of the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | all simulation, with the PDK's OSDI models |
 | OpenVAF | compiles model/mixer.va to OSDI in the model bench's run folder |
 | gnuplot (Debian's gnuplot-nox) | the datasheet's plots, installed by `make datasheet` |
@@ -220,11 +255,11 @@ long for CI and were run once, as their pages say.
 
 | folder | holds |
 |---|---|
-| cells/ | one block a file; core.sp and mixer.sp wire them |
+| cells/ | one block a file; core.sp, mixer.sp and mixer_iq.sp wire them |
 | benches/ | ngspice testbenches; post/ holds the Tcl measurements, model/ the model bench with its block decks |
 | model/ | the Verilog-A model |
 | layout/ | the core's layout script and its picture script |
-| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, mixer_iq.toml (the quadrature LO path), pending |
+| signoff/ | mixer.toml, the locked mixer.limits.toml, core.toml, mixer_iq.toml, pending |
 | crossings/ | the configuration and scripts of make crossings |
 | tests/ | tests of the measurements, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | the datasheet, device figures, the layout, the model and its records, crossings, offset, the design review, notes on design failures; plots/ holds the gnuplot scripts |
+| doc/ | the datasheet, device figures, the layout, the RF match, the model and its records, crossings, offset, the design review, notes on design failures; plots/ holds the gnuplot scripts |

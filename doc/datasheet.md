@@ -57,26 +57,27 @@ listed as open. Rows judged on the model use the model fitted at that corner fro
 the extracted core.
 
 <!-- rows mixer: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/mixer.toml` at commit f3e1a93 (verdict: PASS). At a corner
+From `signoff run signoff/mixer.toml` at commit 6652f95 (verdict: PASS). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
 |---|---|---|---|---|---|---|---|---|
-| function_tt: Whole mixer downconverts at the typical corner: conversion gain (transistors, transient) | at least 1.5 | dB | 6.892 | - | - | - | met | transistors (extracted core) |
-| conv_gain: Conversion gain, terminated RF input to the 100 ohm IF load, extracted core, every corner (transistors) | at least 1.5 | dB | 6.892 | 7.098 | 6.092 | 3.128 | met | transistors (extracted core) |
-| ip1db: Input 1-dB compression point, every corner (transistors) | at least -18 | dBm | -7.663 | -7.981 | -6.523 | -5.162 | met | transistors (extracted core) |
-| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 4.842 | 4.639 | 5.952 | 7.078 | met | model (fitted from block runs on the extracted core) |
-| if_bw: IF 3-dB bandwidth, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at least 6 | GHz | 9.3 (temp=85) | 7.553 (temp=85) | 11.05 (temp=85) | 10.07 (temp=85) | met | transistors (extracted core) |
-| if_peaking: IF response peaking, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at most 1.5 | dB | 0.01326 (temp=-20) | 0.01107 (temp=-20) | 0.06511 (temp=-20) | 0.01451 (temp=-20) | met | transistors (extracted core) |
-| dc_offset: Differential IF DC offset, mean plus three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -30.66 to 33.54 (3sigma of 30 samples) | - | - | - | met | transistors (extracted core) |
-| power: Power from the supply, reference current included, at typical (transistors) | at most 52 | mW | 49.66 | - | - | - | met | transistors (extracted core) |
-| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.04483 | 0.03248 | 0.05422 | 0.05444 | met | model against transistors (extracted core) |
-| quad_headroom: Quad collectors stay above their bases at 2.375 V and -20 C, rated input (transistors) | at least 0 | V | 0.08863 (temp=-20 vdd=2.375) | 0.08968 (temp=-20 vdd=2.375) | 0.08659 (temp=-20 vdd=2.375) | 0.08003 (temp=-20 vdd=2.375) | met | transistors (extracted core) |
-| mos_stress: Largest of \|VGS\|, \|VGD\|, \|VDS\|, \|VGB\| of any sg13_lv MOS, bias included, at 2.625 V and rated input (transistors) | at most 1.2 | V | 1.057 (temp=-20 vdd=2.625) | 1.124 (temp=-20 vdd=2.625) | 1.075 (temp=85 vdd=2.625) | 1.083 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
-| hbt_stress: Largest collector-emitter voltage of any npn13G2, bias included, at 2.625 V and rated input (transistors) | at most 1.5 | V | 1.388 (temp=-20 vdd=2.625) | 1.417 (temp=-20 vdd=2.625) | 1.349 (temp=-20 vdd=2.625) | 1.335 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
-| nf_dsb: DSB noise figure, an estimate from .noise with the quad held steered and a stated switching factor | at most 12 | dB | 11.47 | 11.01 | 12.49 | 14.3 | missed (stretch, gates nothing) | estimate: transistors (extracted core), steered .noise referred to the measured conversion gain |
-| quad_headroom_mismatch: Quad collectors above their bases at 2.375 V and -20 C, mean less three sigma of 30 mismatch samples (transistors, mismatch) | at least 0 | V | - | 0.03781 (temp=-20 vdd=2.375, 3sigma of 30 samples) | - | - | met | transistors (extracted core) |
+| function_tt: Whole mixer downconverts at the typical corner: conversion gain (transistors, transient) | at least 1.5 | dB | 7.018 | - | - | - | met | transistors (extracted core) |
+| conv_gain: Conversion gain, terminated RF input to the 100 ohm IF load, extracted core, every corner (transistors) | at least 1.5 | dB | 7.018 | 7.395 | 6.144 | 3.334 | met | transistors (extracted core) |
+| ip1db: Input 1-dB compression point, every corner (transistors) | at least -18 | dBm | -7.748 | -8.331 | -6.569 | -5.208 | met | transistors (extracted core) |
+| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 4.702 | 4.391 | 5.878 | 6.952 | met | model (fitted from block runs on the extracted core) |
+| if_bw: IF 3-dB bandwidth, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at least 6 | GHz | 8.29 (temp=85) | 6.757 (temp=85) | 9.768 (temp=85) | 8.909 (temp=85) | met | transistors (extracted core) |
+| if_peaking: IF response peaking, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at most 1.5 | dB | 0.01322 (temp=-20) | 0.01051 (temp=-20) | 0.1774 (temp=-20) | 0.0226 (temp=-20) | met | transistors (extracted core) |
+| dc_offset: Differential IF DC offset, mean plus three sigma, untrimmed, every corner (transistors, mismatch) | at least -40, at most 40 | mV | -22.11 to 18.04 (3sigma of 30 samples) | -25.36 to 20.2 (3sigma of 30 samples) | -21.36 to 17.75 (3sigma of 30 samples) | -29.09 to 23.48 (3sigma of 30 samples) | met | transistors (extracted core) |
+| power: Power from the supply, reference current included, at typical (transistors) | at most 52 | mW | 49.67 | - | - | - | met | transistors (extracted core) |
+| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.07931 | 0.06334 | 0.09226 | 0.089 | met | model against transistors (extracted core) |
+| quad_headroom: Quad collectors stay above their bases at 2.375 V and -20 C, rated input (transistors) | at least 0 | V | 0.09695 (temp=-20 vdd=2.375) | 0.1026 (temp=-20 vdd=2.375) | 0.08931 (temp=-20 vdd=2.375) | 0.08256 (temp=-20 vdd=2.375) | met | transistors (extracted core) |
+| mos_stress: Largest of \|VGS\|, \|VGD\|, \|VDS\|, \|VGB\| of any sg13_lv MOS, bias included, at 2.625 V and rated input (transistors) | at most 1.2 | V | 1.059 (temp=-20 vdd=2.625) | 1.125 (temp=-20 vdd=2.625) | 1.077 (temp=85 vdd=2.625) | 1.086 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
+| hbt_stress: Largest collector-emitter voltage of any npn13G2, bias included, at 2.625 V and rated input (transistors) | at most 1.5 | V | 1.382 (temp=-20 vdd=2.625) | 1.4 (temp=-20 vdd=2.625) | 1.353 (temp=-20 vdd=2.625) | 1.319 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
+| nf_dsb: DSB noise figure, an estimate from .noise with the quad held steered and a stated switching factor | at most 12 | dB | 11.39 | 10.73 | 12.52 | 14.19 | missed (stretch, gates nothing) | estimate: transistors (extracted core), steered .noise referred to the measured conversion gain |
+| s11: Differential RF input S11 against 100 ohm, the worse of 24.0 and 24.25 GHz, quad held steered, every corner (transistors, .ac) | at most -10 | dB | -10.95 | -10.51 | -11.28 | -11.2 | met | transistors (extracted core) |
+| quad_headroom_mismatch: Quad collectors above their bases at 2.375 V and -20 C, mean less three sigma of 30 mismatch samples (transistors, mismatch) | at least 0 | V | - | 0.05839 (temp=-20 vdd=2.375, 3sigma of 30 samples) | - | - | met | transistors (extracted core) |
 
 Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
 
@@ -94,21 +95,21 @@ The core is drawn by one script from the kit's device cells, and judged alone wi
 its extraction and a steered-gain row at three corners.
 
 <!-- rows core: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/core.toml` at commit f3e1a93 (verdict: OPEN). At a corner
+From `signoff run signoff/core.toml` at commit 6652f95 (verdict: OPEN). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
 |---|---|---|---|---|---|---|---|---|
-| steered_gain: In-phase gain from the RF pins to CP/CN at 2 GHz with the quad steered, core alone (extracted) | at least 2.0 | V/V | 4.153 | 4.424 | 3.743 | - | met | transistors (extracted core) |
-| wiring_cp: Drawn wiring capacitance on CP, every capacitor of the extracted core with a plate on it | at most 15 | fF | 14.69 | 14.69 | 14.69 | - | met | extracted layout |
-| wiring_cn: Drawn wiring capacitance on CN, every capacitor of the extracted core with a plate on it | at most 15 | fF | 14.85 | 14.85 | 14.85 | - | met | extracted layout |
-| wiring_dp: Drawn wiring capacitance on DP, every capacitor of the extracted core with a plate on it | at most 10 | fF | 11.5 | 11.5 | 11.5 | - | missed | extracted layout |
-| wiring_dn: Drawn wiring capacitance on DN, every capacitor of the extracted core with a plate on it | at most 10 | fF | 11.79 | 11.79 | 11.79 | - | missed | extracted layout |
+| steered_gain: In-phase gain from the RF pins to CP/CN at 2 GHz with the quad steered, core alone (extracted) | at least 2.0 | V/V | 4.123 | 4.401 | 3.721 | - | met | transistors (extracted core) |
+| wiring_cp: Drawn wiring capacitance on CP, every capacitor of the extracted core with a plate on it | at most 15 | fF | 19.67 | 19.67 | 19.67 | - | missed | extracted layout |
+| wiring_cn: Drawn wiring capacitance on CN, every capacitor of the extracted core with a plate on it | at most 15 | fF | 19.74 | 19.74 | 19.74 | - | missed | extracted layout |
+| wiring_dp: Drawn wiring capacitance on DP, every capacitor of the extracted core with a plate on it | at most 10 | fF | 16.3 | 16.3 | 16.3 | - | missed | extracted layout |
+| wiring_dn: Drawn wiring capacitance on DN, every capacitor of the extracted core with a plate on it | at most 10 | fF | 16.58 | 16.58 | 16.58 | - | missed | extracted layout |
 
 Checks of the same run: lock pass, drc pass, lvs pass, pex pass, lef n/a, spec open, rebuilt n/a, goals n/a, faults pass.
 
-Area of the drawn cell core: 2949 um2 (extracted layout, reported only).
+Area of the drawn cell core: 2737 um2 (extracted layout, reported only).
 
 <!-- rows core: end -->
 
@@ -137,16 +138,17 @@ no effect on the conversion gain, which the model_gain row compares at 24 GHz.
 mixer_iq runs two Gilbert cores on one RF input, each quad switched by its own phase of the LO.
 The RF pins carry one termination (rf_term) and a centre-tapped shunt coil (lrf, 0.55 nH
 differential, Q 10 at 24 GHz) that tunes out the input capacitance of both pairs. The LO enters
-through the single mixer's LO buffer, now a preamp, which drives a pair of emitter followers
-(lo_ef), a two-stage RC polyphase filter (lo_ppf) and one limiting driver (lo_drv) for each quad.
+through the single mixer's LO buffer, now a preamp tuned by a coil across its outputs (lo_coil),
+which drives a pair of emitter followers (lo_ef), a two-stage RC polyphase filter (lo_ppf) and
+one limiting driver (lo_drv) for each quad.
 Each core drives its own two peaking coils and follower pair into its own 100 ohm load, and one
 bias cell serves the whole top.
 
 ```
  RFP/RFN ─► rf_term + lrf ─┬─► core I ─► lpeak x2, ef_out I ─► IFIP/IFIN
                            └─► core Q ─► lpeak x2, ef_out Q ─► IFQP/IFQN
- LOP/LON ─► lo_buffer ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
-                                           └─► lo_drv Q ─► quad of core Q
+ LOP/LON ─► lo_buffer + lo_coil ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
+                                                      └─► lo_drv Q ─► quad of core Q
  bias ◄── IREF 100 uA
 ```
 
@@ -165,6 +167,33 @@ an RF below the LO it leads. The phase rows of the table below are written again
 a path or an LO phase swapped would read as 180 degrees of error.
 
 <!-- rows mixer_iq: begin (made by doc/datasheet_rows.tcl; do not edit) -->
+From `signoff run signoff/mixer_iq.toml` at commit 6652f95 (verdict: PASS). At a corner
+with several conditions the worst is shown with its condition; a dash is a corner at which
+the row or its configuration is not run.
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
+|---|---|---|---|---|---|---|---|---|
+| conv_gain_i: Conversion gain of the I path, RF -30 dBm at 24 GHz, LO -6 dBm at 22 GHz, IF into 100 ohm (transistors, extracted cores) | at least 1.5 | dB | 7.058 | 7.347 | 6.263 | 3.131 | met | transistors (extracted cores) |
+| conv_gain_q: Conversion gain of the Q path, as for the I path (transistors, extracted cores) | at least 1.5 | dB | 7.052 | 7.357 | 6.24 | 3.206 | met | transistors (extracted cores) |
+| iq_gain_imbalance: Magnitude of the I/Q gain difference at the IF outputs (transistors, extracted cores) | at most 0.3 | dB | 0.006486 | 0.01016 | 0.02276 | 0.0749 | met | transistors (extracted cores) |
+| iq_phase: Phase of the Q output less that of the I output, less the -90 deg of RF above LO (transistors, extracted cores) | at least -2, at most 2 | deg | 0.2458 | -0.2504 | 0.5918 | -0.5885 | met | transistors (extracted cores) |
+| iq_phase_mismatch: I/Q phase error at the IF outputs, mean plus and less three sigma of 30 mismatch samples (transistors, mismatch) | at least -3, at most 3 | deg | -1.174 to 1.571 (3sigma of 30 samples) | - | - | - | met | transistors (extracted cores) |
+| power_iq: Power from the supply, reference current included, at typical (transistors) | at most 120 | mW | 117.4 | - | - | - | met | transistors (extracted cores) |
+| ip1db_i: Input 1-dB compression point of the I path, available power of the 100 ohm source (transistors, extracted cores) | at least -18 | dBm | -7.833 | -8.426 | -6.711 | -5.427 | met | transistors (extracted cores) |
+| ip1db_q: Input 1-dB compression point of the Q path (transistors, extracted cores) | at least -18 | dBm | -7.806 | -8.427 | -6.644 | -5.471 | met | transistors (extracted cores) |
+| s11_iq: Differential RF input S11 against 100 ohm, the worse of 24.0 and 24.25 GHz, quads at rest (transistors, .ac) | at most -10 | dB | -22.58 | -25.85 | -19.4 | -19.26 | met | transistors (extracted cores) |
+| dc_offset_i: Differential DC offset of the I output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -22.01 to 16.9 (3sigma of 30 samples) | -26.59 to 20.02 (3sigma of 30 samples) | -20.35 to 15.86 (3sigma of 30 samples) | -32.07 to 24.11 (3sigma of 30 samples) | met | transistors (extracted cores) |
+| dc_offset_q: Differential DC offset of the Q output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -19.07 to 18.91 (3sigma of 30 samples) | -22.99 to 22.47 (3sigma of 30 samples) | -17.55 to 17.63 (3sigma of 30 samples) | -25.96 to 25.23 (3sigma of 30 samples) | met | transistors (extracted cores) |
+| quad_headroom_iq: Collectors of both quads above their bases at 2.375 V and -20 C, rated input (transistors, extracted cores) | at least 0 | V | 0.09746 (temp=-20 vdd=2.375) | 0.116 (temp=-20 vdd=2.375) | 0.08543 (temp=-20 vdd=2.375) | 0.08442 (temp=-20 vdd=2.375) | met | transistors (extracted cores) |
+| mos_stress_iq: Largest VGS, VGD, VDS or VGB of any lv MOS at 2.625 V, both temperature ends (transistors) | at most 1.2 | V | 1.053 (temp=-20 vdd=2.625) | 1.116 (temp=-20 vdd=2.625) | 1.081 (temp=85 vdd=2.625) | 1.079 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
+| hbt_stress_iq: Largest VCE of any npn13G2 at 2.625 V, both temperature ends (transistors) | at most 1.5 | V | 1.368 (temp=-20 vdd=2.625) | 1.4 (temp=-20 vdd=2.625) | 1.319 (temp=-20 vdd=2.625) | 1.307 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
+| lo_phase: Phase of the Q quad bases less that of the I quad bases, less 90 deg, LO -6 dBm at 22 GHz (transistors, extracted core) | at least -2, at most 2 | deg | 0.0302 | 0.7013 | -0.6644 | 0.6647 | met | transistors (LO path alone into extracted cores) |
+| lo_swing_ratio: Smaller of the I and Q quad base swings over the single mixer's at the same corner, LO -6 dBm (transistors, extracted core) | at least 0.95 | ratio | 1.131 | 1.077 | 1.186 | 0.9914 | met | transistors (LO path alone into extracted cores) |
+| lo_limiting: Change of the I quad base swing from LO -9 to -3 dBm (transistors, extracted core) | at least -1, at most 1 | dB | 0.2735 | 0.2422 | 0.3252 | 0.7192 | met | transistors (LO path alone into extracted cores) |
+| lo_phase_mismatch: LO phase error, mean plus and less three sigma of 30 mismatch samples (transistors, mismatch) | at least -3, at most 3 | deg | -1.385 to 1.703 (3sigma of 30 samples) | -0.5707 to 2.172 (3sigma of 30 samples) | -2.265 to 1.24 (3sigma of 30 samples) | -0.7941 to 2.363 (3sigma of 30 samples) | met | transistors (LO path alone into extracted cores) |
+
+Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
+
 <!-- rows mixer_iq: end -->
 
 ## Model
@@ -181,11 +210,17 @@ reasons in signoff/pending:
 
 | item | best figure | reason |
 |---|---|---|
-| DSB noise figure, stretch row (12 dB) | 14.3 dB at ss_hot, 12.5 dB at ff_hot (estimate) | gates nothing |
-| wiring capacitance of the drawn core on DP and DN | DP 11.50 fF and DN 11.79 fF (10 fF) | five recorded attempts, the last two with the wiring sized for the kit's current-density limits, failure note "Wiring capacitance of the drawn core over budget" |
+| DSB noise figure, stretch row (12 dB) | 14.2 dB at ss_hot, 12.5 dB at ff_hot (estimate) | gates nothing |
+| wiring capacitance of the drawn core | CP 19.67 fF and CN 19.74 fF (15 fF), DP 16.30 fF and DN 16.58 fF (10 fF) | the sixteen-unit quad that holds the offset doubles the devices on these nets, and the wiring is sized for the kit's current-density limits; eight recorded attempts, failure note "Wiring capacitance of the drawn core over budget". Every whole-mixer row is met on this extraction |
 | RF pair at its peak-fT density | 0.10 mA/um against 0.34 mA/um | at 0.34 mA/um VGS is 1.21 V, over the 1.2 V stress limit; three recorded attempts |
-| signoff's netlist label | | the tool labels the whole-mixer figures "schematic" though the core is extracted |
+| quad at its peak-fT current | 0.38 of it (four Nx=1 units a switch) | fewer, denser units left the offset over 40 mV at ss_hot |
+| signoff's netlist label | | the tool labels the whole-mixer figures "schematic" though the cores are extracted |
+| image-reject mixer (mixer_ir) | | later work, not built |
+| model of the two modes and its third-order term | | the model carries neither the LO's quadrature error nor the IF path, and its IIP3 comes from the pair's static transfer |
+| drawn blocks other than the core | | every block but the core and the coils is still a schematic with estimated wire loads |
 
 The mixer has no logic, so the specification's logic testbench, reset test and OpenROAD flow do
-not apply. It has no feedback loop and no self-biased block, so no stability or start-up row
-applies. The quadrature LO path and the image-reject pair are later work and are not built.
+not apply. Every bias is a mirror of IREF except the input bias of the LO drivers' gain stage in
+mixer_iq, whose bases take the common mode of its own collectors. That loop closes through a
+pair whose common mode a current-source tail holds, so its gain is far below one and it has a
+single operating point. No stability or start-up row applies.

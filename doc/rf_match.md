@@ -63,6 +63,8 @@ input near 84 ohm, which sets the match.
 Figures from `signoff sim signoff/mixer.toml blk_rf_match --corner C` at commit 368e438, extracted
 cores. The worst corners are those with low-resistance poly, where the termination and the coil's
 loss together fall furthest below 100 ohm. The bench holds no estimate of the feeds from rf_term to
-the two cores, which the quadrature top will add. They have ample room: a 40 fF capacitor added
+the two cores, which mixer_iq adds as 10 fF a pin. They have ample room: a 40 fF capacitor added
 across the pins of the tt run (its deck from build/, run again by hand and not kept) detunes the
-match to -10.6 dB at 24.25 GHz, and 30 fF gives -12.5 dB.
+match to -10.6 dB at 24.25 GHz, and 30 fF gives -12.5 dB. In mixer_iq itself, with the feeds and
+both LO drivers, s11_iq is -19.3 dB at worst (ss_hot) and -22.6 dB at tt (`signoff run
+signoff/mixer_iq.toml` in `make check` at commit 6652f95, extracted cores).
