@@ -98,3 +98,9 @@ tt,ss_cold,ff_hot,ss_hot -j 2` at commit 7ca5d5d (schematic LO path, extracted c
 The LO path now draws 31 tail units, and mixer_iq 117.2 mW at tt (46.9 mA), against 127.2 mW. The
 swing ratio is lowest at ss_hot, where the I quad gets 0.209 V against the single mixer's 0.211 V,
 and the conversion gain there is 3.12 dB (I) and 3.19 dB (Q) against 1.88 dB before.
+
+The weak LO of the earlier drivers also raised the quadrature mixer's offset, because the IF
+offset is the quads' VBE mismatch over the LO slope at the crossing. dc_offset_i reached -41.6 mV
+at ss_hot (mean less three sigma of 30 samples, `signoff run signoff/mixer_iq.toml` in CI at
+commit d8ab854) against 40 mV. With the kept drivers it is -32.1 mV there (`make check` at commit
+6652f95), and every corner holds for both outputs.
