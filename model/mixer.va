@@ -28,6 +28,12 @@ module asapeak_mixer(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
     parameter real iee = 4m from (0:inf);
     parameter real re = 0 from [0:inf);
 
+    // LO error at the quad bases: phase lead in degrees and swing scale at f_lo, zero and one in
+    // the single mixer
+    parameter real lo_phase = 0 from [-180:180];
+    parameter real lo_scale = 1 from (0:inf);
+    parameter real f_lo = 22G from (0:inf);
+
     // load, each side: resistance and peaking coil in series to the supply, capacitance across
     parameter real rl = 240 from (0:inf);
     parameter real lp = 2.6n from (0:inf);
@@ -61,7 +67,9 @@ module asapeak_mixer(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
 
         // quad: the LO at the bases switches the pair's current with a tanh whose width is the
         // differential pair's 2 V_T widened by the emitter degeneration
-        v_b = a_lo * V(lop, lon);
+        // A lead of phi at f_lo is cos(phi) v + sin(phi) dv/dt / w_LO, which needs no delay.
+        v_b = a_lo * lo_scale * (cos(lo_phase * `M_PI / 180) * V(lop, lon)
+            + sin(lo_phase * `M_PI / 180) * ddt(V(lop, lon)) / (2 * `M_PI * f_lo));
         v_sw = 2 * vt + re * iee;
         s = tanh(v_b / v_sw);
         i_if = s * i_rf;

@@ -1,0 +1,272 @@
+# Fits for the modes bench: the LO error at the quads, the IF polyphase filter and the IF amplifier
+
+source [file join [file dirname [info script]] fit.tcl]
+
+namespace eval modes {
+    namespace export read_card lo_error ppf_response ppf_fit ppf_nulls amp_limit
+}
+
+# The parameters of the fitted card in a model file, ".model NAME TYPE" and "+ name=value" lines
+proc modes::read_card {path} {
+    if {![file isfile $path]} {
+        error "model card not found: $path"
+    }
+    set card [dict create]
+    set inside 0
+    foreach line [split [measure::read_text $path] \n] {
+        if {[regexp -nocase {^\s*\.model\s} $line]} {
+            if {$inside} {
+                error "$path holds more than one .model card"
+            }
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp {^\s*\+\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "parameter $name of $path is not a number: '$value'"
+            }
+            dict set card $name $value
+        } elseif {$inside} {
+            set inside 0
+        }
+    }
+    if {[dict size $card] == 0} {
+        error "no parameters in a .model card of $path"
+    }
+    return $card
+}
+
+# LO phase and swing of each quad for the model, from the lo_quadrature figures. The I quad
+# takes no phase of its own, since only the difference reaches the figures; the Q quad leads it
+# by 90 deg plus the phase error. Each swing is scaled against the single mixer's, whose LO
+# buffer sets a_lo. Returns {i {lo_phase P lo_scale S} q {lo_phase P lo_scale S}}.
+proc modes::lo_error {figures} {
+    foreach name {phase_err_deg swing_i_v swing_q_v swing_single_v} {
+        if {![dict exists $figures $name]} {
+            error "lo_quadrature gave no $name"
+        }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value]} {
+            error "lo_quadrature's $name is not a number: '$value'"
+        }
+        set $name $value
+    }
+    foreach name {swing_i_v swing_q_v swing_single_v} {
+        if {[set $name] <= 0} {
+            error "lo_quadrature's $name is not positive: [set $name]"
+        }
+    }
+    if {abs($phase_err_deg) >= 90} {
+        error "the LO phase error of $phase_err_deg deg is no quadrature"
+    }
+    return [dict create \
+        i [dict create lo_phase 0.0 lo_scale [expr {$swing_i_v / $swing_single_v}]] \
+        q [dict create lo_phase [expr {90.0 + $phase_err_deg}] \
+            lo_scale [expr {$swing_q_v / $swing_single_v}]]]
+}
+
+# complex numbers as {real imaginary}
+proc modes::Multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc modes::Divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc modes::Add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+# Response of an RC polyphase filter to one sequence, from the source EMF of one input to the
+# output of the same phase. The phases run IP, QP, IN, QN; every output of a stage takes R from
+# its own phase and C from the next. Sequence +1 has each phase lagging the one before by 90 deg
+# (Q lagging I), sequence -1 leading. The filter is symmetric, so one sequence reduces each
+# stage to a two-port of one node: with the input U, the output W, g = 1/R, s = j w and l the
+# next phase over this one (-j or +j),
+#   I_in  = U (g + s C) - W (g + s C / l)
+#   I_out = U (g + s C l) - W (g + s C)
+# The chain is solved from the load back to the source, a resistance r_source a phase.
+# stages: {{R C} ...}, input first; load: the admittance {re im} from each output to ground.
+# Returns the response as {re im}.
+proc modes::ppf_response {stages r_source load f sequence} {
+    if {$sequence ni {1 -1}} {
+        error "sequence must be 1 or -1: '$sequence'"
+    }
+    set w [expr {2 * acos(-1) * $f}]
+    set next [list 0.0 [expr {-$sequence}]]
+    set previous [list 0.0 [expr {double($sequence)}]]
+    set voltage {1.0 0.0}
+    set current [modes::Multiply $load $voltage]
+    foreach stage [lreverse $stages] {
+        lassign $stage r c
+        set g [expr {1.0 / $r}]
+        set sc [list 0.0 [expr {$w * $c}]]
+        set through [modes::Add [list $g 0.0] [modes::Multiply $sc $next]]
+        if {hypot([lindex $through 0], [lindex $through 1]) < 1e-12 * $g} {
+            # the stage's own null: nothing reaches the output
+            return {0.0 0.0}
+        }
+        set shunt [modes::Add [list $g 0.0] $sc]
+        set input [modes::Divide [modes::Add $current [modes::Multiply $voltage $shunt]] $through]
+        set back [modes::Add [list $g 0.0] [modes::Multiply $sc $previous]]
+        set current [modes::Add [modes::Multiply $input $shunt] \
+            [modes::Multiply {-1.0 0.0} [modes::Multiply $voltage $back]]]
+        set voltage $input
+    }
+    set emf [modes::Add $voltage [list [expr {$r_source * [lindex $current 0]}] \
+        [expr {$r_source * [lindex $current 1]}]]]
+    return [modes::Divide {1.0 0.0} $emf]
+}
+
+# Frequencies of the dips of a magnitude over a rising frequency list, one a stage
+proc modes::ppf_nulls {freqs magnitudes} {
+    set nulls {}
+    for {set k 1} {$k < [llength $freqs] - 1} {incr k} {
+        set here [lindex $magnitudes $k]
+        if {$here < [lindex $magnitudes $k-1] && $here <= [lindex $magnitudes $k+1]} {
+            lappend nulls [lindex $freqs $k]
+        }
+    }
+    return $nulls
+}
+
+# R and C of each stage of the polyphase filter from its two sequence responses, each a list of
+# {re im} over freqs, with the source resistance a phase and the load admittance {re im} a
+# phase at each frequency. The stages start at the dips of the rejected sequence, on one common
+# resistance found by a scan; Levenberg-Marquardt on log R and log C then fits the relative error
+# of both responses. Returns {stages worst} with worst the largest |H - H_fit| / |H|.
+proc modes::ppf_fit {freqs passed rejected r_source loads} {
+    set count [llength $freqs]
+    if {$count < 4 || [llength $passed] != $count || [llength $rejected] != $count
+            || [llength $loads] != $count} {
+        error "the filter's responses and loads do not match its $count frequencies"
+    }
+    foreach f $freqs h $passed hr $rejected y $loads {
+        foreach value [concat [list $f] $h $hr $y] {
+            if {![string is double -strict $value]} {
+                error "not a number in the filter's data: '$value'"
+            }
+        }
+        if {[llength $h] != 2 || [llength $hr] != 2 || [llength $y] != 2} {
+            error "a response or load is not {re im}"
+        }
+    }
+    if {![string is double -strict $r_source] || $r_source < 0} {
+        error "source resistance must be a number >= 0: '$r_source'"
+    }
+    set nulls [modes::ppf_nulls $freqs [lmap h $rejected {expr {hypot([lindex $h 0], [lindex $h 1])}}]]
+    if {[llength $nulls] == 0} {
+        error "the rejected sequence shows no null between [lindex $freqs 0] and [lindex $freqs end] Hz"
+    }
+
+    # start: one resistance for every stage, the best of a scan from 20 ohm to 20 kohm
+    set best {}
+    for {set k 0} {$k <= 30} {incr k} {
+        set r [expr {20.0 * pow(10, $k / 10.0)}]
+        set stages [lmap f0 $nulls {list $r [expr {1.0 / (2 * acos(-1) * $f0 * $r)}]}]
+        set cost [modes::PpfCost $stages $freqs $passed $rejected $r_source $loads]
+        if {$best eq "" || $cost < [lindex $best 0]} {
+            set best [list $cost $stages]
+        }
+    }
+    set stages [lindex $best 1]
+
+    # Levenberg-Marquardt, the damping rows appended to the least-squares system
+    set params [concat {*}$stages]
+    set cost [lindex $best 0]
+    set damping 1e-2
+    for {set iteration 0} {$iteration < 100} {incr iteration} {
+        set residuals [modes::PpfResiduals $params $freqs $passed $rejected $r_source $loads]
+        set columns {}
+        foreach k [lsearch -all $params *] {
+            set moved $params
+            lset moved $k [expr {[lindex $params $k] * (1 + 1e-6)}]
+            lappend columns [lmap a [modes::PpfResiduals $moved $freqs $passed $rejected $r_source $loads] \
+                b $residuals {expr {($a - $b) / 1e-6}}]
+        }
+        set rows {}
+        for {set i 0} {$i < [llength $residuals]} {incr i} {
+            lappend rows [lmap column $columns {lindex $column $i}]
+        }
+        set rhs [lmap value $residuals {expr {-$value}}]
+        set improved 0
+        while {$damping < 1e6} {
+            set system $rows
+            set right $rhs
+            set size [llength $params]
+            for {set k 0} {$k < $size} {incr k} {
+                set row [lrepeat $size 0.0]
+                lset row $k [expr {sqrt($damping)}]
+                lappend system $row
+                lappend right 0.0
+            }
+            set step [fit::least_squares $system $right]
+            set trial [lmap value $params delta $step {
+                expr {$value * exp(max(-0.7, min(0.7, $delta)))}
+            }]
+            set trial_cost [modes::PpfCostParams $trial $freqs $passed $rejected $r_source $loads]
+            if {$trial_cost < $cost} {
+                set largest [tcl::mathfunc::max {*}[lmap delta $step {expr {abs($delta)}}]]
+                set params $trial
+                set cost $trial_cost
+                set damping [expr {max($damping / 3, 1e-9)}]
+                set improved 1
+                break
+            }
+            set damping [expr {$damping * 4}]
+        }
+        if {!$improved || $largest < 1e-8} {
+            break
+        }
+    }
+    set stages {}
+    foreach {r c} $params {
+        lappend stages [list $r $c]
+    }
+    set worst 0.0
+    foreach {er ei} [modes::PpfResiduals $params $freqs $passed $rejected $r_source $loads] {
+        set worst [expr {max($worst, hypot($er, $ei))}]
+    }
+    return [list $stages $worst]
+}
+
+proc modes::PpfResiduals {params freqs passed rejected r_source loads} {
+    set stages {}
+    foreach {r c} $params {
+        lappend stages [list $r $c]
+    }
+    set residuals {}
+    foreach f $freqs h_passed $passed h_rejected $rejected load $loads {
+        foreach sequence {1 -1} measured [list $h_passed $h_rejected] {
+            lassign [modes::ppf_response $stages $r_source $load $f $sequence] fr fi
+            lassign $measured mr mi
+            set size [expr {hypot($mr, $mi)}]
+            if {$size == 0} {
+                error "a measured response is zero at $f Hz"
+            }
+            lappend residuals [expr {($fr - $mr) / $size}] [expr {($fi - $mi) / $size}]
+        }
+    }
+    return $residuals
+}
+
+proc modes::PpfCostParams {params freqs passed rejected r_source loads} {
+    set sum 0.0
+    foreach value [modes::PpfResiduals $params $freqs $passed $rejected $r_source $loads] {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+proc modes::PpfCost {stages freqs passed rejected r_source loads} {
+    return [modes::PpfCostParams [concat {*}$stages] $freqs $passed $rejected $r_source $loads]
+}

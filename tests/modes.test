@@ -1,0 +1,153 @@
+# Tests of benches/model/modes_fit.tcl and of the deck handling in benches/model/modes.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches post measure.tcl]
+source [file join $root benches model modes.tcl]
+
+set temp_root [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temp_root modes-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc near {expected actual tolerance} {
+    expr {abs($actual - $expected) <= $tolerance * max(abs($expected), 1e-300)}
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the three stages of the IF filter as drawn, 60 ohm a phase of source and 1 mS with 100 fF of load
+set stages {{200 468e-15} {300 250e-15} {400 153e-15}}
+proc load_at {f} {
+    list 1e-3 [expr {2 * acos(-1) * $f * 100e-15}]
+}
+
+# model card
+
+test read_card-1.1 {parameters of a fitted card} -body {
+    set path [file join $scratch card.spice]
+    write_file $path "* card\n.model mixer_fit asapeak_mixer\n+ rf_r=97.5\n+ a_lo=1.16\n.subckt mixer A B\n.ends\n"
+    modes::read_card $path
+} -result {rf_r 97.5 a_lo 1.16}
+
+test read_card-2.1 {missing file} -body {
+    modes::read_card [file join $scratch no_such.spice]
+} -returnCodes error -match glob -result {model card not found*}
+
+test read_card-2.2 {a garbled value} -body {
+    set path [file join $scratch garbled.spice]
+    write_file $path ".model mixer_fit asapeak_mixer\n+ rf_r=9x7\n"
+    modes::read_card $path
+} -returnCodes error -match glob -result {parameter rf_r of * is not a number: '9x7'}
+
+test read_card-2.3 {no card at all} -body {
+    set path [file join $scratch empty.spice]
+    write_file $path "* nothing\n"
+    modes::read_card $path
+} -returnCodes error -match glob -result {no parameters*}
+
+# LO error
+
+test lo_error-1.1 {Q leads by 90 plus the error, swings against the single mixer's} -body {
+    set error [modes::lo_error {phase_err_deg -1.5 swing_i_v 0.26 swing_q_v 0.24 swing_single_v 0.25}]
+    list [dict get $error i lo_phase] [near 1.04 [dict get $error i lo_scale] 1e-12] \
+        [dict get $error q lo_phase] [near 0.96 [dict get $error q lo_scale] 1e-12]
+} -result {0.0 1 88.5 1}
+
+test lo_error-2.1 {a missing swing} -body {
+    modes::lo_error {phase_err_deg 1 swing_i_v 0.26 swing_single_v 0.25}
+} -returnCodes error -result {lo_quadrature gave no swing_q_v}
+
+test lo_error-2.2 {a garbled phase} -body {
+    modes::lo_error {phase_err_deg nan? swing_i_v 0.26 swing_q_v 0.24 swing_single_v 0.25}
+} -returnCodes error -match glob -result {*phase_err_deg is not a number*}
+
+test lo_error-2.3 {a dead quad} -body {
+    modes::lo_error {phase_err_deg 1 swing_i_v 0.26 swing_q_v 0 swing_single_v 0.25}
+} -returnCodes error -match glob -result {*swing_q_v is not positive*}
+
+test lo_error-2.4 {a sequence reversed is no quadrature} -body {
+    modes::lo_error {phase_err_deg 179 swing_i_v 0.26 swing_q_v 0.24 swing_single_v 0.25}
+} -returnCodes error -match glob -result {*no quadrature}
+
+# polyphase filter
+
+test ppf_response-1.1 {one stage, open and ideally driven: passed sqrt 2 and rejected null at its pole} -body {
+    set f [expr {1.0 / (2 * acos(-1) * 100 * 1e-12)}]
+    lassign [modes::ppf_response {{100 1e-12}} 0 {0 0} $f 1] pr pi
+    lassign [modes::ppf_response {{100 1e-12}} 0 {0 0} $f -1] rr ri
+    list [near 1.0 $pr 1e-9] [near -1.0 $pi 1e-9] [expr {hypot($rr, $ri) < 1e-9}]
+} -result {1 1 1}
+
+test ppf_response-1.2 {three stages against an ngspice .ac of the same ideal network at 2 GHz} -body {
+    lassign [modes::ppf_response $stages 60 [load_at 2e9] 2e9 1] pr pi
+    lassign [modes::ppf_response $stages 60 [load_at 2e9] 2e9 -1] rr ri
+    list [near -0.435775 $pr 1e-5] [near -0.265140 $pi 1e-5] \
+        [near 1.364046e-4 $rr 1e-5] [near 8.299302e-5 $ri 1e-5]
+} -result {1 1 1 1}
+
+test ppf_response-2.1 {a sequence that is neither} -body {
+    modes::ppf_response $stages 60 {0 0} 2e9 2
+} -returnCodes error -match glob -result {sequence must be 1 or -1*}
+
+test ppf_nulls-1.1 {dips of a magnitude} -body {
+    modes::ppf_nulls {1 2 3 4 5 6 7} {5 3 4 2 1 6 7}
+} -result {2 5}
+
+test ppf_fit-1.1 {the stages of a synthetic filter back from its responses} -body {
+    set freqs {}
+    set passed {}
+    set rejected {}
+    set loads {}
+    for {set k 0} {$k <= 25} {incr k} {
+        set f [expr {1.2e9 + $k * 0.08e9}]
+        lappend freqs $f
+        lappend loads [load_at $f]
+        lappend passed [modes::ppf_response $stages 60 [load_at $f] $f 1]
+        lappend rejected [modes::ppf_response $stages 60 [load_at $f] $f -1]
+    }
+    lassign [modes::ppf_fit $freqs $passed $rejected 60 $loads] fitted worst
+    set result [list [expr {$worst < 1e-6}]]
+    foreach stage $fitted expected $stages {
+        lappend result [near [lindex $expected 0] [lindex $stage 0] 1e-4] \
+            [near [lindex $expected 1] [lindex $stage 1] 1e-4]
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
+
+test ppf_fit-2.1 {responses short of the frequencies} -body {
+    modes::ppf_fit {1e9 2e9 3e9 4e9} {{1 0} {1 0} {1 0}} {{1 0} {1 0} {1 0} {1 0}} 60 {{0 0} {0 0} {0 0} {0 0}}
+} -returnCodes error -match glob -result {*do not match*}
+
+test ppf_fit-2.2 {a garbled response} -body {
+    modes::ppf_fit {1e9 2e9 3e9 4e9} {{1 0} {1 x} {1 0} {1 0}} {{1 0} {1 0} {1 0} {1 0}} 60 {{0 0} {0 0} {0 0} {0 0}}
+} -returnCodes error -match glob -result {not a number*'x'}
+
+test ppf_fit-2.3 {a rejected sequence without a null} -body {
+    modes::ppf_fit {1e9 2e9 3e9 4e9} {{1 0} {1 0} {1 0} {1 0}} {{0.4 0} {0.3 0} {0.2 0} {0.1 0}} 60 {{0 0} {0 0} {0 0} {0 0}}
+} -returnCodes error -match glob -result {*no null*}
+
+# decks and figures
+
+test with_cells-1.1 {the first cell include becomes the lines, the others go} -body {
+    modes::with_cells "* title\n.include ../cells/core.sp\n.include ../cells/bias.sp\nv1 a 0 1" {{.include h} {.include n}}
+} -result "* title\n.include h\n.include n\nv1 a 0 1"
+
+test with_cells-2.1 {a deck without a cell} -body {
+    modes::with_cells "* title\nv1 a 0 1" {{.include h}}
+} -returnCodes error -result {the deck includes no cell}
+
+test worst-1.1 {the largest magnitude keeps its sign, in both orders} -body {
+    list [modes::worst {0.2 -0.7 0.5}] [modes::worst {0.5 -0.7 0.2}] [modes::worst {-0.2 0.7}]
+} -result {-0.7 -0.7 0.7}
+
+file delete -force $scratch
+cleanupTests
