@@ -180,66 +180,20 @@ proc modes::ppf_fit {freqs passed rejected r_source loads} {
     }
     set stages [lindex $best 1]
 
-    # Levenberg-Marquardt, the damping rows appended to the least-squares system
-    set params [concat {*}$stages]
-    set cost [lindex $best 0]
-    set damping 1e-2
-    for {set iteration 0} {$iteration < 100} {incr iteration} {
-        set residuals [modes::PpfResiduals $params $freqs $passed $rejected $r_source $loads]
-        set columns {}
-        foreach k [lsearch -all $params *] {
-            set moved $params
-            lset moved $k [expr {[lindex $params $k] * (1 + 1e-6)}]
-            lappend columns [lmap a [modes::PpfResiduals $moved $freqs $passed $rejected $r_source $loads] \
-                b $residuals {expr {($a - $b) / 1e-6}}]
-        }
-        set rows {}
-        for {set i 0} {$i < [llength $residuals]} {incr i} {
-            lappend rows [lmap column $columns {lindex $column $i}]
-        }
-        set rhs [lmap value $residuals {expr {-$value}}]
-        set improved 0
-        while {$damping < 1e6} {
-            set system $rows
-            set right $rhs
-            set size [llength $params]
-            for {set k 0} {$k < $size} {incr k} {
-                set row [lrepeat $size 0.0]
-                lset row $k [expr {sqrt($damping)}]
-                lappend system $row
-                lappend right 0.0
-            }
-            set step [fit::least_squares $system $right]
-            set trial [lmap value $params delta $step {
-                expr {$value * exp(max(-0.7, min(0.7, $delta)))}
-            }]
-            set trial_cost [modes::PpfCostParams $trial $freqs $passed $rejected $r_source $loads]
-            if {$trial_cost < $cost} {
-                set largest [tcl::mathfunc::max {*}[lmap delta $step {expr {abs($delta)}}]]
-                set params $trial
-                set cost $trial_cost
-                set damping [expr {max($damping / 3, 1e-9)}]
-                set improved 1
-                break
-            }
-            set damping [expr {$damping * 4}]
-        }
-        if {!$improved || $largest < 1e-8} {
-            break
-        }
-    }
+    set command [list modes::PpfResiduals $freqs $passed $rejected $r_source $loads]
+    set params [modes::levenberg $command [concat {*}$stages]]
     set stages {}
     foreach {r c} $params {
         lappend stages [list $r $c]
     }
     set worst 0.0
-    foreach {er ei} [modes::PpfResiduals $params $freqs $passed $rejected $r_source $loads] {
+    foreach {er ei} [{*}$command $params] {
         set worst [expr {max($worst, hypot($er, $ei))}]
     }
     return [list $stages $worst]
 }
 
-proc modes::PpfResiduals {params freqs passed rejected r_source loads} {
+proc modes::PpfResiduals {freqs passed rejected r_source loads params} {
     set stages {}
     foreach {r c} $params {
         lappend stages [list $r $c]
@@ -259,14 +213,201 @@ proc modes::PpfResiduals {params freqs passed rejected r_source loads} {
     return $residuals
 }
 
-proc modes::PpfCostParams {params freqs passed rejected r_source loads} {
+proc modes::PpfCost {stages freqs passed rejected r_source loads} {
+    return [modes::Cost [modes::PpfResiduals $freqs $passed $rejected $r_source $loads [concat {*}$stages]]]
+}
+
+proc modes::Cost {residuals} {
     set sum 0.0
-    foreach value [modes::PpfResiduals $params $freqs $passed $rejected $r_source $loads] {
+    foreach value $residuals {
         set sum [expr {$sum + $value * $value}]
     }
     return $sum
 }
 
-proc modes::PpfCost {stages freqs passed rejected r_source loads} {
-    return [modes::PpfCostParams [concat {*}$stages] $freqs $passed $rejected $r_source $loads]
+# Levenberg-Marquardt on the logarithms of positive parameters: command, given the parameters
+# as its last argument, returns the residuals. The damping enters as rows appended to the
+# least-squares system, and each step is held within a factor of two. Returns the parameters.
+proc modes::levenberg {command params} {
+    foreach value $params {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "a start value is not a positive number: '$value'"
+        }
+    }
+    set size [llength $params]
+    set residuals [{*}$command $params]
+    set cost [modes::Cost $residuals]
+    set damping 1e-2
+    for {set iteration 0} {$iteration < 100} {incr iteration} {
+        set columns {}
+        for {set k 0} {$k < $size} {incr k} {
+            set moved $params
+            lset moved $k [expr {[lindex $params $k] * (1 + 1e-6)}]
+            lappend columns [lmap a [{*}$command $moved] b $residuals {expr {($a - $b) / 1e-6}}]
+        }
+        set rows {}
+        for {set i 0} {$i < [llength $residuals]} {incr i} {
+            lappend rows [lmap column $columns {lindex $column $i}]
+        }
+        set rhs [lmap value $residuals {expr {-$value}}]
+        set improved 0
+        while {$damping < 1e6} {
+            set system $rows
+            set right $rhs
+            for {set k 0} {$k < $size} {incr k} {
+                set row [lrepeat $size 0.0]
+                lset row $k [expr {sqrt($damping)}]
+                lappend system $row
+                lappend right 0.0
+            }
+            set step [fit::least_squares $system $right]
+            set trial [lmap value $params delta $step {
+                expr {$value * exp(max(-0.7, min(0.7, $delta)))}
+            }]
+            set trial_residuals [{*}$command $trial]
+            set trial_cost [modes::Cost $trial_residuals]
+            if {$trial_cost < $cost} {
+                set largest [tcl::mathfunc::max {*}[lmap delta $step {expr {abs($delta)}}]]
+                set params $trial
+                set residuals $trial_residuals
+                set cost $trial_cost
+                set damping [expr {max($damping / 3, 1e-9)}]
+                set improved 1
+                break
+            }
+            set damping [expr {$damping * 4}]
+        }
+        if {!$improved || $largest < 1e-8} {
+            break
+        }
+    }
+    return $params
+}
+
+# Admittance {re im} at f of a MIM of cc in series with rb and cb in parallel: the coupling into
+# a base with its bias resistor and input capacitance
+proc modes::coupled_admittance {cc rb cb f} {
+    set w [expr {2 * acos(-1) * $f}]
+    set base [modes::Divide [list $rb 0.0] [list 1.0 [expr {$w * $rb * $cb}]]]
+    set total [modes::Add $base [list 0.0 [expr {-1.0 / ($w * $cc)}]]]
+    return [modes::Divide {1.0 0.0} $total]
+}
+
+# cc, rb and cb of coupled_admittance from admittances {re im} over freqs, started from the best
+# of a coarse grid. Returns {cc rb cb worst}, worst the largest relative error.
+proc modes::input_fit {freqs admittances} {
+    if {[llength $freqs] < 3 || [llength $admittances] != [llength $freqs]} {
+        error "the input needs three or more admittances, one a frequency"
+    }
+    foreach f $freqs y $admittances {
+        if {[llength $y] != 2} {
+            error "an admittance is not {re im}: '$y'"
+        }
+        foreach value [concat [list $f] $y] {
+            if {![string is double -strict $value]} {
+                error "not a number in the input's data: '$value'"
+            }
+        }
+        if {[lindex $y 0] <= 0 || [lindex $y 1] <= 0} {
+            error "the input at $f Hz is no lossy capacitance (Y = [lindex $y 0] + j [lindex $y 1])"
+        }
+    }
+    set command [list modes::InputResiduals $freqs $admittances]
+    set best {}
+    foreach cc {10e-15 30e-15 100e-15 300e-15 1e-12 3e-12} {
+        foreach rb {100 300 1e3 3e3 10e3 30e3} {
+            foreach cb {1e-15 10e-15 30e-15 100e-15 300e-15} {
+                set cost [modes::Cost [{*}$command [list $cc $rb $cb]]]
+                if {$best eq "" || $cost < [lindex $best 0]} {
+                    set best [list $cost [list $cc $rb $cb]]
+                }
+            }
+        }
+    }
+    set params [modes::levenberg $command [lindex $best 1]]
+    set worst 0.0
+    foreach {er ei} [{*}$command $params] {
+        set worst [expr {max($worst, hypot($er, $ei))}]
+    }
+    return [concat $params [list $worst]]
+}
+
+proc modes::InputResiduals {freqs admittances params} {
+    lassign $params cc rb cb
+    set residuals {}
+    foreach f $freqs y $admittances {
+        lassign [modes::coupled_admittance $cc $rb $cb $f] fr fi
+        lassign $y mr mi
+        set size [expr {hypot($mr, $mi)}]
+        lappend residuals [expr {($fr - $mr) / $size}] [expr {($fi - $mi) / $size}]
+    }
+    return $residuals
+}
+
+# R and C in parallel from impedances {re im} over freqs, by least squares on the admittance.
+# Returns {r c worst}, worst the largest relative error of the impedance.
+proc modes::shunt_fit {freqs impedances} {
+    if {[llength $freqs] < 2 || [llength $impedances] != [llength $freqs]} {
+        error "the shunt needs two or more impedances, one a frequency"
+    }
+    set rows {}
+    set rhs {}
+    foreach f $freqs z $impedances {
+        if {[llength $z] != 2} {
+            error "an impedance is not {re im}: '$z'"
+        }
+        foreach value [concat [list $f] $z] {
+            if {![string is double -strict $value]} {
+                error "not a number in the shunt's data: '$value'"
+            }
+        }
+        lassign [modes::Divide {1.0 0.0} $z] gr gi
+        set w [expr {2 * acos(-1) * $f}]
+        lappend rows {1.0 0.0} [list 0.0 $w]
+        lappend rhs $gr $gi
+    }
+    lassign [fit::least_squares $rows $rhs] g c
+    if {$g <= 0 || $c < 0} {
+        error "the impedance is no resistance with capacitance across (G $g, C $c)"
+    }
+    set worst 0.0
+    foreach f $freqs z $impedances {
+        set w [expr {2 * acos(-1) * $f}]
+        lassign [modes::Divide {1.0 0.0} [list $g [expr {$w * $c}]]] fr fi
+        lassign $z mr mi
+        set worst [expr {max($worst, hypot($fr - $mr, $fi - $mi) / hypot($mr, $mi))}]
+    }
+    return [list [expr {1.0 / $g}] $c $worst]
+}
+
+# Transconductance of the amplifier's pair from its differential gain over freqs: the gain over
+# the input network's transfer to the bases and the load impedance r and c of each side. Returns
+# {gm spread}: the mean magnitude and the largest relative departure from it.
+proc modes::amp_gm {freqs gains cc rb cb r c} {
+    if {[llength $freqs] < 1 || [llength $gains] != [llength $freqs]} {
+        error "the gain needs one value a frequency"
+    }
+    set values {}
+    foreach f $freqs gain $gains {
+        if {[llength $gain] != 2} {
+            error "a gain is not {re im}: '$gain'"
+        }
+        foreach value [concat [list $f] $gain] {
+            if {![string is double -strict $value]} {
+                error "not a number in the gain's data: '$value'"
+            }
+        }
+        set w [expr {2 * acos(-1) * $f}]
+        set base [modes::Divide [list $rb 0.0] [list 1.0 [expr {$w * $rb * $cb}]]]
+        set transfer [modes::Divide $base [modes::Add $base [list 0.0 [expr {-1.0 / ($w * $cc)}]]]]
+        set load [modes::Divide [list $r 0.0] [list 1.0 [expr {$w * $r * $c}]]]
+        lassign [modes::Divide $gain [modes::Multiply $transfer $load]] gr gi
+        lappend values [expr {hypot($gr, $gi)}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    if {$mean <= 0} {
+        error "the amplifier shows no gain"
+    }
+    set spread [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value / $mean - 1)}}]]
+    return [list $mean $spread]
 }

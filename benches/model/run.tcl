@@ -114,6 +114,37 @@ proc bench::phasor {amplitude degrees} {
     return [list [expr {$amplitude * cos($radians)}] [expr {$amplitude * sin($radians)}]]
 }
 
+# Gain, sink current and emitter resistance of the followers from the follower run's tables in
+# folder: a_ef into an open output, I_EF from the swing limit into 100 ohm, and r_EE the output
+# resistance less V_T / I_EF. Returns {a_ef ief ree}.
+proc bench::fit_follower {folder vt} {
+    set table [fit::read_table [file join $folder follower_ac.dat]]
+    set a_ef [expr {hypot([dict get $table real(ac2.g_open)], [dict get $table imag(ac2.g_open)])}]
+    set g_load [expr {hypot([dict get $table real(ac1.g_load)], [dict get $table imag(ac1.g_load)])}]
+    set r_out [expr {50.0 * ($a_ef / $g_load - 1)}]
+    set table [fit::read_table [file join $folder follower_dc.dat]]
+    set sweep [dict get $table v-sweep]
+    set vout [dict get $table vout]
+    set count [llength $vout]
+    if {$count < 20} {
+        error "the followers' static transfer has $count points"
+    }
+    # at both ends of the sweep one follower is off and the other's sink sets the swing
+    foreach {first second} [list 0 1 [expr {$count - 1}] [expr {$count - 2}]] {
+        set slope [expr {([lindex $vout $first] - [lindex $vout $second])
+            / ([lindex $sweep $first] - [lindex $sweep $second])}]
+        if {abs($slope) > 0.05 * $g_load} {
+            error "the followers' static transfer does not reach its limit (slope $slope at the end)"
+        }
+    }
+    set ief [expr {([lindex $vout end] - [lindex $vout 0]) / 2 / 100.0}]
+    set ree [expr {$r_out - $vt / $ief}]
+    if {$ief <= 0 || $ree < 0} {
+        error "follower fit out of range: sink current $ief A, emitter resistance $ree ohm"
+    }
+    return [list $a_ef $ief $ree]
+}
+
 proc bench::main {} {
     variable root
     variable here
@@ -190,30 +221,7 @@ proc bench::main {} {
 
     # the followers
     bench::ngspice $blocks follower [bench::block_deck follower]
-    set table [fit::read_table [file join $blocks follower_ac.dat]]
-    set a_ef [expr {hypot([dict get $table real(ac2.g_open)], [dict get $table imag(ac2.g_open)])}]
-    set g_load [expr {hypot([dict get $table real(ac1.g_load)], [dict get $table imag(ac1.g_load)])}]
-    set r_out [expr {50.0 * ($a_ef / $g_load - 1)}]
-    set table [fit::read_table [file join $blocks follower_dc.dat]]
-    set sweep [dict get $table v-sweep]
-    set vout [dict get $table vout]
-    set count [llength $vout]
-    if {$count < 20} {
-        error "the followers' static transfer has $count points"
-    }
-    # at both ends of the sweep one follower is off and the other's sink sets the swing
-    foreach {first second} [list 0 1 [expr {$count - 1}] [expr {$count - 2}]] {
-        set slope [expr {([lindex $vout $first] - [lindex $vout $second])
-            / ([lindex $sweep $first] - [lindex $sweep $second])}]
-        if {abs($slope) > 0.05 * $g_load} {
-            error "the followers' static transfer does not reach its limit (slope $slope at the end)"
-        }
-    }
-    set ief [expr {([lindex $vout end] - [lindex $vout 0]) / 2 / 100.0}]
-    set ree [expr {$r_out - $vt / $ief}]
-    if {$ief <= 0 || $ree < 0} {
-        error "follower fit out of range: sink current $ief A, emitter resistance $ree ohm"
-    }
+    lassign [bench::fit_follower $blocks $vt] a_ef ief ree
 
     # the switching quad
     bench::ngspice $blocks switching [bench::block_deck switching]
