@@ -1,4 +1,4 @@
-* Model fit, the IF polyphase filter: each sequence from the followers' output resistance into if_amp
+* Model fit, the IF polyphase filter: each sequence from the followers' output resistance into if_amp inputs
 .include header.spice
 .include cells.spice
 .include ifpath.spice
@@ -18,14 +18,18 @@ rin sin in {r_src}
 rqn sqn qn {r_src}
 xppf ip qp in qn oip oqp oin oqn 0 if_ppf
 
-* zero-volt sources read the current into the amplifier and its dummy
+* Both output pairs drive an amplifier's inputs, each with ef_out on 100 ohm, so the filter
+* sees a symmetric load and its fit takes none of the dummy's difference, which the model's
+* amplifier carries itself. Zero-volt sources read the current into the I amplifier.
 vlip oip aip 0
-vlqp oqp aqp 0
 vlin oin ain 0
-vlqn oqn aqn 0
-xamp aip ain aqp aqn outp outn vb_lo vdd 0 if_amp
-xef outp outn ifp ifn vb_ef vdd 0 ef_out
-rif ifp ifn 100
+vdq dq 0 dc {v_f}
+xampi aip ain dq dq outip outin vb_lo vdd 0 if_amp
+xefi outip outin ifip ifin vb_ef vdd 0 ef_out
+rifi ifip ifin 100
+xampq oqp oqn dq dq outqp outqn vb_lo vdd 0 if_amp
+xefq outqp outqn ifqp ifqn vb_ef vdd 0 ef_out
+rifq ifqp ifqn 100
 
 .control
 set num_threads=1

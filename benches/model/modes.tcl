@@ -78,7 +78,9 @@ proc modes::worst {values} {
     return $worst
 }
 
-proc modes::main {} {
+# Fits every model of the modes at the run's corner and writes them, with their start-up files,
+# to modes/iq_model and modes/ir_model in the run folder. Returns {report lo_figures}.
+proc modes::fit {} {
     variable root
     variable open_ohm
 
@@ -86,6 +88,7 @@ proc modes::main {} {
     set header [bench::env SIGNOFF_HEADER]
     set netlist [bench::env SIGNOFF_NETLIST]
     set init [file join [bench::env SPICE_USERINIT_DIR] .spiceinit]
+    set corner [bench::env SIGNOFF_CORNER]
 
     # the single mixer's model, fitted and checked as the model bench does
     set single [bench::main]
@@ -110,13 +113,13 @@ proc modes::main {} {
     foreach name {phase_err_deg swing_i_v swing_q_v swing_single_v} {
         lappend report [format "  lo %-14s %.6g" $name [dict get $lo $name]]
     }
+    set quiet [dict create rf_r $open_ohm lo_r $open_ohm lo_c 0 idd 0]
 
     # mixer_iq: two models on one RF input, the shunt coil's own model between the pins
     set folder [file join $dir modes iq_model]
     modes::model_folder $folder $init [list $osdi]
-    set quiet [dict create rf_r $open_ohm lo_r $open_ohm lo_c 0 idd 0]
     bench::write_file [file join $folder model.spice] [join [list \
-        "* mixer_iq of the model at corner [bench::env SIGNOFF_CORNER]" \
+        "* mixer_iq of the model at corner $corner" \
         [modes::card mixer_iq_i $card [dict get $error i]] \
         [modes::card mixer_iq_q $card [dict merge $quiet [dict get $error q]]] \
         ".subckt mixer_iq RFP RFN LOP LON IFIP IFIN IFQP IFQN IREF VDD VSS" \
@@ -124,66 +127,50 @@ proc modes::main {} {
         "ni RFP RFN LOP LON IFIP IFIN IREF VDD VSS mixer_iq_i" \
         "nq RFP RFN LOP LON IFQP IFQN IREF_Q VDD VSS mixer_iq_q" \
         ".ends mixer_iq" ""] \n]
-    set deck [measure::read_text [file join $root benches iq_conversion.sp]]
-    bench::ngspice $folder iq_conversion [modes::with_cells $deck \
-        [list ".include $header" ".include $netlist" ".include model.spice"]]
-    set iq_model [bench::post benches/post/iq_conversion.tcl $folder]
 
-    set folder [file join $dir modes iq_mixer]
+    # mixer_ir: the same two paths with their own followers, into the IF path's models
+    lassign [modes::fit_ifpath $card] ifpath ifpath_report
+    lappend report {*}$ifpath_report
+    set folder [file join $dir modes ir_model]
     file mkdir $folder
-    bench::write_file [file join $folder top.spice] [modes::top_spice mixer_iq]
-    bench::ngspice $folder iq_conversion [modes::with_cells $deck \
-        [list ".include $header" ".include $netlist" ".include top.spice"]]
-    set iq_mixer [bench::post benches/post/iq_conversion.tcl $folder]
-
-    set gain_errors {}
-    foreach {name label} {gain_i_db "I gain" gain_q_db "Q gain" i_over_q_db "I over Q" phase_error_deg "phase error"} {
-        set model [modes::figure $iq_model $name "iq_conversion on the model"]
-        set mixer [modes::figure $iq_mixer $name "iq_conversion on the transistors"]
-        lappend report [format "  iq %-12s model %8.3f  transistors %8.3f  difference %7.3f" \
-            $label $model $mixer [expr {$model - $mixer}]]
-        set iq($name) [list $model $mixer [expr {$model - $mixer}]]
+    set compiled [file join $folder ifpath.osdi]
+    if {[catch {exec -ignorestderr openvaf [file join $root model ifpath.va] -o $compiled} message]
+            || ![file isfile $compiled]} {
+        error "OpenVAF did not compile model/ifpath.va: $message"
     }
-    lappend gain_errors [lindex $iq(gain_i_db) 2] [lindex $iq(gain_q_db) 2]
-    lappend report \
-        [format "iq_model_imbalance_db = %.6g" [lindex $iq(i_over_q_db) 0]] \
-        [format "iq_mixer_imbalance_db = %.6g" [lindex $iq(i_over_q_db) 1]] \
-        [format "iq_imbalance_diff_db = %.6g" [lindex $iq(i_over_q_db) 2]] \
-        [format "iq_model_phase_deg = %.6g" [lindex $iq(phase_error_deg) 0]] \
-        [format "iq_mixer_phase_deg = %.6g" [lindex $iq(phase_error_deg) 1]] \
-        [format "iq_phase_diff_deg = %.6g" [lindex $iq(phase_error_deg) 2]] \
-        [format "iq_gain_i_err_db = %.6g" [lindex $iq(gain_i_db) 2]] \
-        [format "iq_gain_q_err_db = %.6g" [lindex $iq(gain_q_db) 2]]
-
-    # mixer_ir: the IF path's blocks, then the model against the transistors
-    lassign [modes::image_reject $card $error $osdi] ir_report ir_gain_errors irr_errors
-    lappend report {*}$ir_report
-    lappend gain_errors {*}$ir_gain_errors
-
-    lappend report \
-        [format "gain_err_db = %.6g" [modes::worst $gain_errors]] \
-        [format "irr_err_db = %.6g" [modes::worst $irr_errors]]
-    return $report
+    modes::model_folder $folder $init [list $osdi $compiled]
+    set followers [dict get $ifpath followers]
+    bench::write_file [file join $folder model.spice] [join [list \
+        "* mixer_ir of the model at corner $corner" \
+        [modes::card mixer_ir_i $card [dict merge $followers [dict get $error i]]] \
+        [modes::card mixer_ir_q $card [dict merge $quiet $followers [dict get $error q]]] \
+        [modes::params_card if_amp_fit asapeak_ifamp [dict get $ifpath amp]] \
+        [modes::params_card if_out_fit asapeak_follower [dict get $ifpath output]] \
+        [modes::ppf_subckt if_ppf_fit [dict get $ifpath stages]] \
+        ".subckt mixer_ir RFP RFN LOP LON IFP IFN IREF VDD VSS" \
+        "xlrf RFP RFN VCM_RF VSS lrf" \
+        "ni RFP RFN LOP LON FIP FIN IREF VDD VSS mixer_ir_i" \
+        "nq RFP RFN LOP LON FQP FQN IREF_Q VDD VSS mixer_ir_q" \
+        "xifppf FIP FQP FIN FQN OIP OQP OIN OQN VSS if_ppf_fit" \
+        "namp OIP OIN OQP OQN AP AN VDD VSS if_amp_fit" \
+        "nout AP AN IFP IFN VSS if_out_fit" \
+        ".ends mixer_ir" ""] \n]
+    return [list $report $lo]
 }
 
-# The image-reject mixer: its own followers, the IF filter and the IF amplifier fitted from block
-# runs, the model built on them and the image bench run on it and on the transistors. Returns
-# {report gain_errors irr_errors}.
-proc modes::image_reject {card error osdi} {
-    variable root
-    variable open_ohm
-
+# The IF path of mixer_ir from block runs: the I and Q followers (ef_ppf), the filter between
+# their output resistance and the amplifier's inputs, and the amplifier with ef_out on its
+# outputs, whose followers take the single mixer's fit. Returns {fitted report}, fitted a dict
+# of followers, stages, amp and output.
+proc modes::fit_ifpath {card} {
     set dir [bench::env SIGNOFF_DIR]
-    set header [bench::env SIGNOFF_HEADER]
-    set netlist [bench::env SIGNOFF_NETLIST]
-    set init [file join [bench::env SPICE_USERINIT_DIR] .spiceinit]
     set vt [expr {1.380649e-23 * ([bench::env SIGNOFF_TEMP] + 273.15) / 1.602176634e-19}]
     set blocks [file join $dir modes ir_blocks]
     file mkdir $blocks
     file copy -force [file join $dir blocks levels.spice] $blocks
     set report {}
 
-    # the I and Q followers, which drive the filter
+    # followers
     set deck [bench::replace_line [bench::block_deck follower] \
         {xef inp inn ifp ifn vb_ef vdd 0 ef_out} {xef inp inn ifp ifn vb_ef vdd 0 ef_ppf}]
     bench::ngspice $blocks follower $deck
@@ -191,7 +178,7 @@ proc modes::image_reject {card error osdi} {
     set r_out [expr {$ree + $vt / $ief}]
     set followers [dict create a_ef $a_ef ief $ief ree $ree]
 
-    # the filter between the followers' output resistance and the amplifier, at their level
+    # filter, at the followers' level
     set levels [fit::levels [measure::read_text [file join $dir blocks load.log]]]
     set v_f [expr {([dict get $levels v_ifp] + [dict get $levels v_ifn]) / 2}]
     bench::write_file [file join $blocks ifpath.spice] \
@@ -200,15 +187,15 @@ proc modes::image_reject {card error osdi} {
     set passed [fit::read_table [file join $blocks ifppf_passed.dat]]
     set rejected [fit::read_table [file join $blocks ifppf_rejected.dat]]
     set freqs [dict get $passed frequency]
-    set h_passed [lmap re [dict get $passed real(v(oip))] im [dict get $passed imag(v(oip))] {list $re $im}]
-    set h_rejected [lmap re [dict get $rejected real(v(oip))] im [dict get $rejected imag(v(oip))] {list $re $im}]
-    set loads [lmap re [dict get $passed real(load)] im [dict get $passed imag(load)] {list $re $im}]
+    set h_passed [modes::complex_column $passed v(oip)]
+    set h_rejected [modes::complex_column $rejected v(oip)]
+    set loads [modes::complex_column $passed load]
     lassign [modes::ppf_fit $freqs $h_passed $h_rejected $r_out $loads] stages ppf_error
     if {$ppf_error > 0.1} {
         error "the IF filter's stages miss its responses by [format %.1f [expr {100 * $ppf_error}]]%"
     }
 
-    # the amplifier, with ef_out on its outputs
+    # amplifier
     set log [bench::ngspice $blocks ifamp [bench::block_deck ifamp]]
     set amp_levels [fit::levels $log]
     foreach name {v_out v_if} {
@@ -218,17 +205,12 @@ proc modes::image_reject {card error osdi} {
     }
     set table [fit::read_table [file join $blocks ifamp_ac.dat]]
     set amp_freqs [dict get $table frequency]
-    set y_in [lmap re [dict get $table real(y_in)] im [dict get $table imag(y_in)] {list $re $im}]
-    set y_dummy [lmap re [dict get $table real(y_dummy)] im [dict get $table imag(y_dummy)] {list $re $im}]
-    set gains [lmap re [dict get $table real(gain)] im [dict get $table imag(gain)] {list $re $im}]
+    lassign [modes::input_fit $amp_freqs [modes::complex_column $table y_in]] cc rb cb input_error
+    lassign [modes::input_fit $amp_freqs [modes::complex_column $table y_dummy]] dcc drb dcb dummy_error
+    set gains [modes::complex_column $table gain]
+    # 0.5 A into each side, in antiphase, reads one side's impedance
     set table [fit::read_table [file join $blocks ifamp_z.dat]]
-    # the differential impedance is two sides in series
-    set z_side [lmap re [dict get $table real(z_out)] im [dict get $table imag(z_out)] {
-        list [expr {$re / 2}] [expr {$im / 2}]
-    }]
-    lassign [modes::input_fit $amp_freqs $y_in] cc rb cb input_error
-    lassign [modes::input_fit $amp_freqs $y_dummy] dcc drb dcb dummy_error
-    lassign [modes::shunt_fit $amp_freqs $z_side] rl cl output_error
+    lassign [modes::shunt_fit $amp_freqs [modes::complex_column $table z_out]] rl cl output_error
     lassign [modes::amp_gm $amp_freqs $gains $cc $rb $cb $rl $cl] gm gm_spread
     foreach {what value} [list input $input_error dummy $dummy_error output $output_error gain $gm_spread] {
         if {$value > 0.1} {
@@ -237,48 +219,11 @@ proc modes::image_reject {card error osdi} {
     }
     set itail [expr {([bench::env SIGNOFF_VDD] - [dict get $amp_levels v_out]) / $rl}]
     if {$itail <= 0} {
-        error "the amplifier's outputs sit above the supply"
+        error "the amplifier's outputs sit at or above the supply"
     }
     set amp [dict create cc $cc rb $rb cb $cb dcc $dcc drb $drb dcb $dcb gm $gm itail $itail rl $rl cl $cl]
     set output [dict create a_ef [dict get $card a_ef] ief [dict get $card ief] \
         ree [dict get $card ree] vcm [dict get $amp_levels v_if]]
-
-    # the model: the quadrature mixer's two paths into an ideal filter of the fitted stages
-    set folder [file join $dir modes ir_model]
-    set ifpath [file join $folder ifpath.osdi]
-    file mkdir $folder
-    if {[catch {exec -ignorestderr openvaf [file join $root model ifpath.va] -o $ifpath} message] || ![file isfile $ifpath]} {
-        error "OpenVAF did not compile model/ifpath.va: $message"
-    }
-    modes::model_folder $folder $init [list $osdi $ifpath]
-    set quiet [dict create rf_r $open_ohm lo_r $open_ohm lo_c 0 idd 0]
-    set lines [list \
-        "* mixer_ir of the model at corner [bench::env SIGNOFF_CORNER]" \
-        [modes::card mixer_ir_i $card [dict merge $followers [dict get $error i]]] \
-        [modes::card mixer_ir_q $card [dict merge $quiet $followers [dict get $error q]]] \
-        [modes::params_card if_amp_fit asapeak_ifamp $amp] \
-        [modes::params_card if_out_fit asapeak_follower $output] \
-        [modes::ppf_subckt if_ppf_fit $stages] \
-        ".subckt mixer_ir RFP RFN LOP LON IFP IFN IREF VDD VSS" \
-        "xlrf RFP RFN VCM_RF VSS lrf" \
-        "ni RFP RFN LOP LON FIP FIN IREF VDD VSS mixer_ir_i" \
-        "nq RFP RFN LOP LON FQP FQN IREF_Q VDD VSS mixer_ir_q" \
-        "xifppf FIP FQP FIN FQN OIP OQP OIN OQN VSS if_ppf_fit" \
-        "namp OIP OIN OQP OQN AP AN VDD VSS if_amp_fit" \
-        "nout AP AN IFP IFN VSS if_out_fit" \
-        ".ends mixer_ir" ""]
-    bench::write_file [file join $folder model.spice] [join $lines \n]
-    set deck [measure::read_text [file join $root benches image_rejection.sp]]
-    bench::ngspice $folder image_rejection [modes::with_cells $deck \
-        [list ".include $header" ".include $netlist" ".include model.spice"]]
-    set ir_model [bench::post benches/post/image_rejection.tcl $folder]
-
-    set folder [file join $dir modes ir_mixer]
-    file mkdir $folder
-    bench::write_file [file join $folder top.spice] [modes::top_spice mixer_ir]
-    bench::ngspice $folder image_rejection [modes::with_cells $deck \
-        [list ".include $header" ".include $netlist" ".include top.spice"]]
-    set ir_mixer [bench::post benches/post/image_rejection.tcl $folder]
 
     foreach {name value} [concat $followers [list r_out $r_out]] {
         lappend report [format "  fit ef_ppf %-6s %.6g" $name $value]
@@ -286,35 +231,125 @@ proc modes::image_reject {card error osdi} {
     set k 0
     foreach stage $stages {
         incr k
-        lappend report [format "  fit if_ppf stage %d: R %.1f ohm, C %.1f fF, pole %.3f GHz" $k \
-            [lindex $stage 0] [expr {1e15 * [lindex $stage 1]}] \
-            [expr {1e-9 / (2 * acos(-1) * [lindex $stage 0] * [lindex $stage 1])}]]
+        lassign $stage r c
+        lappend report [format "  fit if_ppf stage %d: R %.1f ohm, C %.1f fF, pole %.3f GHz" \
+            $k $r [expr {1e15 * $c}] [expr {1e-9 / (2 * acos(-1) * $r * $c)}]]
     }
-    foreach {name value} [concat $amp $output] {
+    foreach {name value} $amp {
         lappend report [format "  fit if_amp %-6s %.6g" $name $value]
     }
-    lappend report [format "  filter fit misses by %.2f%%; amplifier input %.2f%%, dummy %.2f%%, output %.2f%%, gm spread %.2f%%" \
+    lappend report [format "  fit ef_out vcm    %.6g" [dict get $output vcm]]
+    lappend report [format "  filter fit misses by %.2f%%; amplifier input by %.2f%%, dummy %.2f%%, output %.2f%%, gm spread %.2f%%" \
         [expr {100 * $ppf_error}] [expr {100 * $input_error}] [expr {100 * $dummy_error}] \
         [expr {100 * $output_error}] [expr {100 * $gm_spread}]]
+    return [list [dict create followers $followers stages $stages amp $amp output $output] $report]
+}
 
+# The complex column {re im} of a table written with real(NAME) and imag(NAME)
+proc modes::complex_column {table name} {
+    foreach part {real imag} {
+        if {![dict exists $table "${part}($name)"]} {
+            error "the table has no column ${part}($name)"
+        }
+    }
+    return [lmap re [dict get $table real($name)] im [dict get $table imag($name)] {list $re $im}]
+}
+
+# Runs a top's deck on the model of the run folder's modes/MODEL and on the transistors in
+# modes/MIXER and returns both posts' figures as {model mixer}
+proc modes::compare {top deck post model mixer} {
+    set dir [bench::env SIGNOFF_DIR]
+    set header [bench::env SIGNOFF_HEADER]
+    set netlist [bench::env SIGNOFF_NETLIST]
+    set folder [file join $dir modes $model]
+    bench::ngspice $folder run [modes::with_cells $deck \
+        [list ".include $header" ".include $netlist" ".include model.spice"]]
+    set on_model [bench::post $post $folder]
+    set folder [file join $dir modes $mixer]
+    file mkdir $folder
+    bench::write_file [file join $folder top.spice] [modes::top_spice $top]
+    bench::ngspice $folder run [modes::with_cells $deck \
+        [list ".include $header" ".include $netlist" ".include top.spice"]]
+    return [list $on_model [bench::post $post $folder]]
+}
+
+proc modes::main {} {
+    variable root
+
+    lassign [modes::fit] report lo
+
+    # mixer_iq
+    set deck [measure::read_text [file join $root benches iq_conversion.sp]]
+    lassign [modes::compare mixer_iq $deck benches/post/iq_conversion.tcl iq_model iq_mixer] on_model on_mixer
     set gain_errors {}
+    foreach {name stem} {gain_i_db gain_i gain_q_db gain_q i_over_q_db imbalance phase_error_deg phase} {
+        set model [modes::figure $on_model $name "iq_conversion on the model"]
+        set mixer [modes::figure $on_mixer $name "iq_conversion on the transistors"]
+        set unit [expr {[string match *_deg $name] ? "deg" : "db"}]
+        lappend report \
+            [format "iq_model_%s_%s = %.6g" $stem $unit $model] \
+            [format "iq_mixer_%s_%s = %.6g" $stem $unit $mixer] \
+            [format "iq_%s_diff_%s = %.6g" $stem $unit [expr {$model - $mixer}]]
+        if {[string match gain_* $name]} {
+            lappend gain_errors [expr {$model - $mixer}]
+        }
+    }
+
+    # mixer_ir
+    set deck [modes::early_start [measure::read_text [file join $root benches image_rejection.sp]] 0.1e-9]
+    lassign [modes::compare mixer_ir $deck benches/post/image_rejection.tcl ir_model ir_mixer] on_model on_mixer
     set irr_errors {}
-    foreach name {gain_24000_db gain_24250_db irr_24000_db irr_24250_db} {
-        set model [modes::figure $ir_model $name "image_rejection on the model"]
-        set mixer [modes::figure $ir_mixer $name "image_rejection on the transistors"]
-        set difference [expr {$model - $mixer}]
-        regexp {^(\w+)_db$} $name -> stem
+    foreach stem {gain_24000 gain_24250 irr_24000 irr_24250} {
+        set model [modes::figure $on_model ${stem}_db "image_rejection on the model"]
+        set mixer [modes::figure $on_mixer ${stem}_db "image_rejection on the transistors"]
         lappend report \
             [format "ir_model_%s_db = %.6g" $stem $model] \
             [format "ir_mixer_%s_db = %.6g" $stem $mixer] \
-            [format "ir_%s_err_db = %.6g" $stem $difference]
-        if {[string match gain_* $name]} {
-            lappend gain_errors $difference
+            [format "ir_%s_diff_db = %.6g" $stem [expr {$model - $mixer}]]
+        if {[string match gain_* $stem]} {
+            lappend gain_errors [expr {$model - $mixer}]
         } else {
-            lappend irr_errors $difference
+            lappend irr_errors [expr {$model - $mixer}]
         }
     }
-    return [list $report $gain_errors $irr_errors]
+
+    lappend report \
+        [format "gain_err_db = %.6g" [modes::worst $gain_errors]] \
+        [format "irr_err_db = %.6g" [modes::worst $irr_errors]]
+    return $report
+}
+
+# The deck with the start of its saved record moved earlier by lead seconds. The image bench's post
+# reads a window that begins exactly at the deck's start, and ngspice saves from the first step at
+# or after it, so a run whose steps miss the start by a fraction of a step leaves the window
+# short. Both runs get the same deck.
+proc modes::early_start {text lead} {
+    set out {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.tran\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> step stop start rest]} {
+            incr found
+            set seconds [modes::seconds $start]
+            set line [format ".tran %s %s %.6g%s" $step $stop [expr {max(0.0, $seconds - $lead)}] $rest]
+        }
+        lappend out $line
+    }
+    if {$found != 1} {
+        error "the deck holds $found .tran lines with a start, not one"
+    }
+    return [join $out \n]
+}
+
+# A SPICE time such as 1.5n or 2e-9 in seconds
+proc modes::seconds {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(f|p|n|u|m)?s?$} $text -> number scale]} {
+        error "not a time: '$text'"
+    }
+    if {![string is double -strict $number]} {
+        error "not a time: '$text'"
+    }
+    set factor [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} [string tolower $scale]]
+    return [expr {$number * $factor}]
 }
 
 # ".model NAME TYPE" with the parameters of a dict
@@ -347,8 +382,17 @@ proc modes::ppf_subckt {name stages} {
     return [join $lines \n]
 }
 
+# run as the bench, or with "fit" to fit and write the models alone (make image-records)
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {modes::main} report]} {
+    if {[catch {
+        if {$::argv eq "fit"} {
+            lindex [modes::fit] 0
+        } elseif {$::argv eq ""} {
+            modes::main
+        } else {
+            error "usage: tclsh benches/model/modes.tcl ?fit?"
+        }
+    } report]} {
         puts stderr "model_modes: $report"
         exit 1
     }

@@ -3,7 +3,11 @@
 source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval modes {
-    namespace export read_card lo_error ppf_response ppf_fit ppf_nulls amp_limit
+    namespace export read_card lo_error ppf_response ppf_fit ppf_nulls input_fit shunt_fit amp_gm
+    # The rejected sequence is fitted to its relative error down to 40 dB under the passed one
+    # and to the passed one's beyond: the filter's dips fall far under any rejection that the
+    # mixer's own quadrature error leaves, and their depth depends on parasitics.
+    variable rejection_floor 0.01
 }
 
 # The parameters of the fitted card in a model file, ".model NAME TYPE" and "+ name=value" lines
@@ -143,7 +147,8 @@ proc modes::ppf_nulls {freqs magnitudes} {
 # {re im} over freqs, with the source resistance a phase and the load admittance {re im} a
 # phase at each frequency. The stages start at the dips of the rejected sequence, on one common
 # resistance found by a scan; Levenberg-Marquardt on log R and log C then fits the relative error
-# of both responses. Returns {stages worst} with worst the largest |H - H_fit| / |H|.
+# of both responses, the rejected one's down to the floor above. Returns {stages worst} with
+# worst the largest residual.
 proc modes::ppf_fit {freqs passed rejected r_source loads} {
     set count [llength $freqs]
     if {$count < 4 || [llength $passed] != $count || [llength $rejected] != $count
@@ -198,15 +203,18 @@ proc modes::PpfResiduals {freqs passed rejected r_source loads params} {
     foreach {r c} $params {
         lappend stages [list $r $c]
     }
+    variable rejection_floor
     set residuals {}
     foreach f $freqs h_passed $passed h_rejected $rejected load $loads {
-        foreach sequence {1 -1} measured [list $h_passed $h_rejected] {
+        set size [expr {hypot([lindex $h_passed 0], [lindex $h_passed 1])}]
+        if {$size == 0} {
+            error "the passed response is zero at $f Hz"
+        }
+        set sizes [list $size [expr {max(hypot([lindex $h_rejected 0], [lindex $h_rejected 1]),
+            $rejection_floor * $size)}]]
+        foreach sequence {1 -1} measured [list $h_passed $h_rejected] size $sizes {
             lassign [modes::ppf_response $stages $r_source $load $f $sequence] fr fi
             lassign $measured mr mi
-            set size [expr {hypot($mr, $mi)}]
-            if {$size == 0} {
-                error "a measured response is zero at $f Hz"
-            }
             lappend residuals [expr {($fr - $mr) / $size}] [expr {($fi - $mi) / $size}]
         }
     }
