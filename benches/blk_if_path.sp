@@ -48,6 +48,8 @@ echo i_chain_ma = $&i_chain
 echo ppf_dc_v = $&ppf_dc
 echo amp_base_dc_v = $&amp_base_dc
 echo amp_dc_v = $&amp_dc
+let vos = (v(ifp) - v(ifn)) * 1e3
+echo vos_out_mv = $&vos
 
 * wanted sequence (Q lagging I), then the image (Q leading)
 ac lin 11 2e9 2.25e9
@@ -122,6 +124,51 @@ echo vbc_ef_ppf_sink_v = $&vbc_ppf_sink
 echo vbc_if_amp_v = $&vbc_amp
 echo vbc_ef_out_follower_v = $&vbc_out_follower
 echo vbc_ef_out_sink_v = $&vbc_out_sink
+
+* collector-emitter of every HBT and the amplifier's tail VDS at the same IF
+let vce_max = -1
+let x = vecmax(v(xefi.cf) - v(eip))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefi.cf) - v(ein))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefq.cf) - v(eqp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefq.cf) - v(eqn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(eip) - v(xefi.esp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ein) - v(xefi.esn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(eqp) - v(xefq.esp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(eqn) - v(xefq.esn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(an) - v(xamp.ep))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ap) - v(xamp.en))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefo.cf) - v(ifp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefo.cf) - v(ifn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ifp) - v(xefo.esp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ifn) - v(xefo.esn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let vds_max = vecmax(v(xamp.sp))
+let x = vecmax(v(xamp.sn))
+let vds_max = (vds_max + x + abs(vds_max - x)) / 2
+echo vce_max_v = $&vce_max
+echo vds_tail_max_v = $&vds_max
+
+* the sinks at rest, and ef_out's sinks when it follows a core node as in the quadrature mixer
+op
+let vbc_dc_ppf_sink = v(vb_ef) - v(eip)
+let vbc_dc_out_sink = v(vb_ef) - v(ifp)
+let vbc_dc_ref_sink = v(vb_ef) - v(rfp)
+echo vbc_dc_ef_ppf_sink_v = $&vbc_dc_ppf_sink
+echo vbc_dc_ef_out_sink_v = $&vbc_dc_out_sink
+echo vbc_dc_ef_out_at_core_level_v = $&vbc_dc_ref_sink
 
 * settling after a 20 mV differential step on the I input: what is left on the output 1.5 ns
 * later, referred to the filter outputs, as a share of their own step

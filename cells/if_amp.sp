@@ -3,7 +3,7 @@
 
 * input coupling
 * The filter outputs sit two VBE below the core collectors and carry the I path's offset, so MIMs
-* block them. The bases return to VBB, 0.75 of the collectors' common mode.
+* block them. The bases return to VBB, 0.84 of the collectors' common mode.
 xccp INP BP cap_cmim w=9.95u l=9.95u            $ 150 fF
 xccn INN BN cap_cmim w=9.95u l=9.95u
 xrbp BP VBB VSS rppd w=2u l=11.3u b=0           $ 1.5 kohm
@@ -24,11 +24,12 @@ xwdp DDP VSS cparasitic c=5f
 xwdn DDN VSS cparasitic c=5f
 
 * base level
-* VBB follows the collectors rather than VDD, so each base stays 0.5 V under its collector at
-* every corner and the tails keep 0.7 to 1.0 V, under the lv MOS limit at 2.625 V
-xrvp OUTP VBB VSS rppd w=1u l=61.6u b=0         $ 16 kohm
-xrvn OUTN VBB VSS rppd w=1u l=61.6u b=0
-xrvb VBB VSS VSS rppd w=1u l=92.6u b=0          $ 24 kohm, 62 uA
+* VBB follows the collectors rather than VDD, so each base stays near 0.4 V under its collector
+* at every corner. The ratio splits the collector level between the pair and the tails: VCE
+* under 1.5 V at 2.625 V and -20 C, and the tails' VDS under 1.2 V at 2.625 V and 85 C.
+xrvp OUTP VBB VSS rppd w=1u l=38.0u b=0         $ 9.9 kohm
+xrvn OUTN VBB VSS rppd w=1u l=38.0u b=0
+xrvb VBB VSS VSS rppd w=1u l=100.3u b=0         $ 26 kohm, 67 uA
 xcvb VBB VSS cap_cmim w=14u l=14u               $ 300 fF
 
 * pair, four Nx=1 units a side at the sink density
@@ -42,7 +43,7 @@ xq2a OUTP BN EN VSS npn13G2 Nx=1
 xq2b OUTP BN EN VSS npn13G2 Nx=1
 xq2c OUTP BN EN VSS npn13G2 Nx=1
 xq2d OUTP BN EN VSS npn13G2 Nx=1
-xre EP EN VSS rppd w=4u l=1.27u b=0             $ 100 ohm between split tails
+xre EP EN VSS rppd w=4u l=1.58u b=0             $ 120 ohm between split tails
 xwep EP VSS cparasitic c=5f
 xwen EN VSS cparasitic c=5f
 
@@ -56,11 +57,13 @@ xrcn VDD OUTN VSS rppd w=6u l=4.00u b=0
 xwop OUTP VSS cparasitic c=10f
 xwon OUTN VSS cparasitic c=10f
 
-* tails, three VB_LO units a side
-xmtp1 EP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmtp2 EP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmtp3 EP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmtn1 EN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmtn2 EN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
-xmtn3 EN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+* tails, three VB_LO units a side behind 100 ohm, which takes 0.14 V off their VDS when hot
+xrtp EP SP VSS rppd w=4u l=1.27u b=0
+xrtn EN SN VSS rppd w=4u l=1.27u b=0
+xmtp1 SP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmtp2 SP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmtp3 SP VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmtn1 SN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmtn2 SN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
+xmtn3 SN VB_LO VSS VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
 .ends if_amp
