@@ -10,23 +10,23 @@ under 1%, with the coupling costing under 0.2 dB at 2 GHz.
 
 - The filter itself settles slowly from a step on one input. Each stage loads the one before
   it, which gives the network a mode near 0.45 ns, far slower than its 60 to 95 ps poles.
-  With ideal R and C and no load, 200/300/400 ohm stages leave 3.3% of the step 1.5 ns later
+  In plain ngspice decks of ideal R and C with no load (not kept in the project), 200/300/400 ohm stages leave 3.3% of the step 1.5 ns later
   and 200/2k/20k ohm stages 0.006%.
 - A first-order high-pass that costs 0.2 dB at 2 GHz has its corner at 0.43 GHz, a 0.37 ns
   time constant, so it leaves 1.7% after 1.5 ns on its own. The base resistor also loads the
   filter: with 240 fF and 1 kohm the coupling cost about 2 dB against a high-impedance input.
 
-Sweeps of ideal networks (R_B from 0.5 to 3 kohm, C_C from 0.1 to 0.5 pF, 25 to 35 fF at the
+Sweeps of the same ideal networks (R_B from 0.5 to 3 kohm, C_C from 0.1 to 0.5 pF, 25 to 35 fF at the
 base) kept the residual between 5 and 16% and the loss from the I input to the bases between
 2.6 and 6.2 dB. Less loss always came with more residual.
 
-**Attempts:**
+**Attempts** (same bench at tt, schematic):
 
-| filter stages | C_C, R_B | residual, tt | filter loss, tt | commit |
+| filter stages | C_C, R_B | residual | I input to filter outputs | state |
 |---|---|---|---|---|
-| 200/300/400 ohm | 240 fF, 1 kohm | 38% of the output peak (no referred figure) | 3.3 dB | 1c3114e |
-| 200/300/400 ohm | 150 fF, 1.5 kohm | 8.5% | 2.7 dB | 5079ec3 parent, working copy |
-| 200/400/800 ohm | 150 fF, 1.5 kohm | 8.0% | 2.0 dB | 5079ec3 |
+| 200/300/400 ohm | 240 fF, 1 kohm | not referred (38% of the output peak) | -3.3 dB | commit 1c3114e |
+| 200/300/400 ohm | 150 fF, 1.5 kohm | 8.5% | -2.7 dB | uncommitted step between the two |
+| 200/400/800 ohm | 150 fF, 1.5 kohm | 8.0% | -2.0 dB | commit 5079ec3 |
 
 **Status:** open. The cell keeps the last row, which loses the least. A residual of 8% of a
 20 mV step is about 1.5 mV at the filter outputs, about 2 mV at the IF output, against a
