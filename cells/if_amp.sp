@@ -24,8 +24,8 @@ xwdp DDP VSS cparasitic c=5f
 xwdn DDN VSS cparasitic c=5f
 
 * base level
-* VBB follows the collectors rather than VDD, so each base stays near 0.4 V under its collector
-* at every corner. The ratio splits the collector level between the pair and the tails: VCE
+* VBB follows the collectors rather than VDD, so each base stays 0.36 to 0.39 V under its
+* collector at every corner. The ratio splits the collector level between the pair and the tails: VCE
 * under 1.5 V at 2.625 V and -20 C, and the tails' VDS under 1.2 V at 2.625 V and 85 C.
 xrvp OUTP VBB VSS rppd w=1u l=38.0u b=0         $ 9.9 kohm
 xrvn OUTN VBB VSS rppd w=1u l=38.0u b=0
@@ -43,6 +43,8 @@ xq2a OUTP BN EN VSS npn13G2 Nx=1
 xq2b OUTP BN EN VSS npn13G2 Nx=1
 xq2c OUTP BN EN VSS npn13G2 Nx=1
 xq2d OUTP BN EN VSS npn13G2 Nx=1
+* The gain from INP/INN is 1.45 to 1.7 with the coupling, below the usual 2 because the filter
+* loses 2 dB rather than 3 to 4. More gain would narrow ef_out's window at ss_cold.
 xre EP EN VSS rppd w=4u l=1.58u b=0             $ 120 ohm between split tails
 xwep EP VSS cparasitic c=5f
 xwen EN VSS cparasitic c=5f
