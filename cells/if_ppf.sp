@@ -4,9 +4,9 @@
 * Every output takes R from its own phase and C from the next one (IP, QP, IN, QN in turn), which
 * passes Q lagging I and nulls Q leading I at each stage's pole. The poles at 1.7, 2.12 and
 * 2.6 GHz keep the image about 60 dB down from 1.6 to 2.8 GHz, the band at RC -20% and +20%.
-* The resistance doubles from stage to stage, so each loads the one before it less. That costs
-* less of the passed sequence, and it shortens the slow settling of a step on one input, which
-* comes from that loading. The first stage keeps the followers' signal current small.
+* The resistance doubles from stage to stage, so each loads the one before it less and the
+* passed sequence loses 2 dB rather than 2.7. The first stage keeps the followers' signal
+* current small.
 
 * first stage, 200 ohm and 468 fF, pole at 1.7 GHz
 xr1a IP A1 VSS rppd w=4u l=2.81u b=0
