@@ -22,8 +22,8 @@ rin sin cni 243
 rqp sqp cpq 243
 rqn sqn cnq 243
 
-xefi cpi cni eip ein vb_ef vdde vss ef_ppf
-xefq cpq cnq eqp eqn vb_ef vdde vss ef_ppf
+xefi cpi cni eip ein vb_lo vdde vss ef_ppf
+xefq cpq cnq eqp eqn vb_lo vdde vss ef_ppf
 xppf eip eqp ein eqn oip oqp oin oqn vss if_ppf
 xamp oip oin oqp oqn ap an vb_lo vdde vss if_amp
 xefo ap an ifp ifn vb_ef vdde vss ef_out
@@ -97,10 +97,6 @@ let swing = vecmax(abs(v(ap) - v(an)))
 echo amp_swing_v = $&swing
 let f_i = vecmax(v(cpi) - v(xefi.cf))
 let f_q = vecmax(v(cpq) - v(xefq.cf))
-let s_i = vecmax(v(vb_ef) - v(eip))
-let s_i2 = vecmax(v(vb_ef) - v(ein))
-let s_q = vecmax(v(vb_ef) - v(eqp))
-let s_q2 = vecmax(v(vb_ef) - v(eqn))
 let a_1 = vecmax(v(xamp.bp) - v(an))
 let a_2 = vecmax(v(xamp.bn) - v(ap))
 let o_f = vecmax(v(ap) - v(xefo.cf))
@@ -108,19 +104,15 @@ let o_f2 = vecmax(v(an) - v(xefo.cf))
 let o_s = vecmax(v(vb_ef) - v(ifp))
 let o_s2 = vecmax(v(vb_ef) - v(ifn))
 let vbc_ppf_follower = (f_i + f_q + abs(f_i - f_q)) / 2
-let s_1 = (s_i + s_i2 + abs(s_i - s_i2)) / 2
-let s_2 = (s_q + s_q2 + abs(s_q - s_q2)) / 2
-let vbc_ppf_sink = (s_1 + s_2 + abs(s_1 - s_2)) / 2
 let vbc_amp = (a_1 + a_2 + abs(a_1 - a_2)) / 2
 let vbc_out_follower = (o_f + o_f2 + abs(o_f - o_f2)) / 2
 let vbc_out_sink = (o_s + o_s2 + abs(o_s - o_s2)) / 2
-let m_1 = (vbc_ppf_follower + vbc_ppf_sink + abs(vbc_ppf_follower - vbc_ppf_sink)) / 2
+let m_1 = vbc_ppf_follower
 let m_2 = (vbc_out_follower + vbc_out_sink + abs(vbc_out_follower - vbc_out_sink)) / 2
 let m_3 = (m_1 + m_2 + abs(m_1 - m_2)) / 2
 let vbc_max = (m_3 + vbc_amp + abs(m_3 - vbc_amp)) / 2
 echo vbc_max_v = $&vbc_max
 echo vbc_ef_ppf_follower_v = $&vbc_ppf_follower
-echo vbc_ef_ppf_sink_v = $&vbc_ppf_sink
 echo vbc_if_amp_v = $&vbc_amp
 echo vbc_ef_out_follower_v = $&vbc_out_follower
 echo vbc_ef_out_sink_v = $&vbc_out_sink
@@ -134,14 +126,6 @@ let vce_max = (vce_max + x + abs(vce_max - x)) / 2
 let x = vecmax(v(xefq.cf) - v(eqp))
 let vce_max = (vce_max + x + abs(vce_max - x)) / 2
 let x = vecmax(v(xefq.cf) - v(eqn))
-let vce_max = (vce_max + x + abs(vce_max - x)) / 2
-let x = vecmax(v(eip) - v(xefi.esp))
-let vce_max = (vce_max + x + abs(vce_max - x)) / 2
-let x = vecmax(v(ein) - v(xefi.esn))
-let vce_max = (vce_max + x + abs(vce_max - x)) / 2
-let x = vecmax(v(eqp) - v(xefq.esp))
-let vce_max = (vce_max + x + abs(vce_max - x)) / 2
-let x = vecmax(v(eqn) - v(xefq.esn))
 let vce_max = (vce_max + x + abs(vce_max - x)) / 2
 let x = vecmax(v(an) - v(xamp.ep))
 let vce_max = (vce_max + x + abs(vce_max - x)) / 2
@@ -163,10 +147,8 @@ echo vds_tail_max_v = $&vds_max
 
 * the sinks at rest, and ef_out's sinks when it follows a core node as in the quadrature mixer
 op
-let vbc_dc_ppf_sink = v(vb_ef) - v(eip)
 let vbc_dc_out_sink = v(vb_ef) - v(ifp)
 let vbc_dc_ref_sink = v(vb_ef) - v(rfp)
-echo vbc_dc_ef_ppf_sink_v = $&vbc_dc_ppf_sink
 echo vbc_dc_ef_out_sink_v = $&vbc_dc_out_sink
 echo vbc_dc_ef_out_at_core_level_v = $&vbc_dc_ref_sink
 

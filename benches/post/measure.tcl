@@ -619,6 +619,11 @@ proc measure::least_vcb {devices data} {
     return [list $value $path $time]
 }
 
+proc measure::largest_vbc {devices data} {
+    lassign [Extreme $devices $data npn {{vbc 1 0}} largest] value path quantity time
+    return [list $value $path $time]
+}
+
 proc measure::least_vds {devices data} {
     lassign [Extreme $devices $data nmos_lv {{vds 0 2}} least] value path quantity time
     return [list $value $path $time]

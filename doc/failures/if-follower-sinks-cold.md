@@ -18,8 +18,9 @@ at rest at ss_cold (vbc_dc_ef_out_at_core_level_v). Those tops have no row on it
 image-reject chain ef_out follows if_amp instead, whose collectors are set 0.3 V under VDD to
 keep its sinks at -26 mV.
 
-**Fix (not yet in the cell):** NMOS sinks, three VB_LO units a side behind 300 ohm of rppd, as
-lo_ef does for the same reason. A trial copy of ef_ppf with these sinks, run through the same
-bench at commit 5079ec3 (schematic), gave a largest V_BC of -17 mV in the whole chain at
-ss_cold, 15.3 mA for the chain, and unchanged gain and rejection. At 2.625 V the sinks keep VDS
-under 1.05 V. The cell then takes VB_LO in place of VB_EF, so the port list changes.
+**Fix:** NMOS sinks on VB_LO behind rppd, as lo_ef does for the same reason. A trial with three
+units a side behind 300 ohm, run through the same bench at commit 5079ec3 (schematic), gave a
+largest V_BC of -17 mV in the whole chain at ss_cold, 15.3 mA for the chain, and unchanged gain
+and rejection. The cell now takes VB_LO in place of VB_EF, with two units a side behind 450 ohm
+(about 1 mA a side, which keeps mixer_ir near 119 mW at typical against 125 mW; with three
+units it drew 124.1 mW). The resistor keeps the sinks' VDS under 1.1 V at 2.625 V.
