@@ -22,8 +22,8 @@ rin sin cni 243
 rqp sqp cpq 243
 rqn sqn cnq 243
 
-xefi cpi cni eip ein vb_ef vdde vss ef_ppf
-xefq cpq cnq eqp eqn vb_ef vdde vss ef_ppf
+xefi cpi cni eip ein vb_lo vdde vss ef_ppf
+xefq cpq cnq eqp eqn vb_lo vdde vss ef_ppf
 xppf eip eqp ein eqn oip oqp oin oqn vss if_ppf
 xamp oip oin oqp oqn ap an vb_lo vdde vss if_amp
 xefo ap an ifp ifn vb_ef vdde vss ef_out
@@ -48,6 +48,8 @@ echo i_chain_ma = $&i_chain
 echo ppf_dc_v = $&ppf_dc
 echo amp_base_dc_v = $&amp_base_dc
 echo amp_dc_v = $&amp_dc
+let vos = (v(ifp) - v(ifn)) * 1e3
+echo vos_out_mv = $&vos
 
 * wanted sequence (Q lagging I), then the image (Q leading)
 ac lin 11 2e9 2.25e9
@@ -95,10 +97,6 @@ let swing = vecmax(abs(v(ap) - v(an)))
 echo amp_swing_v = $&swing
 let f_i = vecmax(v(cpi) - v(xefi.cf))
 let f_q = vecmax(v(cpq) - v(xefq.cf))
-let s_i = vecmax(v(vb_ef) - v(eip))
-let s_i2 = vecmax(v(vb_ef) - v(ein))
-let s_q = vecmax(v(vb_ef) - v(eqp))
-let s_q2 = vecmax(v(vb_ef) - v(eqn))
 let a_1 = vecmax(v(xamp.bp) - v(an))
 let a_2 = vecmax(v(xamp.bn) - v(ap))
 let o_f = vecmax(v(ap) - v(xefo.cf))
@@ -106,22 +104,53 @@ let o_f2 = vecmax(v(an) - v(xefo.cf))
 let o_s = vecmax(v(vb_ef) - v(ifp))
 let o_s2 = vecmax(v(vb_ef) - v(ifn))
 let vbc_ppf_follower = (f_i + f_q + abs(f_i - f_q)) / 2
-let s_1 = (s_i + s_i2 + abs(s_i - s_i2)) / 2
-let s_2 = (s_q + s_q2 + abs(s_q - s_q2)) / 2
-let vbc_ppf_sink = (s_1 + s_2 + abs(s_1 - s_2)) / 2
 let vbc_amp = (a_1 + a_2 + abs(a_1 - a_2)) / 2
 let vbc_out_follower = (o_f + o_f2 + abs(o_f - o_f2)) / 2
 let vbc_out_sink = (o_s + o_s2 + abs(o_s - o_s2)) / 2
-let m_1 = (vbc_ppf_follower + vbc_ppf_sink + abs(vbc_ppf_follower - vbc_ppf_sink)) / 2
+let m_1 = vbc_ppf_follower
 let m_2 = (vbc_out_follower + vbc_out_sink + abs(vbc_out_follower - vbc_out_sink)) / 2
 let m_3 = (m_1 + m_2 + abs(m_1 - m_2)) / 2
 let vbc_max = (m_3 + vbc_amp + abs(m_3 - vbc_amp)) / 2
 echo vbc_max_v = $&vbc_max
 echo vbc_ef_ppf_follower_v = $&vbc_ppf_follower
-echo vbc_ef_ppf_sink_v = $&vbc_ppf_sink
 echo vbc_if_amp_v = $&vbc_amp
 echo vbc_ef_out_follower_v = $&vbc_out_follower
 echo vbc_ef_out_sink_v = $&vbc_out_sink
+
+* collector-emitter of every HBT and the amplifier's tail VDS at the same IF
+let vce_max = -1
+let x = vecmax(v(xefi.cf) - v(eip))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefi.cf) - v(ein))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefq.cf) - v(eqp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefq.cf) - v(eqn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(an) - v(xamp.ep))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ap) - v(xamp.en))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefo.cf) - v(ifp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(xefo.cf) - v(ifn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ifp) - v(xefo.esp))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let x = vecmax(v(ifn) - v(xefo.esn))
+let vce_max = (vce_max + x + abs(vce_max - x)) / 2
+let vds_max = vecmax(v(xamp.sp))
+let x = vecmax(v(xamp.sn))
+let vds_max = (vds_max + x + abs(vds_max - x)) / 2
+echo vce_max_v = $&vce_max
+echo vds_tail_max_v = $&vds_max
+
+* the sinks at rest, and ef_out's sinks when it follows a core node as in the quadrature mixer
+op
+let vbc_dc_out_sink = v(vb_ef) - v(ifp)
+let vbc_dc_ref_sink = v(vb_ef) - v(rfp)
+echo vbc_dc_ef_out_sink_v = $&vbc_dc_out_sink
+echo vbc_dc_ef_out_at_core_level_v = $&vbc_dc_ref_sink
 
 * settling after a 20 mV differential step on the I input: what is left on the output 1.5 ns
 * later, referred to the filter outputs, as a share of their own step
