@@ -8,6 +8,8 @@ module asapeak_mixer(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
     electrical rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss;
     // collectors, coil taps, follower bases and emitters inside the model
     electrical cp, cn, tp, tn, bp, bn, ep, en;
+    // the LO's complex envelope after each of three poles
+    electrical zr1, zi1, zr2, zi2, zr3, zi3;
     branch (tp, vss) coil_p;
     branch (tn, vss) coil_n;
 
@@ -29,10 +31,11 @@ module asapeak_mixer(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
     parameter real re = 0 from [0:inf);
 
     // LO error at the quad bases: phase lead in degrees and swing scale at f_lo, zero and one in
-    // the single mixer
+    // the single mixer; with lo_tau > 0 the LO is rebuilt from its envelope, lo_tau a pole
     parameter real lo_phase = 0 from [-180:180];
     parameter real lo_scale = 1 from (0:inf);
     parameter real f_lo = 22G from (0:inf);
+    parameter real lo_tau = 0 from [0:inf);
 
     // load, each side: resistance and peaking coil in series to the supply, capacitance across
     parameter real rl = 240 from (0:inf);
@@ -50,7 +53,7 @@ module asapeak_mixer(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
     parameter real iref_v = 0.9 from (0:inf);
     parameter real iref_i = 100u from (0:inf);
 
-    real v_rf, i_rf, v_b, v_sw, s, i_if, vt;
+    real v_rf, i_rf, v_lo, v_b, v_sw, s, i_if, vt, phi, wt;
 
     analog begin
         vt = $vt;
@@ -67,9 +70,31 @@ module asapeak_mixer(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
 
         // quad: the LO at the bases switches the pair's current with a tanh whose width is the
         // differential pair's 2 V_T widened by the emitter degeneration
-        // A lead of phi at f_lo is cos(phi) v + sin(phi) dv/dt / w_LO, which needs no delay.
-        v_b = a_lo * lo_scale * (cos(lo_phase * `M_PI / 180) * V(lop, lon)
-            + sin(lo_phase * `M_PI / 180) * ddt(V(lop, lon)) / (2 * `M_PI * f_lo));
+        // LO at the quad bases, led by phi at f_lo
+        phi = lo_phase * `M_PI / 180;
+        if (lo_tau > 0) begin
+            // The envelope z = v_lo e^(-j w t) through three poles, then Re(2 z e^(j (w t + phi))).
+            // The phase is then exact at any time step, where the derivative's error at 2 ps
+            // steps and 22 GHz reaches 2.5% and sets an image rejection near 40 dB.
+            wt = 2 * `M_PI * f_lo * $abstime;
+            I(zr1, vss) <+ V(zr1, vss) - V(lop, lon) * cos(wt) + lo_tau * ddt(V(zr1, vss));
+            I(zi1, vss) <+ V(zi1, vss) + V(lop, lon) * sin(wt) + lo_tau * ddt(V(zi1, vss));
+            I(zr2, vss) <+ V(zr2, vss) - V(zr1, vss) + lo_tau * ddt(V(zr2, vss));
+            I(zi2, vss) <+ V(zi2, vss) - V(zi1, vss) + lo_tau * ddt(V(zi2, vss));
+            I(zr3, vss) <+ V(zr3, vss) - V(zr2, vss) + lo_tau * ddt(V(zr3, vss));
+            I(zi3, vss) <+ V(zi3, vss) - V(zi2, vss) + lo_tau * ddt(V(zi3, vss));
+            v_lo = 2 * (V(zr3, vss) * cos(wt + phi) - V(zi3, vss) * sin(wt + phi));
+        end else begin
+            // a lead of phi is cos(phi) v + sin(phi) dv/dt / w_LO, which needs no delay
+            I(zr1, vss) <+ V(zr1, vss);
+            I(zi1, vss) <+ V(zi1, vss);
+            I(zr2, vss) <+ V(zr2, vss);
+            I(zi2, vss) <+ V(zi2, vss);
+            I(zr3, vss) <+ V(zr3, vss);
+            I(zi3, vss) <+ V(zi3, vss);
+            v_lo = cos(phi) * V(lop, lon) + sin(phi) * ddt(V(lop, lon)) / (2 * `M_PI * f_lo);
+        end
+        v_b = a_lo * lo_scale * v_lo;
         v_sw = 2 * vt + re * iee;
         s = tanh(v_b / v_sw);
         i_if = s * i_rf;

@@ -56,27 +56,76 @@ test read_card-2.3 {no card at all} -body {
 
 # LO error
 
-test lo_error-1.1 {Q leads by 90 plus the error, swings against the single mixer's} -body {
-    set error [modes::lo_error {phase_err_deg -1.5 swing_i_v 0.26 swing_q_v 0.24 swing_single_v 0.25}]
+test lo_error-1.1 {Q leads by 90 plus the error, slopes against the single mixer's} -body {
+    set error [modes::lo_error {phase_err_deg -1.5} {i 0.052 q 0.048 single 0.05}]
     list [dict get $error i lo_phase] [near 1.04 [dict get $error i lo_scale] 1e-12] \
         [dict get $error q lo_phase] [near 0.96 [dict get $error q lo_scale] 1e-12]
 } -result {0.0 1 88.5 1}
 
-test lo_error-2.1 {a missing swing} -body {
-    modes::lo_error {phase_err_deg 1 swing_i_v 0.26 swing_single_v 0.25}
-} -returnCodes error -result {lo_quadrature gave no swing_q_v}
+test lo_error-2.1 {a missing slope} -body {
+    modes::lo_error {phase_err_deg 1} {i 0.052 single 0.05}
+} -returnCodes error -result {no zero-crossing slope at the q quad}
 
 test lo_error-2.2 {a garbled phase} -body {
-    modes::lo_error {phase_err_deg nan? swing_i_v 0.26 swing_q_v 0.24 swing_single_v 0.25}
+    modes::lo_error {phase_err_deg nan?} {i 0.052 q 0.048 single 0.05}
 } -returnCodes error -match glob -result {*phase_err_deg is not a number*}
 
 test lo_error-2.3 {a dead quad} -body {
-    modes::lo_error {phase_err_deg 1 swing_i_v 0.26 swing_q_v 0 swing_single_v 0.25}
-} -returnCodes error -match glob -result {*swing_q_v is not positive*}
+    modes::lo_error {phase_err_deg 1} {i 0.052 q 0 single 0.05}
+} -returnCodes error -match glob -result {*q quad's slope is not a positive number*}
 
 test lo_error-2.4 {a sequence reversed is no quadrature} -body {
-    modes::lo_error {phase_err_deg 179 swing_i_v 0.26 swing_q_v 0.24 swing_single_v 0.25}
+    modes::lo_error {phase_err_deg 179} {i 0.052 q 0.048 single 0.05}
 } -returnCodes error -match glob -result {*no quadrature}
+
+test lo_error-2.5 {no phase at all} -body {
+    modes::lo_error {swing_i_v 0.3} {i 0.052 q 0.048 single 0.05}
+} -returnCodes error -result {lo_quadrature gave no phase_err_deg}
+
+# zero-crossing slope: a sine of 0.3 V at 22 GHz crosses at w A, about 0.0415 V/ps, and a wave
+# clipped at half its peak crosses as steeply
+
+proc sampled {amplitude clip step periods} {
+    set times {}
+    set values {}
+    set count [expr {int($periods / 22e9 / $step)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $step}]
+        lappend times $t
+        set value [expr {$amplitude * sin(2 * acos(-1) * 22e9 * $t + 0.3)}]
+        lappend values [expr {max(-$clip, min($clip, $value))}]
+    }
+    list $times $values
+}
+
+test crossing_slope-1.1 {a sine crosses at w A} -body {
+    lassign [sampled 0.3 1.0 0.2e-12 4] times values
+    near [expr {2 * acos(-1) * 22e9 * 0.3}] [modes::crossing_slope $times $values 0 [expr {4 / 22e9}]] 1e-3
+} -result 1
+
+test crossing_slope-1.2 {clipping at half the peak leaves the slope} -body {
+    lassign [sampled 0.3 0.15 0.2e-12 4] times values
+    near [expr {2 * acos(-1) * 22e9 * 0.3}] [modes::crossing_slope $times $values 0 [expr {4 / 22e9}]] 1e-3
+} -result 1
+
+test crossing_slope-1.3 {only the crossings in the window count} -body {
+    lassign [sampled 0.3 1.0 0.2e-12 4] times values
+    set values [lmap t $times v $values {expr {$t > 2 / 22e9 ? 2 * $v : $v}}]
+    near [expr {2 * acos(-1) * 22e9 * 0.6}] \
+        [modes::crossing_slope $times $values [expr {2.05 / 22e9}] [expr {4 / 22e9}]] 1e-3
+} -result 1
+
+test crossing_slope-2.1 {no crossing in the window} -body {
+    modes::crossing_slope {0 1 2 3} {1 2 3 4} 0 3
+} -returnCodes error -match glob -result {0 zero crossings*}
+
+test crossing_slope-2.2 {a garbled sample} -body {
+    modes::crossing_slope {0 1 2 3} {1 -1 x 1} 0 3
+} -returnCodes error -match glob -result {non-numeric sample*}
+
+test crossing_slope-2.3 {times and values of different length} -body {
+    modes::crossing_slope {0 1 2} {1 -1} 0 3
+} -returnCodes error -match glob -result {times and values differ*}
 
 # polyphase filter
 

@@ -9,6 +9,11 @@ namespace eval modes {
     variable here [file normalize [file dirname [info script]]]
     # the Q model takes no RF termination and no LO input of its own: both stay in the I model
     variable open_ohm 1e12
+    # lo_quadrature holds the LO at -6 dBm until period 8; its post reads periods 5 to 8
+    variable lo_window [list [expr {5 / 22e9}] [expr {8 / 22e9}]]
+    # three poles of 0.1 ns on the LO's envelope: the 44 GHz ripple falls under 1e-4 and the
+    # envelope settles to 3e-3 in the 1 ns before the conversion window
+    variable lo_tau 0.1e-9
 }
 
 # A deck with its .include lines of cells/ replaced: the first by lines, the rest dropped
@@ -83,6 +88,8 @@ proc modes::worst {values} {
 proc modes::fit {} {
     variable root
     variable open_ohm
+    variable lo_window
+    variable lo_tau
 
     set dir [bench::env SIGNOFF_DIR]
     set header [bench::env SIGNOFF_HEADER]
@@ -109,10 +116,24 @@ proc modes::fit {} {
         [list ".include $header" ".include $netlist"]]
     bench::ngspice $folder lo_quadrature $deck
     set lo [bench::post benches/post/lo_quadrature.tcl $folder]
-    set error [modes::lo_error $lo]
+    set data [measure::read_raw [file join $folder lo_quadrature.raw]]
+    set columns [dict get $data columns]
+    set slopes [dict create]
+    dict for {quad pins} {i {v(qbip) v(qbin)} q {v(qbqp) v(qbqn)} single {v(qbsp) v(qbsn)}} {
+        dict set slopes $quad [modes::crossing_slope [dict get $columns time] \
+            [measure::difference $columns {*}$pins] {*}$lo_window]
+    }
+    set error [modes::lo_error $lo $slopes]
     foreach name {phase_err_deg swing_i_v swing_q_v swing_single_v} {
         lappend report [format "  lo %-14s %.6g" $name [dict get $lo $name]]
     }
+    dict for {quad slope} $slopes {
+        lappend report [format "  lo slope_%-8s %.6g V/ps" $quad [expr {1e-12 * $slope}]]
+    }
+    dict for {path values} $error {
+        lappend report "  lo $path path: [dict map {name value} $values {format %.6g $value}]"
+    }
+    set envelope [dict create lo_tau $lo_tau]
     set quiet [dict create rf_r $open_ohm lo_r $open_ohm lo_c 0 idd 0]
 
     # mixer_iq: two models on one RF input, the shunt coil's own model between the pins
@@ -120,8 +141,8 @@ proc modes::fit {} {
     modes::model_folder $folder $init [list $osdi]
     bench::write_file [file join $folder model.spice] [join [list \
         "* mixer_iq of the model at corner $corner" \
-        [modes::card mixer_iq_i $card [dict get $error i]] \
-        [modes::card mixer_iq_q $card [dict merge $quiet [dict get $error q]]] \
+        [modes::card mixer_iq_i $card [dict merge $envelope [dict get $error i]]] \
+        [modes::card mixer_iq_q $card [dict merge $quiet $envelope [dict get $error q]]] \
         ".subckt mixer_iq RFP RFN LOP LON IFIP IFIN IFQP IFQN IREF VDD VSS" \
         "xlrf RFP RFN VCM_RF VSS lrf" \
         "ni RFP RFN LOP LON IFIP IFIN IREF VDD VSS mixer_iq_i" \
@@ -142,8 +163,8 @@ proc modes::fit {} {
     set followers [dict get $ifpath followers]
     bench::write_file [file join $folder model.spice] [join [list \
         "* mixer_ir of the model at corner $corner" \
-        [modes::card mixer_ir_i $card [dict merge $followers [dict get $error i]]] \
-        [modes::card mixer_ir_q $card [dict merge $quiet $followers [dict get $error q]]] \
+        [modes::card mixer_ir_i $card [dict merge $envelope $followers [dict get $error i]]] \
+        [modes::card mixer_ir_q $card [dict merge $quiet $envelope $followers [dict get $error q]]] \
         [modes::params_card if_amp_fit asapeak_ifamp [dict get $ifpath amp]] \
         [modes::params_card if_out_fit asapeak_follower [dict get $ifpath output]] \
         [modes::ppf_subckt if_ppf_fit [dict get $ifpath stages]] \
@@ -172,7 +193,7 @@ proc modes::fit_ifpath {card} {
 
     # followers
     set deck [bench::replace_line [bench::block_deck follower] \
-        {xef inp inn ifp ifn vb_ef vdd 0 ef_out} {xef inp inn ifp ifn vb_ef vdd 0 ef_ppf}]
+        {xef inp inn ifp ifn vb_ef vdd 0 ef_out} {xef inp inn ifp ifn vb_lo vdd 0 ef_ppf}]
     bench::ngspice $blocks follower $deck
     lassign [bench::fit_follower $blocks $vt] a_ef ief ree
     set r_out [expr {$ree + $vt / $ief}]

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval modes {
-    namespace export read_card lo_error ppf_response ppf_fit ppf_nulls input_fit shunt_fit amp_gm
+    namespace export read_card lo_error crossing_slope ppf_response ppf_fit ppf_nulls input_fit shunt_fit amp_gm
     # The rejected sequence is fitted to its relative error down to 40 dB under the passed one
     # and to the passed one's beyond: the filter's dips fall far under any rejection that the
     # mixer's own quadrature error leaves, and their depth depends on parasitics.
@@ -40,33 +40,65 @@ proc modes::read_card {path} {
     return $card
 }
 
-# LO phase and swing of each quad for the model, from the lo_quadrature figures. The I quad
-# takes no phase of its own, since only the difference reaches the figures; the Q quad leads it
-# by 90 deg plus the phase error. Each swing is scaled against the single mixer's, whose LO
-# buffer sets a_lo. Returns {i {lo_phase P lo_scale S} q {lo_phase P lo_scale S}}.
-proc modes::lo_error {figures} {
-    foreach name {phase_err_deg swing_i_v swing_q_v swing_single_v} {
-        if {![dict exists $figures $name]} {
-            error "lo_quadrature gave no $name"
-        }
-        set value [dict get $figures $name]
-        if {![string is double -strict $value]} {
-            error "lo_quadrature's $name is not a number: '$value'"
-        }
-        set $name $value
+# LO phase and swing of each quad for the model. The I quad takes no phase of its own, since only
+# the difference reaches the figures; the Q quad leads it by 90 deg plus the phase error of the
+# lo_quadrature figures. The swings are scaled by the zero-crossing slopes at the quad bases
+# against the single mixer's, whose LO buffer sets a_lo: the drivers limit, and a limited wave
+# switches the quad as a sine of the same slope, not of the same fundamental. slopes is a dict
+# of i, q and single. Returns {i {lo_phase P lo_scale S} q {lo_phase P lo_scale S}}.
+proc modes::lo_error {figures slopes} {
+    if {![dict exists $figures phase_err_deg]} {
+        error "lo_quadrature gave no phase_err_deg"
     }
-    foreach name {swing_i_v swing_q_v swing_single_v} {
-        if {[set $name] <= 0} {
-            error "lo_quadrature's $name is not positive: [set $name]"
-        }
+    set phase_err_deg [dict get $figures phase_err_deg]
+    if {![string is double -strict $phase_err_deg]} {
+        error "lo_quadrature's phase_err_deg is not a number: '$phase_err_deg'"
     }
     if {abs($phase_err_deg) >= 90} {
         error "the LO phase error of $phase_err_deg deg is no quadrature"
     }
+    foreach name {i q single} {
+        if {![dict exists $slopes $name]} {
+            error "no zero-crossing slope at the $name quad"
+        }
+        set slope($name) [dict get $slopes $name]
+        if {![string is double -strict $slope($name)] || $slope($name) <= 0} {
+            error "the $name quad's slope is not a positive number: '$slope($name)'"
+        }
+    }
     return [dict create \
-        i [dict create lo_phase 0.0 lo_scale [expr {$swing_i_v / $swing_single_v}]] \
+        i [dict create lo_phase 0.0 lo_scale [expr {$slope(i) / $slope(single)}]] \
         q [dict create lo_phase [expr {90.0 + $phase_err_deg}] \
-            lo_scale [expr {$swing_q_v / $swing_single_v}]]]
+            lo_scale [expr {$slope(q) / $slope(single)}]]]
+}
+
+# Mean magnitude of the slope where values change sign between t0 and t1, each crossing taken as
+# the secant of the two samples around it
+proc modes::crossing_slope {times values t0 t1} {
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length ([llength $times], [llength $values])"
+    }
+    set slopes {}
+    set previous {}
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "non-numeric sample: time '$time', value '$value'"
+        }
+        if {$previous ne "" && $time >= $t0 && $time <= $t1} {
+            lassign $previous time0 value0
+            if {$time <= $time0} {
+                error "time does not increase at $time"
+            }
+            if {($value0 < 0 && $value >= 0) || ($value0 > 0 && $value <= 0)} {
+                lappend slopes [expr {abs($value - $value0) / ($time - $time0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    if {[llength $slopes] < 2} {
+        error "[llength $slopes] zero crossings between $t0 and $t1 s"
+    }
+    return [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
 }
 
 # complex numbers as {real imaginary}
