@@ -184,6 +184,80 @@ test ppf_fit-2.3 {a rejected sequence without a null} -body {
     modes::ppf_fit {1e9 2e9 3e9 4e9} {{1 0} {1 0} {1 0} {1 0}} {{0.4 0} {0.3 0} {0.2 0} {0.1 0}} 60 {{0 0} {0 0} {0 0} {0 0}}
 } -returnCodes error -match glob -result {*no null*}
 
+# amplifier
+
+# the input of if_amp as drawn: 150 fF into 1.3 kohm with 45 fF, and its load, 183 ohm with 60 fF
+proc amp_freqs {} {
+    set freqs {}
+    for {set k 0} {$k < 19} {incr k} {
+        lappend freqs [expr {1.8e9 + $k * 50e6}]
+    }
+    return $freqs
+}
+
+test coupled_admittance-1.1 {the MIM alone at a low frequency, the resistor at a high one} -body {
+    lassign [modes::coupled_admittance 150e-15 1300 0 1e6] low_re low_im
+    lassign [modes::coupled_admittance 150e-15 1300 0 1e13] high_re high_im
+    list [near [expr {2 * acos(-1) * 1e6 * 150e-15}] $low_im 1e-5] [near [expr {1 / 1300.0}] $high_re 1e-4]
+} -result {1 1}
+
+test input_fit-1.1 {MIM, resistor and capacitance back from their admittance} -body {
+    set admittances [lmap f [amp_freqs] {modes::coupled_admittance 150e-15 1300 45e-15 $f}]
+    lassign [modes::input_fit [amp_freqs] $admittances] cc rb cb worst
+    list [near 150e-15 $cc 1e-4] [near 1300 $rb 1e-4] [near 45e-15 $cb 1e-4] [expr {$worst < 1e-6}]
+} -result {1 1 1 1}
+
+test input_fit-2.1 {an inductive input} -body {
+    modes::input_fit {1e9 2e9 3e9} {{1e-3 1e-3} {1e-3 -1e-3} {1e-3 1e-3}}
+} -returnCodes error -match glob -result {*no lossy capacitance*}
+
+test input_fit-2.2 {a garbled admittance} -body {
+    modes::input_fit {1e9 2e9 3e9} {{1e-3 1e-3} {1e-3 1e-3x} {1e-3 1e-3}}
+} -returnCodes error -match glob -result {not a number*}
+
+test input_fit-2.3 {too few points} -body {
+    modes::input_fit {1e9 2e9} {{1e-3 1e-3} {1e-3 1e-3}}
+} -returnCodes error -match glob -result {*three or more*}
+
+proc shunt {r c f} {
+    modes::Divide {1.0 0.0} [list [expr {1.0 / $r}] [expr {2 * acos(-1) * $f * $c}]]
+}
+
+test shunt_fit-1.1 {R and C back from their impedance} -body {
+    lassign [modes::shunt_fit [amp_freqs] [lmap f [amp_freqs] {shunt 183 60e-15 $f}]] r c worst
+    list [near 183 $r 1e-9] [near 60e-15 $c 1e-9] [expr {$worst < 1e-9}]
+} -result {1 1 1}
+
+test shunt_fit-2.1 {a negative resistance} -body {
+    modes::shunt_fit {1e9 2e9} {{-100 0} {-100 0}}
+} -returnCodes error -match glob -result {*no resistance*}
+
+test shunt_fit-2.2 {a garbled impedance} -body {
+    modes::shunt_fit {1e9 2e9} {{100 0} {100}}
+} -returnCodes error -match glob -result {an impedance is not*}
+
+test amp_gm-1.1 {the pair's transconductance from the gain, input network and load} -body {
+    set gains {}
+    foreach f [amp_freqs] {
+        set w [expr {2 * acos(-1) * $f}]
+        set base [modes::Divide {1300 0} [list 1 [expr {$w * 1300 * 45e-15}]]]
+        set transfer [modes::Divide $base [modes::Add $base [list 0 [expr {-1 / ($w * 150e-15)}]]]]
+        lappend gains [modes::Multiply {0.012 0} [modes::Multiply $transfer [shunt 183 60e-15 $f]]]
+    }
+    lassign [modes::amp_gm [amp_freqs] $gains 150e-15 1300 45e-15 183 60e-15] gm spread
+    list [near 0.012 $gm 1e-9] [expr {$spread < 1e-9}]
+} -result {1 1}
+
+test amp_gm-1.2 {a gain twice as large reads twice the transconductance} -body {
+    set one [lindex [modes::amp_gm {2e9} {{1 0}} 150e-15 1300 45e-15 183 60e-15] 0]
+    set two [lindex [modes::amp_gm {2e9} {{2 0}} 150e-15 1300 45e-15 183 60e-15] 0]
+    near [expr {2 * $one}] $two 1e-12
+} -result 1
+
+test amp_gm-2.1 {no gain} -body {
+    modes::amp_gm {2e9} {{0 0}} 150e-15 1300 45e-15 183 60e-15
+} -returnCodes error -result {the amplifier shows no gain}
+
 # decks and figures
 
 test with_cells-1.1 {the first cell include becomes the lines, the others go} -body {
@@ -193,6 +267,35 @@ test with_cells-1.1 {the first cell include becomes the lines, the others go} -b
 test with_cells-2.1 {a deck without a cell} -body {
     modes::with_cells "* title\nv1 a 0 1" {{.include h}}
 } -returnCodes error -result {the deck includes no cell}
+
+test early_start-1.1 {the saved record starts earlier, the rest of the line stays} -body {
+    modes::early_start "* t\n.tran 1p 5.5n 1.4n 2p\n.end" 0.1e-9
+} -result "* t\n.tran 1p 5.5n 1.3e-09 2p\n.end"
+
+test early_start-2.1 {a deck without a start} -body {
+    modes::early_start "* t\n.tran 1p 5.5n\n.end" 0.1e-9
+} -returnCodes error -match glob -result {the deck holds 0 .tran lines*}
+
+test seconds-1.1 {SPICE times} -body {
+    list [near 1.5e-9 [modes::seconds 1.5n] 1e-12] [modes::seconds 2e-9] [near 2e-12 [modes::seconds 2ps] 1e-12]
+} -result {1 2e-9 1}
+
+test seconds-2.1 {not a time} -body {
+    modes::seconds 2x
+} -returnCodes error -result {not a time: '2x'}
+
+test ppf_subckt-1.1 {each output takes R from its phase and C from the next} -body {
+    set lines [split [modes::ppf_subckt f {{200 4.68e-13} {300 2.5e-13}}] \n]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 8] [lindex $lines 15] [lindex $lines 16] [lindex $lines end]
+} -result {{r1_0 IP S1_1 200} {c1_0 QP S1_1 4.68e-13} {c1_3 IP S1_4 4.68e-13} {r2_3 S1_4 OQN 300} {c2_3 S1_1 OQN 2.5e-13} {.ends f}}
+
+test complex_column-1.1 {pairs of real and imaginary columns} -body {
+    modes::complex_column {frequency {1 2} real(g) {0.5 0.6} imag(g) {-1 -2}} g
+} -result {{0.5 -1} {0.6 -2}}
+
+test complex_column-2.1 {a missing column} -body {
+    modes::complex_column {frequency {1 2} real(g) {0.5 0.6}} g
+} -returnCodes error -result {the table has no column imag(g)}
 
 test worst-1.1 {the largest magnitude keeps its sign, in both orders} -body {
     list [modes::worst {0.2 -0.7 0.5}] [modes::worst {0.5 -0.7 0.2}] [modes::worst {-0.2 0.7}]
