@@ -18,7 +18,7 @@ CORE_GDS := build/gds/core.gds
 FIGURES := conversion ifbw offset stress noise compression s11
 BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode blk_rf_match dc_point
 
-.PHONY: all figures devices blocks offset-long crossings model-records datasheet test check layout layout-png
+.PHONY: all figures devices blocks offset-long crossings model-records image-records datasheet test check layout layout-png
 all: figures
 
 # the drawn core; GDS is built, never committed
@@ -61,6 +61,16 @@ model-records:
 	rm -rf $(RECORDS)
 	signoff sim $(CONFIG) model compression -j $(JOBS) --out $(RECORDS)/sim
 	tclsh benches/model/records.tcl $(RECORDS) doc/model-records.md
+
+# the image-reject mixer's model swept over the band at every corner, fitted by model_modes, which
+# also compares it with the transistors there; the tables go to doc/image-records.md, the data
+# to build/image-records/image.dat. A missed row of model_modes still leaves its models, and the
+# generator stops on a corner that left none.
+IMAGE_RECORDS := build/image-records
+image-records: $(CORE_GDS)
+	rm -rf $(IMAGE_RECORDS)
+	-signoff sim signoff/mixer_ir.toml model_modes -j $(JOBS) --out $(IMAGE_RECORDS)/sim
+	tclsh benches/model/image_records.tcl $(IMAGE_RECORDS) doc/image-records.md
 
 # the datasheet's tables from the last signoff runs and its plots from the records (each made
 # first if missing); gnuplot is Debian's gnuplot-nox, installed here, and the layout is KLayout's
