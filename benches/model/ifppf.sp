@@ -36,12 +36,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-ac lin 33 1.4e9 3.0e9
+ac lin 59 1.1e9 4.0e9
 let load = i(vlip) / v(oip)
 wrdata ifppf_passed.dat real(v(oip)) imag(v(oip)) real(load) imag(load)
 alter @vqp[acphase] = 90
 alter @vqn[acphase] = -90
-ac lin 33 1.4e9 3.0e9
+ac lin 59 1.1e9 4.0e9
 wrdata ifppf_rejected.dat real(v(oip)) imag(v(oip))
 .endc
 .end
