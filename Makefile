@@ -66,7 +66,7 @@ model-records:
 # first if missing); gnuplot is Debian's gnuplot-nox, installed here, and the layout is KLayout's
 datasheet: layout-png
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
-	test -f build/signoff/mixer/report.json -a -f build/signoff/core/report.json -a -f build/signoff/mixer_iq/report.json || $(MAKE) check
+	test -f build/signoff/mixer/report.json -a -f build/signoff/core/report.json -a -f build/signoff/mixer_iq/report.json -a -f build/signoff/mixer_ir/report.json || $(MAKE) check
 	test -f $(RECORDS)/done || $(MAKE) model-records
 	tclsh doc/datasheet_rows.tcl doc/datasheet.md
 	gnuplot -e "records='$(RECORDS)'" doc/plots/gain.gp

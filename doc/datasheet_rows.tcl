@@ -117,6 +117,9 @@ proc rows::source {spec} {
     if {[string match model.gain_err* $figure]} {
         return "model against transistors (extracted core)"
     }
+    if {[string match model_modes.* $figure]} {
+        return "model against transistors (extracted cores)"
+    }
     if {[string match model.* $figure]} {
         return "model (fitted from block runs on the extracted core)"
     }
@@ -129,7 +132,7 @@ proc rows::source {spec} {
     if {[string match lo_quadrature.* $figure]} {
         return "transistors (LO path alone into extracted cores)"
     }
-    if {[string match iq_* $figure]} {
+    if {[string match iq_* $figure] || [string match ir_* $figure] || [string match image_* $figure]} {
         return "transistors (extracted cores)"
     }
     return "transistors (extracted core)"
@@ -202,12 +205,12 @@ proc rows::table {name commit} {
 
 proc rows::main {datasheet} {
     set commit [string trim [exec git rev-parse --short HEAD]]
-    set sources {cells layout model benches tests/faults signoff/mixer.toml signoff/mixer.limits.toml signoff/core.toml signoff/mixer_iq.toml}
+    set sources {cells layout model benches tests/faults signoff/mixer.toml signoff/mixer.limits.toml signoff/core.toml signoff/mixer_iq.toml signoff/mixer_ir.toml}
     if {[string trim [exec git status --porcelain -- {*}$sources]] ne ""} {
         error "changes not committed in [join $sources {, }]: commit first"
     }
     set text [measure::read_text $datasheet]
-    foreach name {mixer core mixer_iq} {
+    foreach name {mixer core mixer_iq mixer_ir} {
         set begin "<!-- rows $name: begin (made by doc/datasheet_rows.tcl; do not edit) -->"
         set end "<!-- rows $name: end -->"
         set first [string first $begin $text]

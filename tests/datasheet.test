@@ -60,9 +60,10 @@ test specs-2.1 {a row without a figure} -body {
 
 test source-1.1 {the source named for each kind of figure} -body {
     lmap figure {conversion.gain_db iq_conversion.gain_q_db lo_quadrature.swing_ratio model.iip3_dbm
-            model.gain_err_db core.area_um2 wiring.cp_ff noise.nf_dsb_db} {
+            model.gain_err_db core.area_um2 wiring.cp_ff noise.nf_dsb_db image_rejection.irr_min_db
+            ir_stress.vbc_chain_max_v model_modes.irr_err_db} {
         rows::source [dict create figure $figure]
     }
-} -result {{transistors (extracted core)} {transistors (extracted cores)} {transistors (LO path alone into extracted cores)} {model (fitted from block runs on the extracted core)} {model against transistors (extracted core)} {extracted layout} {extracted layout} {estimate: transistors (extracted core), steered .noise referred to the measured conversion gain}}
+} -result {{transistors (extracted core)} {transistors (extracted cores)} {transistors (LO path alone into extracted cores)} {model (fitted from block runs on the extracted core)} {model against transistors (extracted core)} {extracted layout} {extracted layout} {estimate: transistors (extracted core), steered .noise referred to the measured conversion gain} {transistors (extracted cores)} {transistors (extracted cores)} {model against transistors (extracted cores)}}
 
 cleanupTests
