@@ -84,7 +84,7 @@ proc modes::worst {values} {
 }
 
 # Fits every model of the modes at the run's corner and writes them, with their start-up files,
-# to modes/iq_model and modes/ir_model in the run folder. Returns {report lo_figures}.
+# to modes/iq_model and modes/ir_model in the run folder. Returns the report.
 proc modes::fit {} {
     variable root
     variable open_ohm
@@ -109,29 +109,43 @@ proc modes::fit {} {
         }
     }]
 
-    # the LO error at the quads, from the LO path alone
-    set folder [file join $dir modes lo]
-    file mkdir $folder
-    set deck [modes::with_cells [measure::read_text [file join $root benches lo_quadrature.sp]] \
-        [list ".include $header" ".include $netlist"]]
-    bench::ngspice $folder lo_quadrature $deck
-    set lo [bench::post benches/post/lo_quadrature.tcl $folder]
-    set data [measure::read_raw [file join $folder lo_quadrature.raw]]
-    set columns [dict get $data columns]
-    set slopes [dict create]
-    dict for {quad pins} {i {v(qbip) v(qbin)} q {v(qbqp) v(qbqn)} single {v(qbsp) v(qbsn)}} {
-        dict set slopes $quad [modes::crossing_slope [dict get $columns time] \
-            [measure::difference $columns {*}$pins] {*}$lo_window]
-    }
-    set error [modes::lo_error $lo $slopes]
-    foreach name {phase_err_deg swing_i_v swing_q_v swing_single_v} {
-        lappend report [format "  lo %-14s %.6g" $name [dict get $lo $name]]
-    }
-    dict for {quad slope} $slopes {
-        lappend report [format "  lo slope_%-8s %.6g V/ps" $quad [expr {1e-12 * $slope}]]
-    }
-    dict for {path values} $error {
-        lappend report "  lo $path path: [dict map {name value} $values {format %.6g $value}]"
+    # The LO error at the quads, from the LO path alone and, for mixer_ir, with that top's IF chain
+    # at rest on VB_LO beside it. Its followers' sinks and the amplifier's tails move VB_LO and so
+    # the LO drivers' tails: at ff_hot the phase error moves from -0.66 to -0.54 deg.
+    set levels [fit::levels [measure::read_text [file join $dir blocks load.log]]]
+    set v_c [expr {([dict get $levels v_cp] + [dict get $levels v_cn]) / 2}]
+    set v_f [expr {([dict get $levels v_ifp] + [dict get $levels v_ifn]) / 2}]
+    set if_chain [list \
+        [format "vifc ifc 0 dc %.6g" $v_c] \
+        "xefpi ifc ifc ifip ifin vb_lo vdd 0 ef_ppf" \
+        "xefpq ifc ifc ifqp ifqn vb_lo vdd 0 ef_ppf" \
+        [format "vifa ifa 0 dc %.6g" $v_f] \
+        "xifamp ifa ifa ifa ifa ifap ifan vb_lo vdd 0 if_amp"]
+    set text [measure::read_text [file join $root benches lo_quadrature.sp]]
+    set error [dict create]
+    foreach {top extra} [list iq {} ir $if_chain] {
+        set folder [file join $dir modes lo_$top]
+        file mkdir $folder
+        bench::ngspice $folder lo_quadrature [modes::with_cells $text \
+            [concat [list ".include $header" ".include $netlist"] $extra]]
+        set lo [bench::post benches/post/lo_quadrature.tcl $folder]
+        set data [measure::read_raw [file join $folder lo_quadrature.raw]]
+        set columns [dict get $data columns]
+        set slopes [dict create]
+        dict for {quad pins} {i {v(qbip) v(qbin)} q {v(qbqp) v(qbqn)} single {v(qbsp) v(qbsn)}} {
+            dict set slopes $quad [modes::crossing_slope [dict get $columns time] \
+                [measure::difference $columns {*}$pins] {*}$lo_window]
+        }
+        dict set error $top [modes::lo_error $lo $slopes]
+        foreach name {phase_err_deg swing_i_v swing_q_v swing_single_v} {
+            lappend report [format "  lo mixer_%s %-14s %.6g" $top $name [dict get $lo $name]]
+        }
+        dict for {quad slope} $slopes {
+            lappend report [format "  lo mixer_%s slope_%-8s %.6g V/ps" $top $quad [expr {1e-12 * $slope}]]
+        }
+        dict for {path values} [dict get $error $top] {
+            lappend report "  lo mixer_$top $path path: [dict map {name value} $values {format %.6g $value}]"
+        }
     }
     set envelope [dict create lo_tau $lo_tau]
     set quiet [dict create rf_r $open_ohm lo_r $open_ohm lo_c 0 idd 0]
@@ -141,8 +155,8 @@ proc modes::fit {} {
     modes::model_folder $folder $init [list $osdi]
     bench::write_file [file join $folder model.spice] [join [list \
         "* mixer_iq of the model at corner $corner" \
-        [modes::card mixer_iq_i $card [dict merge $envelope [dict get $error i]]] \
-        [modes::card mixer_iq_q $card [dict merge $quiet $envelope [dict get $error q]]] \
+        [modes::card mixer_iq_i $card [dict merge $envelope [dict get $error iq i]]] \
+        [modes::card mixer_iq_q $card [dict merge $quiet $envelope [dict get $error iq q]]] \
         ".subckt mixer_iq RFP RFN LOP LON IFIP IFIN IFQP IFQN IREF VDD VSS" \
         "xlrf RFP RFN VCM_RF VSS lrf" \
         "ni RFP RFN LOP LON IFIP IFIN IREF VDD VSS mixer_iq_i" \
@@ -163,8 +177,8 @@ proc modes::fit {} {
     set followers [dict get $ifpath followers]
     bench::write_file [file join $folder model.spice] [join [list \
         "* mixer_ir of the model at corner $corner" \
-        [modes::card mixer_ir_i $card [dict merge $envelope $followers [dict get $error i]]] \
-        [modes::card mixer_ir_q $card [dict merge $quiet $envelope $followers [dict get $error q]]] \
+        [modes::card mixer_ir_i $card [dict merge $envelope $followers [dict get $error ir i]]] \
+        [modes::card mixer_ir_q $card [dict merge $quiet $envelope $followers [dict get $error ir q]]] \
         [modes::params_card if_amp_fit asapeak_ifamp [dict get $ifpath amp]] \
         [modes::params_card if_out_fit asapeak_follower [dict get $ifpath output]] \
         [modes::ppf_subckt if_ppf_fit [dict get $ifpath stages]] \
@@ -176,7 +190,7 @@ proc modes::fit {} {
         "namp OIP OIN OQP OQN AP AN VDD VSS if_amp_fit" \
         "nout AP AN IFP IFN VSS if_out_fit" \
         ".ends mixer_ir" ""] \n]
-    return [list $report $lo]
+    return $report
 }
 
 # The IF path of mixer_ir from block runs: the I and Q followers (ef_ppf), the filter between
@@ -297,7 +311,7 @@ proc modes::compare {top deck post model mixer} {
 proc modes::main {} {
     variable root
 
-    lassign [modes::fit] report lo
+    set report [modes::fit]
 
     # mixer_iq
     set deck [measure::read_text [file join $root benches iq_conversion.sp]]
@@ -407,7 +421,7 @@ proc modes::ppf_subckt {name stages} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {
         if {$::argv eq "fit"} {
-            lindex [modes::fit] 0
+            modes::fit
         } elseif {$::argv eq ""} {
             modes::main
         } else {
