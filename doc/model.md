@@ -74,3 +74,86 @@ The fitted card of a corner is left in the bench's run folder as model/model.spi
 mixer.osdi and the .spiceinit that loads it. `make model-records` sweeps the fitted model from
 -40 to 0 dBm and compares its IF response with the transistors', with the tables in "Model
 records".
+
+## Quadrature and image-reject modes
+
+The two other tops are built from the single mixer's model, one `asapeak_mixer` a path, with the
+same fitted card. The Q model drops its RF termination and LO input (rf_r and lo_r at 1e12 ohm,
+lo_c and idd at zero), so the pins see one termination, two pairs and the shunt coil, which is
+the lrf cell itself. Two groups of parameters are added to the single mixer's model, and their
+defaults leave it as it was:
+
+| parameter | meaning | single mixer |
+|---|---|---|
+| lo_phase | lead of the LO at the quad bases at f_lo, degrees | 0 |
+| lo_scale | scale of the LO swing at the quad bases | 1 |
+| f_lo | LO frequency for the phase | 22 GHz |
+| lo_tau | with lo_tau > 0 the LO at the bases is rebuilt from its envelope, three poles of lo_tau | 0 |
+
+With lo_tau = 0 a lead phi is cos(phi) v_lo + sin(phi) dv_lo/dt / w_LO. The modes do not use that
+form: at the 2 ps steps of the image testbench the Gear derivative of a 22 GHz wave is 2.5% high,
+which alone caps the image rejection near 40 dB. They set lo_tau = 0.1 ns, and the model takes
+the LO's complex envelope z = v_lo e^(-j w t) through three poles and drives the quad with
+Re(2 z e^(j (w t + phi))). The quadrature is then exact at any step, the 44 GHz ripple is under
+1e-4, and the envelope settles to 3e-3 in 1 ns. This form holds only for an LO at f_lo.
+
+The image-reject path adds model/ifpath.va and ideal elements:
+
+| block | model | parameters |
+|---|---|---|
+| I and Q followers (ef_ppf) | the mixer model's followers with their own fit | a_ef, ief, ree |
+| IF polyphase filter (if_ppf) | the cell's three RC stages with ideal R and C; every output takes R from its own phase and C from the next | R and C of each stage |
+| IF amplifier (if_amp), `asapeak_ifamp` | each input a MIM cc into rb with cb; the dummy inputs alike; i = 2 I_T tanh(g_m v_b / 2 I_T) into rl with cl a side | cc, rb, cb, dcc, drb, dcb, gm, itail, rl, cl |
+| output followers (ef_out), `asapeak_follower` | the mixer model's follower equations about the output level vcm | a_ef, ief, ree (the single mixer's), vcm |
+
+### Fit of the modes
+
+The bench `model_modes` (benches/model/modes.tcl, in signoff/mixer_ir.toml) first runs the model
+bench's own fit and checks, so everything above about the single mixer holds for it. It then
+runs these block decks on the extracted core:
+
+| run | what it simulates | what it gives |
+|---|---|---|
+| lo_quadrature (the testbench itself) | the quadrature LO path into two cores' quads beside the single mixer's LO buffer, once alone and once with mixer_ir's IF chain at rest on VB_LO | lo_phase of the Q path, 90 deg plus the phase error; lo_scale of each path, the zero-crossing slope at its quad bases over the single mixer's |
+| follower, with ef_ppf | as for ef_out | a_ef, ief, ree of the I and Q followers |
+| ifppf | if_ppf driven in each sequence through the followers' output resistance, each output pair into an if_amp input with ef_out on 100 ohm; .ac 1.1 to 4 GHz | R and C of each stage, by Levenberg-Marquardt on both sequence responses, with the load as measured |
+| ifamp | if_amp with ef_out on 100 ohm; input and dummy admittance, gain, and the output impedance with 0.5 A into each side, .ac 1.8 to 2.7 GHz | cc, rb, cb and the dummy's from the admittances; rl, cl; gm from the gain; itail from the outputs' DC drop |
+
+Two choices in the fit matter. The LO drivers limit, so the I and Q waves have equal edges but
+fundamentals 0.2 dB apart, and a tanh quad fed with the fundamentals turned that into 0.03 dB of
+I/Q imbalance where the transistors show 0.003 dB (tt). A limited wave switches the quad as a
+sine of the same zero-crossing slope, so lo_scale is the slope ratio. The filter is fitted with an
+amplifier input on both output pairs, so the fit takes none of the dummy's difference, which the
+model's amplifier carries itself. The rejected sequence is fitted down to 40 dB under the passed
+one, because its nulls fall far under anything that the mixer's own quadrature error leaves.
+
+The bench then runs benches/iq_conversion.sp and benches/image_rejection.sp on the models and on
+the transistors and prints both sets and their differences. The image testbench's saved record
+is started 0.1 ns earlier in both runs, because its post reads a window that begins exactly at
+the record's start. gain_err_db is the largest gain difference over the I and Q paths and the two
+image-reject edges (row model_gain_modes, within 1 dB); irr_err_db the larger image-rejection
+difference (row model_image_rejection, within 3 dB). `make image-records` sweeps the image-reject
+model from 23.9 to 24.35 GHz at every corner into "Image rejection records".
+
+### Where it stands
+
+Each corner was run alone with `signoff sim signoff/mixer_ir.toml model_modes --corner C` at
+commit d1cae4a. Model figures come from the fitted models, transistor figures from the tops with
+their extracted cores, on the same testbenches and the configuration's reltol of 1e-3.
+
+| corner | largest gain difference (dB) | IRR 24.0 GHz, model / transistors (dB) | IRR 24.25 GHz, model / transistors (dB) | I/Q phase error, model / transistors (deg) |
+|---|---|---|---|---|
+| tt | +0.12 | 67.8 / 60.5 | 58.5 / 58.1 | -0.05 / +0.09 |
+| ss_cold | +0.13 | 45.2 / 46.1 | 44.6 / 45.8 | -0.72 / -0.45 |
+| ff_hot | +0.13 | 45.9 / 49.7 | 46.9 / 50.9 | +0.66 / +0.56 |
+| ss_hot | -0.07 | 45.6 / 43.6 | 45.2 / 43.5 | -0.67 / -0.66 |
+
+The gains agree within 0.13 dB in both modes. The image rejection is met at ss_cold and ss_hot,
+where a phase error of about 0.7 deg sets it. At ff_hot the model stands 4 dB low, and an image
+run of the transistors at reltol 1e-4 with 1 ps steps (48.9 and 50.7 dB, outside signoff) shows
+that the transistors' figure is not a numerical one. The model reads its phase error from the LO
+path alone, where the transistors of mixer_ir behave as if it were about 0.4 deg. At tt both
+mixers reject the image by 58 to 68 dB, which a phase error of 0.1 deg decides, and that is
+within the repeatability of the transistor runs. The transistors' I/Q phase error at tt reads
++0.25 deg under the reltol of 1e-4 of signoff/mixer_iq.toml and +0.09 deg under 1e-3. The failure
+note "Model image rejection against the transistors" keeps the attempts.
