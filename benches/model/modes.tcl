@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] modes_fit.tcl]
 
 namespace eval modes {
     variable root [pwd]
-    variable here [file normalize [file dirname [info script]]]
     # the Q model takes no RF termination and no LO input of its own: both stay in the I model
     variable open_ohm 1e12
     # lo_quadrature holds the LO at -6 dBm until period 8; its post reads periods 5 to 8
@@ -317,7 +316,7 @@ proc modes::main {} {
     set deck [measure::read_text [file join $root benches iq_conversion.sp]]
     lassign [modes::compare mixer_iq $deck benches/post/iq_conversion.tcl iq_model iq_mixer] on_model on_mixer
     set gain_errors {}
-    foreach {name stem} {gain_i_db gain_i gain_q_db gain_q i_over_q_db imbalance phase_error_deg phase} {
+    foreach {name stem} {gain_i_db gain_i gain_q_db gain_q i_over_q_db i_over_q phase_error_deg phase} {
         set model [modes::figure $on_model $name "iq_conversion on the model"]
         set mixer [modes::figure $on_mixer $name "iq_conversion on the transistors"]
         set unit [expr {[string match *_deg $name] ? "deg" : "db"}]
