@@ -18,7 +18,7 @@ CORE_GDS := build/gds/core.gds
 FIGURES := conversion ifbw offset stress noise compression s11
 BLOCKS := blk_lo_buffer blk_ef_out blk_bias blk_lpeak blk_ifnode blk_rf_match dc_point
 
-.PHONY: all figures devices blocks offset-long crossings model-records datasheet test check layout layout-png
+.PHONY: all figures devices blocks offset-long crossings model-records twotone-record datasheet test check layout layout-png
 all: figures
 
 # the drawn core; GDS is built, never committed
@@ -61,6 +61,14 @@ model-records:
 	rm -rf $(RECORDS)
 	signoff sim $(CONFIG) model compression -j $(JOBS) --out $(RECORDS)/sim
 	tclsh benches/model/records.tcl $(RECORDS) doc/model-records.md
+
+# two tones 50 MHz apart on the whole mixer and on the model fitted at each corner, too long for
+# CI; the IIP3 table goes to doc/iip3.md and the runs stay in build/twotone
+TWOTONE := build/twotone
+twotone-record: $(CORE_GDS)
+	rm -rf $(TWOTONE)
+	signoff sim $(CONFIG) model twotone -j 2 --out $(TWOTONE)/sim
+	tclsh benches/model/iip3.tcl $(TWOTONE) doc/iip3.md
 
 # the datasheet's tables from the last signoff runs and its plots from the records (each made
 # first if missing); gnuplot is Debian's gnuplot-nox, installed here, and the layout is KLayout's

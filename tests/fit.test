@@ -79,42 +79,92 @@ test least_squares-2.1 {fewer rows than unknowns} -body {
     fit::least_squares {{1 2 3}} {1}
 } -returnCodes error -match glob -result {1 rows cannot fix 3 unknowns}
 
-# the pair's odd cubic
+# the path's third order
 
-proc cubic_points {a0 a1 a2 a3} {
-    set xs {}
-    set ys {}
-    for {set k -40} {$k <= 40} {incr k} {
-        set x [expr {$k * 0.005}]
-        lappend xs $x
-        lappend ys [expr {$a0 + $a1 * $x + $a2 * $x * $x + $a3 * $x * $x * $x}]
-    }
-    list $xs $ys
+# fundamentals of y = a1 x + a3 x^3 + a5 x^5 at the given amplitudes
+proc odd_fundamentals {amplitudes a1 a3 a5} {
+    lmap a $amplitudes {expr {$a1 * $a + 0.75 * $a3 * $a ** 3 + 0.625 * $a5 * $a ** 5}}
 }
 
-test odd_cubic-1.1 {first and third order of a cubic with offset and even term} -body {
-    lassign [cubic_points 1e-4 0.0209 0.003 -0.018] xs ys
-    lassign [fit::odd_cubic $xs $ys 0.15] a1 a3
-    list [near 0.0209 $a1 1e-9] [near -0.018 $a3 1e-9]
+set path_amplitudes {0.0134 0.0337 0.0533 0.0671 0.0845 0.1064 0.1340}
+
+test odd_compression-1.1 {first and third order back from a sweep with a fifth-order top} -body {
+    set fundamentals [odd_fundamentals $path_amplitudes 0.0377 -0.0710 0.5]
+    lassign [fit::odd_compression $path_amplitudes $fundamentals] a1 a3
+    list [near 0.0377 $a1 1e-9] [near -0.0710 $a3 1e-6]
 } -result {1 1}
 
-test odd_cubic-1.2 {twice the third order gives twice a3; an expanding curve keeps its sign} -body {
-    lassign [cubic_points 0 0.02 0 -0.036] xs ys
-    lassign [fit::odd_cubic $xs $ys 0.15] a1 a3
-    lassign [cubic_points 0 0.02 0 0.018] xs ys
-    lassign [fit::odd_cubic $xs $ys 0.15] b1 b3
-    list [near -0.036 $a3 1e-9] [near 0.018 $b3 1e-9] [near 0.02 $b1 1e-9]
+test odd_compression-1.2 {twice the third order gives twice a3; an expanding sweep keeps its sign} -body {
+    lassign [fit::odd_compression $path_amplitudes [odd_fundamentals $path_amplitudes 0.0377 -0.1420 0]] a1 a3
+    lassign [fit::odd_compression $path_amplitudes [odd_fundamentals $path_amplitudes 0.0377 0.0710 0]] b1 b3
+    list [near -0.1420 $a3 1e-9] [near 0.0710 $b3 1e-9] [near 0.0377 $b1 1e-9]
 } -result {1 1 1}
 
-test odd_cubic-2.1 {points on one side only} -body {
-    fit::odd_cubic {0 0.05 0.1 0.15} {0 1 2 3} 0.15
-} -returnCodes error -match glob -result {the points do not cover*}
+test odd_compression-2.1 {three levels leave nothing to spare} -body {
+    set amplitudes {0.01 0.05 0.1}
+    fit::odd_compression $amplitudes [odd_fundamentals $amplitudes 0.0377 -0.071 0]
+} -returnCodes error -match glob -result {3 levels cannot fix*}
 
-test odd_cubic-2.2 {a garbled point} -body {
-    lassign [cubic_points 0 0.02 0 -0.018] xs ys
-    lset ys 3 nan-ish
-    fit::odd_cubic $xs $ys 0.15
+test odd_compression-2.2 {a garbled fundamental} -body {
+    set fundamentals [odd_fundamentals $path_amplitudes 0.0377 -0.071 0]
+    lset fundamentals 2 4.1e-3x
+    fit::odd_compression $path_amplitudes $fundamentals
 } -returnCodes error -match glob -result {non-numeric point*}
+
+test odd_compression-2.3 {a missing output tone} -body {
+    set fundamentals [odd_fundamentals $path_amplitudes 0.0377 -0.071 0]
+    lset fundamentals 4 0.0
+    fit::odd_compression $path_amplitudes $fundamentals
+} -returnCodes error -match glob -result {amplitudes must be positive*}
+
+# a stepped record: four levels of 1 ns, sampled each picosecond, the input at 24 GHz and the
+# output at 2 GHz; the input itself compresses by 1% at the top, which must not move the fit
+proc stepped_record {emfs a1 a3 {input_loss 0.0}} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set envelope {}
+    set input {}
+    set output {}
+    set top [lindex $emfs end]
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        set step [expr {min($k / 1000, 3)}]
+        set emf [lindex $emfs $step]
+        set amplitude [expr {0.5 * $emf}]
+        set pin [expr {$amplitude * (1 - $input_loss * ($emf / $top) ** 2)}]
+        lappend times $t
+        lappend envelope $emf
+        lappend input [expr {$pin * sin(2 * $pi * 24e9 * $t)}]
+        lappend output [expr {($a1 * $amplitude + 0.75 * $a3 * $amplitude ** 3) * cos(2 * $pi * 2e9 * $t + 0.3)}]
+    }
+    list $times $envelope $input $output
+}
+
+test level_steps-1.1 {each level's amplitude and output tone, the input taken as linear} -body {
+    lassign [stepped_record {0.03 0.1 0.2 0.3} 0.0377 -0.071 0.01] times envelope input output
+    lassign [fit::level_steps $times $envelope $input $output 24e9 2e9 0.5e-9] amplitudes fundamentals
+    set expected [lmap emf {0.03 0.1 0.2 0.3} {expr {0.5 * $emf}}]
+    list [llength $amplitudes] \
+        [lmap a $amplitudes e $expected {near $e $a 1e-4}] \
+        [lmap y $fundamentals e $expected {near [expr {0.0377 * $e - 0.75 * 0.071 * $e ** 3}] $y 1e-4}]
+} -result {4 {1 1 1 1} {1 1 1 1}}
+
+test level_steps-1.2 {the sweep's cubic back through both steps} -body {
+    lassign [stepped_record {0.03 0.1 0.2 0.3} 0.0377 -0.142] times envelope input output
+    lassign [fit::level_steps $times $envelope $input $output 24e9 2e9 0.5e-9] amplitudes fundamentals
+    lassign [fit::odd_compression $amplitudes $fundamentals] a1 a3
+    list [near 0.0377 $a1 1e-3] [near -0.142 $a3 1e-2]
+} -result {1 1}
+
+test level_steps-2.1 {levels that fall} -body {
+    lassign [stepped_record {0.3 0.2 0.1 0.03} 0.0377 -0.071] times envelope input output
+    fit::level_steps $times $envelope $input $output 24e9 2e9 0.5e-9
+} -returnCodes error -match glob -result {the levels do not rise*}
+
+test level_steps-2.2 {a record without steps long enough} -body {
+    lassign [stepped_record {0.03 0.1 0.2 0.3} 0.0377 -0.071] times envelope input output
+    fit::level_steps $times $envelope $input $output 24e9 2e9 0.8e-9
+} -returnCodes error -match glob -result {no level lasts*}
 
 # the load
 

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. post measure.tcl]
 
 namespace eval fit {
-    namespace export read_table solve least_squares odd_cubic load_rlc load_impedance
+    namespace export read_table solve least_squares odd_compression level_steps load_rlc load_impedance
     namespace export tanh_fundamental switching_ratio iip3 two_tone im3_slope levels
 }
 
@@ -152,35 +152,61 @@ proc fit::least_squares {rows rhs} {
     return [lmap value $x norm $norms {expr {$value / $norm}}]
 }
 
-# y = c0 + a1 x + c2 x^2 + a3 x^3 over |x| <= span; returns {a1 a3}. The even terms take the
-# offset and the asymmetry, so a1 and a3 are the odd response about x = 0.
-proc fit::odd_cubic {xs ys span} {
-    if {[llength $xs] != [llength $ys]} {
-        error "inputs and outputs differ in length ([llength $xs], [llength $ys])"
-    }
-    if {![string is double -strict $span] || $span <= 0} {
-        error "span must be a positive number: '$span'"
+# The odd polynomial y = a1 x + a3 x^3 + a5 x^5 whose fundamental follows a single-tone sweep:
+# for x = A cos t the fundamental is a1 A + 3/4 a3 A^3 + 5/8 a5 A^5, fitted to the measured
+# gain over A. The fifth-order term takes the top of the sweep, so a3 is the small-signal cubic.
+# Returns {a1 a3}.
+proc fit::odd_compression {amplitudes fundamentals} {
+    if {[llength $amplitudes] != [llength $fundamentals]} {
+        error "amplitudes and fundamentals differ in length ([llength $amplitudes], [llength $fundamentals])"
     }
     set rows {}
     set rhs {}
-    set below 0
-    set above 0
-    foreach x $xs y $ys {
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "non-numeric point ($x, $y)"
+    foreach a $amplitudes y $fundamentals {
+        if {![string is double -strict $a] || ![string is double -strict $y]} {
+            error "non-numeric point ($a, $y)"
         }
-        if {abs($x) <= $span} {
-            lappend rows [list 1.0 $x [expr {$x * $x}] [expr {$x * $x * $x}]]
-            lappend rhs $y
-            if {$x < -0.5 * $span} {incr below}
-            if {$x > 0.5 * $span} {incr above}
+        if {$a <= 0 || $y <= 0} {
+            error "amplitudes must be positive ($a, $y)"
         }
+        lappend rows [list 1.0 [expr {$a * $a}] [expr {$a ** 4}]]
+        lappend rhs [expr {$y / $a}]
     }
-    if {$below < 2 || $above < 2} {
-        error "the points do not cover -$span to $span on both sides"
+    if {[llength $rows] < 4} {
+        error "[llength $rows] levels cannot fix the first, third and fifth orders with one to spare"
     }
-    lassign [fit::least_squares $rows $rhs] c0 a1 c2 a3
-    return [list $a1 $a3]
+    lassign [fit::least_squares $rows $rhs] a1 c3 c5
+    return [list $a1 [expr {$c3 * 4.0 / 3.0}]]
+}
+
+# A stepped single-tone record: the input's tone at f_in and the output's at f_out, read over
+# the last window of each level of the envelope. The input is taken as linear in the envelope
+# from its lowest level on, so any compression at the input stays with the output's. Returns
+# {amplitudes fundamentals}, the input amplitudes in the input's own unit.
+proc fit::level_steps {times envelope input output f_in f_out window} {
+    set steps [measure::plateaus $times $envelope [expr {1.5 * $window}]]
+    if {[llength $steps] < 2} {
+        error "[llength $steps] levels in the record"
+    }
+    set amplitudes {}
+    set fundamentals {}
+    set previous {}
+    foreach step $steps {
+        lassign $step t_start t_end level
+        if {$level <= 0 || ($previous ne "" && $level <= $previous)} {
+            error "the levels do not rise from a positive first one ($previous, then $level)"
+        }
+        set previous $level
+        set t0 [expr {$t_end - $window}]
+        set in [lindex [measure::fourier $times $input $f_in 1 $t0 $t_end] 0]
+        set out [lindex [measure::fourier $times $output $f_out 1 $t0 $t_end] 0]
+        if {![info exists scale]} {
+            set scale [expr {$in / $level}]
+        }
+        lappend amplitudes [expr {$level * $scale}]
+        lappend fundamentals $out
+    }
+    return [list $amplitudes $fundamentals]
 }
 
 # Impedance of one side of the load at f: R + j w L in series, C across

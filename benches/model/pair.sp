@@ -36,10 +36,5 @@ let vin = v(rfp) - v(rfn)
 let gm = (i(vcn) - i(vcp)) / vin
 let yin = -i(vrf) / vin
 wrdata pair_ac.dat real(gm) imag(gm) real(yin) imag(yin)
-* the static transfer, source EMF from -1 to 1 V
-dc vrf -1 1 0.01
-let vpin = v(rfp) - v(rfn)
-let iout = i(vcn) - i(vcp)
-wrdata pair_dc.dat vpin iout
 .endc
 .end

@@ -12,8 +12,6 @@ namespace eval bench {
     # two-tone levels a tone, 10 dB apart and over 20 dB under the mixer's P1dB; from -30 to
     # -20 dBm the IM3 slope is already 3.1 at tt
     variable tone_levels {-40 -30}
-    # the static transfer of the pair is fitted over this differential pin voltage
-    variable pair_span 0.15
     # the load is fitted over the IF band and a little past it
     variable load_band {100e6 12e9}
 }
@@ -120,7 +118,6 @@ proc bench::main {} {
     variable pi
     variable lo_dbm
     variable tone_levels
-    variable pair_span
     variable load_band
 
     set dir [bench::env SIGNOFF_DIR]
@@ -177,15 +174,25 @@ proc bench::main {} {
     }
     set rf_r [expr {1.0 / $yr}]
     set rf_c [expr {$yi / (2 * $pi * 24e9)}]
-    set table [fit::read_table [file join $blocks pair_dc.dat]]
-    lassign [fit::odd_cubic [dict get $table vpin] [dict get $table iout] $pair_span] a1 a3
+
+    # the path's third order, from the collectors' IF tone against the RF level
+    bench::ngspice $blocks path [bench::block_deck path]
+    set data [measure::read_raw [file join $blocks path.raw]]
+    set columns [dict get $data columns]
+    lassign [fit::level_steps [dict get $columns time] [dict get $columns v(amp)] \
+        [measure::difference $columns v(rfp) v(rfn)] [measure::difference $columns v(cp) v(cn)] \
+        24e9 2e9 0.5e-9] amplitudes fundamentals
+    if {[llength $amplitudes] != 7} {
+        error "the path run gave [llength $amplitudes] levels, not 7"
+    }
+    lassign [fit::odd_compression $amplitudes $fundamentals] a1 a3
     if {$a1 <= 0} {
-        error "the pair's static transconductance is not positive: $a1"
+        error "the path's gain is not positive: $a1"
     }
     if {$a3 > 0} {
-        error "the pair's static transfer expands (a3 = $a3)"
+        error "the path's IF tone expands with level (a3 = $a3)"
     }
-    # the third-order term scales with the first from DC to 24 GHz
+    # the collectors' gain holds the switching and the load, which the model applies after g1
     set g3 [expr {-$a3 * $g1 / $a1}]
 
     # the followers
@@ -318,6 +325,12 @@ proc bench::main {} {
     foreach {name value} $fitted {
         lappend report [format "  fit %-7s %.6g" $name $value]
     }
+    set first [expr {[lindex $fundamentals 0] / [lindex $amplitudes 0]}]
+    foreach amplitude $amplitudes fundamental $fundamentals {
+        lappend report [format "  path %.1f mV at the pins: collectors' gain %+.4f dB from the first level's" \
+            [expr {1e3 * $amplitude}] [expr {20 * log10($fundamental / $amplitude / $first)}]]
+    }
+    lappend report [format "  path cubic a3/a1 %.4g /V^2" [expr {$a3 / $a1}]]
     lappend report [format "  load fit misses by %.2f%%, switching ratio %.4f (2/pi %.4f), V_sw %.1f mV" \
         [expr {100 * $load_error}] $ratio [expr {2 / $pi}] [expr {1e3 * $v_sw}]]
     foreach result $results {
