@@ -20,10 +20,11 @@ The signal path is differential. With v_rf = V(RFP, RFN) and v_lo = V(LOP, LON):
 | followers, each side | base at if_vcm + a_EF v_c; emitter current I_EF exp(V_BE' / V_T) through r_EE; a sink of I_EF | a_ef, ief, ree, if_vcm |
 | supply and reference | a constant current idd; IREF sits at iref_v with its 100 uA | idd, iref_v, iref_i |
 
-The followers carry the model's compression. Into the 100 ohm load one follower turns off when the
-differential output reaches I_EF x 100 ohm (about 0.35 V), and the exponential gives the soft
-knee before it and the third-order term at small signals. The pair's g3 adds the rest. V_T is
-taken at the simulation temperature.
+The followers carry the model's hard compression. Into the 100 ohm load one follower turns off
+when the differential output reaches I_EF x 100 ohm (about 0.35 V), and the exponential gives the
+soft knee before it and part of the third-order term at small signals. The pair's g3 stands for
+the rest of the path's third order, from the RF pins to the collectors (see "Third-order term"
+below). V_T is taken at the simulation temperature.
 
 Left out on purpose: noise, the DC offset and every mismatch effect, LO feedthrough, the
 collectors' DC level, and any dependence on the LO level other than through a_lo (the buffer is
@@ -31,19 +32,40 @@ fitted at the -6 dBm of the specification).
 
 ## Fit
 
-The bench (benches/model/run.tcl) runs four block decks from benches/model with every cell taken
+The bench (benches/model/run.tcl) runs five block decks from benches/model with every cell taken
 from the run's netlist, so the core is the extracted one. The core is one drawn cell, so the pair
 cannot be run without the quad. It is run through the quad held steered, with the collectors held
 at their operating levels by voltage sources, and the sources read the collector currents. The
-load, pair and switching decks wire rf_term across the RF pins as the mixer does, so rf_r holds
-the termination.
+load, pair, switching and path decks wire rf_term across the RF pins as the mixer does, so rf_r
+holds the termination.
 
 | run | what it simulates | what it gives |
 |---|---|---|
 | load | the core with RF at rest and the quad steered, its coils and followers in place; 1 A differential into the collectors, .ac 0.1 to 20 GHz | the operating levels held by the other runs; R_L, L_P and C_L fitted to the impedance from 0.1 to 12 GHz |
-| pair | the same, collectors held; .ac at 24 GHz and a DC sweep of the RF source | g1 = the magnitude of the 24 GHz transconductance; g3 from a cubic fit of the static transfer over 0.15 V at the pins, scaled by g1 over its DC value; rf_r and rf_c from the input admittance |
+| pair | the same, collectors held; .ac at 24 GHz | g1 = the magnitude of the 24 GHz transconductance; rf_r and rf_c from the input admittance |
+| path | the core with its coils, followers and 100 ohm as in the load run, the LO buffer at -6 dBm driving the quad, and a 24 GHz tone stepped through -30, -22, -18, -16, -14, -12 and -10 dBm | g3 from the 2 GHz tone at the collectors against the level (see "Third-order term") |
 | switching | the LO buffer at -6 dBm driving the quad, the pair giving it its DC emitter current and a -30 dBm 24 GHz current, collectors held | the 22 GHz LO amplitude at the quad bases (a_lo) and at the pins (lo_r, lo_c); the conversion ratio, IF current over steered RF current, which sets V_sw through the fundamental of tanh(x cos t) and so r_e |
 | follower | the followers alone, driven at the collector level; .ac at 2 GHz into 100 ohm and into an open output, DC sweep into 100 ohm | a_ef (open), the output resistance and r_EE = r_out - V_T / I_EF, I_EF from the swing limit |
+
+### Third-order term
+
+The path run reads the differential 2 GHz tone at the collectors, ahead of the followers, over the
+last IF period of each 1 ns step. The level at the pins is taken as the lowest step's pin
+amplitude scaled with the source EMF, so any compression at the input stays with the output.
+The collector tone over this amplitude A is fitted to a1 + 3/4 a3 A^2 + 5/8 a5 A^4, the fundamental
+of an odd polynomial a1 v + a3 v^3 + a5 v^5, and the fifth-order term takes the top of the sweep.
+In the model the collectors see g1 v_rf - g3 v_rf^3 through the switching and the load, both
+linear in the RF current, so g3 = -a3 g1 / a1. The followers' own compression is not in the
+reading and stays with their fit, so no part of the path is counted twice.
+
+The collectors are read with their load in place because most of the third order comes in with
+the collector swing. In trial decks at tt (on commit d46d674, extracted core, outside CI) the pair's
+static transfer gave g3 / g1 = 0.87 /V^2, the same stepped tone with the collectors held by
+voltage sources gave 0.92 /V^2, and with the load in place 1.93 /V^2. The model bench fits 1.93
+(tt), 1.59 (ss_cold), 1.93 (ff_hot) and 1.63 /V^2 (ss_hot) at commit a46380d
+(`signoff sim signoff/mixer.toml model --corner C`). In the same trials at tt a cubic alone
+followed the collector tone within 0.003 dB from -30 to -10 dBm, and 2 ns steps in place of 1 ns
+moved the fitted a3 / a1 by 1%.
 
 The bench then compiles the model into its run folder, loads it with the run's own ngspice
 start-up file, and runs two decks on it. The conversion testbench (benches/conversion.sp) gives
@@ -67,6 +89,41 @@ A slip in the gain path that the block runs do not see shows up in gain_err_db. 
 top level. The block runs wire the followers themselves and miss it, and the comparison fails
 by 16.8 to 18.2 dB at the four corners (the faults check of `signoff run signoff/mixer.toml` at
 commit d5828c8).
+
+## Linearity against the transistors
+
+`make twotone-record` runs the twotone bench (benches/twotone.sp, a design bench that no row
+reads) on the whole mixer with its extracted core at every corner, and the same deck on the model
+that the model bench fitted at that corner in the same run. The tones are 24.000 and 24.050 GHz at
+-35 and -25 dBm each, well under the P1dB of -8 to -5 dBm, with the LO at -6 dBm and the IF into
+100 ohm. The deck settles for 20 ns and reads the last 20 ns, one period of the 50 MHz grid, through
+the same measurement filter as the model bench's two-tone. The post script (benches/post/twotone.tcl)
+fails the run when the IM3 slope lies outside 2.7 to 3.3, and the record fails when the model
+stands more than 1 dB from the transistors. The table goes to "IIP3 record".
+
+At commit a46380d (`make twotone-record`) the two agree within 0.3 dB at every corner:
+
+| corner | IIP3 transistors, extracted core (dBm) | IIP3 model (dBm) | model less transistors (dB) | IIP3 model, before (dBm) |
+|---|---|---|---|---|
+| tt | 3.09 | 2.86 | -0.24 | 4.70 |
+| ss_cold | 3.00 | 3.08 | +0.08 | 4.39 |
+| ff_hot | 3.83 | 3.53 | -0.30 | 5.88 |
+| ss_hot | 4.86 | 4.72 | -0.14 | 6.95 |
+
+The last column is the iip3 row (tones 10 MHz apart) with g3 from the pair's static transfer, as
+the datasheet gives it at commit d46d674. With g3 from the path the row reads 3.19 (tt), 3.31
+(ss_cold), 3.93 (ff_hot) and 4.77 dBm (ss_hot) at commit a46380d (`signoff sim signoff/mixer.toml
+model --corner C`), and model_gain stays within 0.1 dB.
+
+Two details of the transistor run matter. With 3 ns of settling the tones still drift over the
+window and leak into the IM3 bins, which lie one bin from the tones: at tt the skirt next to the
+tones fell from about 1 uV at 3 ns to under 0.1 uV at 9 ns, and the -35 dBm level read an IIP3 of
+0.75 dBm (slope 2.6, so the run failed) against 3.18 dBm after 20 ns. The time step sets the
+lower level's figure to about 0.3 dB. At tt and -35 dBm a tone, after 20 ns of settling, the
+transistors gave 3.21 dBm with 0.25 ps steps, 2.79 dBm with 0.5 ps and 3.18 dBm with 1 ps (trial
+copies of the deck on the extracted core, outside the record). The model gave 3.17 dBm with 0.5 ps
+steps and 3 ns of settling, and 2.86 dBm in the record. The deck uses 1 ps, where one corner's two
+levels take about 4 minutes.
 
 ## Use
 
