@@ -291,6 +291,10 @@ from their schematics.
        to 4 dB above a transistor two-tone of the extracted mixer. The row passes with margin,
        but a system designer would read the wrong linearity from the model.
      - medium
-     - Later work: fit the third-order term from block runs that see the whole path at 24 GHz,
-       and record a transistor two-tone at every corner. Listed as model_linearity.
-     - The model bench's iip3 at every corner and the two-tone record, when built.
+     - g3 is now fitted from a single-tone sweep of the core with its load in place, read at
+       the collectors ahead of the followers (page "Verilog-A model", section "Third-order
+       term"). Most of the third order comes in with the collector swing.
+     - ``make twotone-record`` at commit a46380d (tones 50 MHz apart, -35 and -25 dBm a tone):
+       transistors with the extracted core 3.09, 3.00, 3.83 and 4.86 dBm at tt, ss_cold, ff_hot
+       and ss_hot, the model 2.86, 3.08, 3.53 and 4.72 dBm, within 0.3 dB (page "IIP3
+       record"). The iip3 row reads 3.19 to 4.77 dBm.
