@@ -86,9 +86,11 @@ datasheet: layout-png
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	test -f build/signoff/mixer/report.json -a -f build/signoff/core/report.json -a -f build/signoff/mixer_iq/report.json -a -f build/signoff/mixer_ir/report.json || $(MAKE) check
 	test -f $(RECORDS)/done || $(MAKE) model-records
+	test -f $(IMAGE_RECORDS)/transistors.dat || $(MAKE) image-records
 	tclsh doc/datasheet_rows.tcl doc/datasheet.md
 	gnuplot -e "records='$(RECORDS)'" doc/plots/gain.gp
 	gnuplot -e "records='$(RECORDS)'" doc/plots/ifresp.gp
+	gnuplot -e "records='$(IMAGE_RECORDS)'" doc/plots/image.gp
 
 test:
 	tclsh tests/all.tcl
