@@ -195,7 +195,7 @@ model from 23.9 to 24.35 GHz at every corner into "Image rejection records".
 ### Where it stands
 
 Each corner was run alone with `signoff sim signoff/mixer_ir.toml model_modes --corner C` at
-commit d1cae4a. Model figures come from the fitted models, transistor figures from the tops with
+commit 5ef9f5e. Model figures come from the fitted models, transistor figures from the tops with
 their extracted cores, on the same testbenches and the configuration's reltol of 1e-3.
 
 | corner | largest gain difference (dB) | IRR 24.0 GHz, model / transistors (dB) | IRR 24.25 GHz, model / transistors (dB) | I/Q phase error, model / transistors (deg) |
@@ -203,7 +203,7 @@ their extracted cores, on the same testbenches and the configuration's reltol of
 | tt | +0.12 | 67.8 / 60.5 | 58.5 / 58.1 | -0.05 / +0.09 |
 | ss_cold | +0.13 | 45.2 / 46.1 | 44.6 / 45.8 | -0.72 / -0.45 |
 | ff_hot | +0.13 | 45.9 / 49.7 | 46.9 / 50.9 | +0.66 / +0.56 |
-| ss_hot | -0.07 | 45.6 / 43.6 | 45.2 / 43.5 | -0.67 / -0.66 |
+| ss_hot | -0.08 | 45.6 / 43.6 | 45.2 / 43.5 | -0.67 / -0.66 |
 
 The gains agree within 0.13 dB in both modes. The image rejection is met at ss_cold and ss_hot,
 where a phase error of about 0.7 deg sets it. At ff_hot the model stands 4 dB low, and an image

@@ -15,11 +15,12 @@ mixer_ir with its extracted cores, on benches/image_rejection.sp. The gain rows 
 | 3 | swings scaled by the zero-crossing slopes | +12.3 / +3.2 | fit failed | -1.6 / -2.0 | +1.1 / +1.0 |
 | 4 | filter fitted from 1.1 to 4 GHz | +12.1 / +3.3 | -5.5 / -5.9 | | |
 | 5 | mixer_ir's LO error fitted with its IF chain on VB_LO | +7.3 / +0.4 | -3.8 / -4.0 | -0.9 / -1.2 | +2.0 / +1.7 |
+| 6 | the single mixer's fit with the third-order term from the path (merged) | +7.4 / +0.4 | -3.8 / -4.0 | -0.9 / -1.2 | +2.0 / +1.7 |
 
 Attempt 1 ran on the ifpath cells before the NMOS follower sinks, outside signoff with the
 run's netlist, at reltol 1e-4. Attempt 2 is a rerun of the tt model of attempt 3 with the
-fundamental scales (outside signoff). Attempts 3 to 5 are `signoff sim` runs at commits
-d6e30d4, 43ce537 and d1cae4a.
+fundamental scales (outside signoff). Attempts 3 to 6 are `signoff sim` runs at commits
+d6e30d4, 43ce537, d1cae4a and 5ef9f5e.
 
 **Cause:** three, in turn.
 - The derivative. At the 2 ps steps of the image testbench the Gear derivative of the 22 GHz
