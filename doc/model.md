@@ -206,11 +206,12 @@ their extracted cores, on the same testbenches and the configuration's reltol of
 | ss_hot | -0.08 | 45.6 / 43.6 | 45.2 / 43.5 | -0.67 / -0.66 |
 
 The gains agree within 0.13 dB in both modes. The image rejection is met at ss_cold and ss_hot,
-where a phase error of about 0.7 deg sets it. At ff_hot the model stands 4 dB low, and an image
-run of the transistors at reltol 1e-4 with 1 ps steps (48.9 and 50.7 dB, outside signoff) shows
-that the transistors' figure is not a numerical one. The model reads its phase error from the LO
-path alone, where the transistors of mixer_ir behave as if it were about 0.4 deg. At tt both
-mixers reject the image by 58 to 68 dB, which a phase error of 0.1 deg decides, and that is
-within the repeatability of the transistor runs. The transistors' I/Q phase error at tt reads
-+0.25 deg under the reltol of 1e-4 of signoff/mixer_iq.toml and +0.09 deg under 1e-3. The failure
-note "Model image rejection against the transistors" keeps the attempts.
+where a phase error of about 0.7 deg sets it. At ff_hot the model stands 4 dB low. An image run
+of the transistors at reltol 1e-4 with 1 ps steps (48.9 and 50.7 dB, the bench's deck and netlist
+at commit 43ce537, outside signoff) shows that their figure is not a numerical one. The model
+takes -0.54 deg of LO phase error from the LO path with the IF chain on VB_LO, while the
+transistors of mixer_ir behave as if it were about 0.4 deg. At tt both mixers reject the image by
+58 to 68 dB, which a phase error of 0.1 deg decides, and that lies within the repeatability of the
+transistor runs: their I/Q phase error at tt reads +0.25 deg under the reltol of 1e-4 of
+signoff/mixer_iq.toml (its iq_conversion bench at commit d46d674) and +0.09 deg under 1e-3. The
+failure note "Model image rejection against the transistors" keeps the attempts.
