@@ -95,8 +95,20 @@ datasheet: layout-png
 test:
 	tclsh tests/all.tcl
 
-# each configuration's wall time is printed after its verdict
+# The configurations run side by side, so that one run's single long jobs and its fault reruns
+# fill the cores that the others leave idle; each log is printed whole once all have ended,
+# with its wall time, and any failed run fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; start=$$(date +%s); signoff run $$config; status=$$?; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit 1; done
+	@mkdir -p build/check; rm -f build/check/*.log build/check/*.status
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/check/$$name.log 2>&1; status=$$?; \
+	    echo "$$status $$(( $$(date +%s) - start ))" > build/check/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  if [ -f build/check/$$name.status ]; then read status seconds < build/check/$$name.status; \
+	  else status=1; seconds=unknown; fi; \
+	  echo "== $$config took $$seconds s, exit status $$status"; [ "$$status" = 0 ] || failed=1; \
+	done; exit $$failed

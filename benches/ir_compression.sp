@@ -18,7 +18,8 @@ rlon los_n lon 50
 xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer_ir
 rif ifp ifn 100
 
-.tran 1p {13*dwell + 0.5n} 0 1p
+* the first ten levels, -24 to -6 dBm, which hold the 1 dB point at every corner
+.tran 1p {10*dwell + 0.5n} 0 1p
 
 .control
 run

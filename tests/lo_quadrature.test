@@ -121,6 +121,26 @@ test figures-2.3 {a quad with no LO at its bases} -body {
         {0.34 0.34}]
 } -returnCodes error -result {no LO tone at the q quad bases at -6 dBm}
 
+# the -6 dBm level alone, as the lo_phase bench records it; the doubled swings before period 3
+# must stay out of the window
+test phase-1.1 {phase error and both swings of the short record} -body {
+    set report [lo_quadrature::phase [record $nominal {0.34 0.34} 400 {v(qbsp) v(qbsn)}]]
+    lmap name {phase_err_deg swing_i_v swing_q_v} {figure $report $name}
+} -match within -result {1.5 2e-3 0.34 3e-5 0.33 3e-5}
+
+test phase-1.2 {Q lagging its quadrature gives a negative error} -body {
+    figure [lo_quadrature::phase [record {i {0.34 10 1.61} q {0.33 98 1.62} single {0.345 0 1.63}} \
+        {0.34 0.34} 400]] phase_err_deg
+} -match within -result {-2.0 2e-3}
+
+test phase-2.1 {a record without the Q bases} -body {
+    lo_quadrature::phase [record $nominal {0.34 0.34} 400 v(qbqn)]
+} -returnCodes error -result {raw file has no vector v(qbqn)}
+
+test phase-2.2 {a record that stops before period 8} -body {
+    lo_quadrature::phase [record $nominal {0.34 0.34} 350]
+} -returnCodes error -match glob -result {window * outside the data*}
+
 # the script itself on a run folder, as the sign-off tool calls it
 proc run_post {folder} {
     set saved [array get ::env SIGNOFF_DIR]
@@ -154,6 +174,17 @@ test script-1.2 {a run folder without the record prints no figure} -body {
     file mkdir $folder
     run_post $folder
 } -match glob -result {1 {lo_quadrature: raw file not found*}}
+
+test script-1.3 {an argument other than phase} -body {
+    set folder [file join $scratch other_argument]
+    file mkdir $folder
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] [file join $::root benches post lo_quadrature.tcl] swing 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    list $status $output
+} -match glob -result {1 {lo_quadrature: the only argument is 'phase'*}}
 
 file delete -force $scratch
 cleanupTests

@@ -68,10 +68,40 @@ proc lo_quadrature::figures {data} {
         [format "phase_err_3_deg = %.6g" [dict get $errors 3]]]
 }
 
+# The lo_phase bench holds only the -6 dBm level of the two quadrature paths, so only the phase
+# error and the two swings are read, over the same periods.
+proc lo_quadrature::phase {data} {
+    set columns [dict get $data columns]
+    foreach name {time v(qbip) v(qbin) v(qbqp) v(qbqn)} {
+        if {![dict exists $columns $name]} {
+            error "raw file has no vector $name"
+        }
+    }
+    set time [dict get $columns time]
+    set f_lo 22e9
+    set t0 [expr {5 / $f_lo}]
+    set t1 [expr {8 / $f_lo}]
+    foreach quad {i q} {
+        set tone($quad) [measure::fourier $time \
+            [measure::difference $columns v(qb${quad}p) v(qb${quad}n)] $f_lo 1 $t0 $t1]
+        if {[lindex $tone($quad) 0] <= 0} {
+            error "no LO tone at the $quad quad bases"
+        }
+    }
+    return [list \
+        [format "phase_err_deg = %.6g" [lindex [measure::quadrature $tone(i) $tone(q) 90] 1]] \
+        [format "swing_i_v = %.6g" [lindex $tone(i) 0]] \
+        [format "swing_q_v = %.6g" [lindex $tone(q) 0]]]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {
         source [file join [file dirname [info script]] measure.tcl]
-        set report [lo_quadrature::figures [measure::read_raw [measure::run_file lo_quadrature.raw]]]
+        if {$argv ni {{} phase}} {
+            error "the only argument is 'phase', for the lo_phase bench: '$argv'"
+        }
+        set data [measure::read_raw [measure::run_file lo_quadrature.raw]]
+        set report [expr {$argv eq "phase" ? [lo_quadrature::phase $data] : [lo_quadrature::figures $data]}]
     } message]} {
         puts stderr "lo_quadrature: $message"
         exit 1
