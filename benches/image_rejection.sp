@@ -24,9 +24,9 @@ rlon los_n lon 50
 xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer_ir
 rif ifp ifn 100
 
-* 1.5 ns of settling, then 4 ns: whole periods of every tone on the 250 MHz grid; the record
+* 1.1 ns of settling, then 4 ns: whole periods of every tone on the 250 MHz grid; the record
 * starts a little earlier so that the window lies inside it
-.tran 1p 5.5n 1.4n 2p
+.tran 1p 5.1n 1.0n 2p
 
 .control
 set filetype=ascii

@@ -19,7 +19,7 @@ xdut rfp rfn lop lon ifip ifin ifqp ifqn iref vdd 0 mixer_iq
 rifi ifip ifin 100
 rifq ifqp ifqn 100
 
-.tran 1p {13*dwell + 0.5n} 0 1p
+.tran 1p {13*dwell + 0.5n} 0 2p
 
 .control
 run

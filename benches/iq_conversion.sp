@@ -23,7 +23,7 @@ rifi ifip ifin 100
 rifq ifqp ifqn 100
 
 * 1 ns of settling, then two IF periods
-.tran 1p 2n 0.9n 1p
+.tran 1p 2n 0.9n 2p
 
 .control
 run

@@ -20,7 +20,7 @@ rifi ifip ifin 100
 rifq ifqp ifqn 100
 
 * mean over five LO periods after 0.5 ns
-.tran 1p 0.73n 0.4n 1p
+.tran 1p 0.73n 0.4n 2p
 
 .control
 run

@@ -19,7 +19,7 @@ xdut rfp rfn lop lon ifp ifn iref vdd 0 mixer_ir
 rif ifp ifn 100
 
 * the first ten levels, -24 to -6 dBm, which hold the 1 dB point at every corner
-.tran 1p {10*dwell + 0.5n} 0 1p
+.tran 1p {10*dwell + 0.5n} 0 2p
 
 .control
 run
