@@ -210,8 +210,7 @@ Fourth review
 
 This round read the plan for the quadrature and image-reject modes after the single mixer was
 signed off (commit 490a753), and ran the extracted single mixer at every corner. M2, M3 and M6
-concern the image-reject mixer and the model, which are later work; they are listed as open in
-signoff/pending and name the runs that will answer them. Figures marked "extracted" below are
+concern the image-reject mixer and the model; each row names the run that answers it. Figures marked "extracted" below are
 from the runs named in each row, with the cores as their extracted layout and the other blocks
 from their schematics.
 
@@ -247,30 +246,39 @@ from their schematics.
        would sit two VBE below the collectors and saturate its sinks; at ss_cold the outputs
        fall near 0 V.
      - high
-     - Later work: if_amp, a degenerated CML pair after if_ppf, restores the level before the
-       output follower. Listed as mixer_ir in signoff/pending.
-     - The stress scan of mixer_ir (every HBT of the IF chain with VCB at most 0 V at every
-       corner), when mixer_ir is built.
+     - if_amp, a degenerated CML pair, takes the filter's outputs through coupling MIMs, biases
+       its bases from its own collectors' common mode and sets its collectors 0.3 V under VDD,
+       the middle of ef_out's window at 2.375 V and -20 C. The MIMs also keep the cores' offsets
+       from the output. The I and Q followers got NMOS sinks on VB_LO, because an npn sink on
+       VB_EF sits 77 mV into saturation at ss_cold (failure note "I and Q follower sinks
+       saturated at ss_cold").
+     - if_chain_saturation in ``signoff run signoff/mixer_ir.toml`` at commit ffd3d9f (every
+       npn13G2 of ef_ppf, if_amp and ef_out at rated input, both supply and temperature ends):
+       the largest V_BC is -8 mV (ss_cold), -30 mV or lower elsewhere. conv_gain_ir is 9.36 dB
+       at ss_cold.
    * - M3
      - The three-stage IF filter loses 3 to 4 dB for the passed sequence, which with a third
        follower takes mixer_ir's gain at ss_hot to about -0.6 dB against 1.5 dB.
      - high
-     - Later work: if_amp with a gain of 2 to 3, and the I and Q followers of mixer_ir at about
-       1.5 mA a side to pay for it. Listed as mixer_ir.
-     - conv_gain of mixer_ir at every corner and its power at tt, when built.
+     - if_amp restores the gain, and the I and Q followers drive the filter unloaded at about
+       1 mA a side. The filter's impedance doubles from stage to stage (200, 400 and 800 ohm),
+       so it loses 2 dB rather than 3 to 4; if_amp's gain is 1.5 to 1.7 from the filter outputs,
+       held there by ef_out's window at ss_cold (listed as ir_path_architecture).
+     - conv_gain_ir and power_ir in ``signoff run signoff/mixer_ir.toml`` at commit ffd3d9f:
+       8.80, 9.36, 7.53 and 3.30 dB at tt, ss_cold, ff_hot and ss_hot; 119.1 mW at tt.
    * - M4
      - Image rejection as four transients a mismatch sample costs about 99 core-minutes for 30
        samples, near 12 minutes of CI on 8 cores before anything else runs.
      - medium
-     - Each bench holds only the windows its figure needs, and ``make check`` prints each
-       configuration's run time. The image bench of mixer_ir will run two transients a sample,
-       each with a wanted tone and an image on a 250 MHz grid that land on different IFs.
-     - The times printed by .ci/run on a clean clone at commit 6652f95: core.toml 12 s,
-       mixer.toml 254 s, mixer_iq.toml 912 s, make check 1184 s in all. The offset benches
-       average five LO periods after 0.5 ns, the quadrature conversion reads two IF periods after
-       1 ns, the compression steps dwell 1 ns, and lo_quadrature holds each LO level for eight
-       periods; each cut moved its figures by at most 0.07 mV, 0.01 dB or 0.03 deg at the
-       corners where it was compared.
+     - The image bench runs two transients a sample, each with a wanted tone and an image on the
+       250 MHz grid that land on different IFs (24.0 with 19.75 GHz, 24.25 with 20.0 GHz), and
+       reads 4 ns after 1.1 ns. mixer_iq and mixer_ir run at ngspice's default reltol with 2 ps
+       steps where no edge needs 1 ps, the LO phase's mismatch row reads a short deck of the
+       -6 dBm level alone, and ``make check`` runs the configurations side by side and prints
+       each one's run time.
+     - The times printed by .ci/run on a clean clone at commit ffd3d9f, the configurations side by
+       side: core.toml 34 s, mixer.toml 843 s, mixer_iq.toml 1054 s, mixer_ir.toml 1352 s, make
+       check 1367 s in all. The image testbench took 30% of the summed run time of every job.
    * - M5
      - The offset row was held at tt alone. At ss_hot, where the LO swing at the quad is
        smallest, its mean plus three sigma was 43.7 mV, and 43.3 mV at ss_cold, against 40 mV;

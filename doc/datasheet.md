@@ -9,7 +9,8 @@ shunt peaking and a PMOS bleed turns it back into voltage. Emitter followers dri
 differential IF load. A CML buffer drives the quad bases, and plain current mirrors bias every
 block from a 100 uA reference. The pair, quad and load form the Gilbert core, which is drawn and
 extracted. The RF termination (rf_term) and the peaking coils stay off the core, the coils as
-lumped models.
+lumped models. The same blocks make two more top cells, described at the end: a quadrature mixer
+(mixer_iq) and an image-reject mixer (mixer_ir).
 
 ```
  VDD ──┬──────────────────┬─────────────────────────┬────────────────────┐
@@ -196,12 +197,66 @@ Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n
 
 <!-- rows mixer_iq: end -->
 
+## Image-reject mixer (mixer_ir)
+
+mixer_ir is a Hartley image-reject mixer. It keeps mixer_iq up to the cores' IF nodes, then
+follows each core with a follower pair (ef_ppf) that drives a three-stage RC polyphase filter
+(if_ppf). The filter passes the sequence of the wanted sideband to one output pair and cancels
+the image. An AC-coupled, degenerated CML pair (if_amp) restores gain and DC level, and the single
+mixer's output follower (ef_out) drives the 100 ohm IF load.
+
+```
+ RFP/RFN ─► rf_term + lrf ─┬─► core I ─► lpeak x2, ef_ppf I ─┐
+                           └─► core Q ─► lpeak x2, ef_ppf Q ─┴─► if_ppf ─► if_amp ─► ef_out ─► IFP/IFN
+ LOP/LON ─► lo_buffer + lo_coil ─► lo_ef ─► lo_ppf ─┬─► lo_drv I ─► quad of core I
+                                                      └─► lo_drv Q ─► quad of core Q
+ bias ◄── IREF 100 uA
+```
+
+| port | kind | level |
+|---|---|---|
+| VDD, VSS | supply | 2.375 to 2.625 V |
+| RFP, RFN | RF input, 100 ohm differential, terminated and tuned on chip | 24.0 to 24.25 GHz; DC set inside, AC couple the source |
+| LOP, LON | LO input, 100 ohm differential, terminated on chip | 22 GHz at -6 dBm available; DC set inside |
+| IFP, IFN | IF output, emitter followers | 2.0 to 2.25 GHz into 100 ohm differential; the output's DC is set by if_amp, whose inputs are AC coupled |
+| IREF | bias input | 100 uA sunk from a reference fed from VDD |
+
+The wanted sideband is RF above the LO, 24.0 to 24.25 GHz against 22 GHz. There the Q core's
+output lags the I core's by 90 degrees at the IF, and the filter passes exactly that sequence;
+the image band, 19.75 to 20.0 GHz, comes out with Q leading and is cancelled. Exchanging the two
+sides of either path swaps the bands. Image rejection is the gain at the wanted tone over the
+gain at its image on the same IF (24.0 against 20.0 GHz, 24.25 against 19.75 GHz), each gain
+referred to that tone's voltage at the RF pins.
+
+<!-- rows mixer_ir: begin (made by doc/datasheet_rows.tcl; do not edit) -->
+<!-- rows mixer_ir: end -->
+
+The image testbench runs two transients with a wanted tone and an image of -25 dBm each on the
+250 MHz grid (24.0 with 19.75 GHz, then 24.25 with 20.0 GHz), so the two tones of a run land on
+different IFs; it reads 4 ns after 1.1 ns. The output offset is an operating point, since the
+coupling MIMs of if_amp keep the cores' offsets from the output. The configuration runs ngspice
+at its default reltol of 1e-3 (three times faster than 1e-4 on the image testbench; at typical
+the image gain reads -48.5 dB against -45.5 dB at 1e-5, 55 dB under the wanted tone).
+
+![Conversion gain and image rejection of mixer_ir against RF, the model's sweep at each corner with the transistors' points](image.png)
+
+The curves are the model of both modes (model_modes, page "Image rejection records"), fitted at
+each corner from block runs, with the transistors' points of the same bench. At typical the
+rejection passes 55 dB and rests on about 0.1 deg of I/Q phase, so there the curve and the points
+move with numerical detail; at the other corners both follow the LO's phase error of about 0.5
+deg. The model stands within 3 dB of the transistors at every corner but ff_hot (-4.2 dB).
+
 ## Model
 
 model/mixer.va is a continuous-time Verilog-A model, pin for pin the mixer. Its gain,
 compression and third-order terms are fitted at each corner from block runs that CI makes, and its
-conversion gain is compared with the transistors' at each corner (the model_gain row). The page
-"Verilog-A model" gives its equations and fit.
+conversion gain is compared with the transistors' at each corner (the model_gain row). The
+third-order term comes from a single-tone sweep of the core with its load in place, so the model's
+IIP3 stands within 0.3 dB of a transistor two-tone of the extracted mixer at every corner (page
+"IIP3 record", `make twotone-record`). For the two modes the model gains the LO's phase and swing
+at each quad, fitted from the LO path alone, and the IF path (model/ifpath.va and the filter's
+fitted R and C); the model_modes bench builds mixer_iq and mixer_ir from it and compares them with
+the transistors at each corner. The page "Verilog-A model" gives its equations and fit.
 
 ## Open items
 
@@ -215,12 +270,13 @@ reasons in signoff/pending:
 | RF pair at its peak-fT density | 0.10 mA/um against 0.34 mA/um | at 0.34 mA/um VGS is 1.21 V, over the 1.2 V stress limit; three recorded attempts |
 | quad at its peak-fT current | 0.38 of it (four Nx=1 units a switch) | fewer, denser units left the offset over 40 mV at ss_hot |
 | signoff's netlist label | | the tool labels the whole-mixer figures "schematic" though the cores are extracted |
-| image-reject mixer (mixer_ir) | | later work, not built |
-| model of the two modes and its third-order term | | the model carries neither the LO's quadrature error nor the IF path, and its IIP3 comes from the pair's static transfer |
+| the model's image rejection against the transistors | -4.2 dB at ff_hot against 3 dB; +0.8, -2.3 and +2.7 dB at tt, ss_cold and ss_hot | at ff_hot the model misses part of the LO phase error; six recorded attempts, failure note "Model image rejection against the transistors" |
+| the IF path against the plan | if_amp gain 1.5 to 1.7 | ef_out's collector window at 2.375 V and -20 C holds if_amp's load drop at 0.3 V; the gain rows are met |
 | drawn blocks other than the core | | every block but the core and the coils is still a schematic with estimated wire loads |
 
 The mixer has no logic, so the specification's logic testbench, reset test and OpenROAD flow do
-not apply. Every bias is a mirror of IREF except the input bias of the LO drivers' gain stage in
-mixer_iq, whose bases take the common mode of its own collectors. That loop closes through a
-pair whose common mode a current-source tail holds, so its gain is far below one and it has a
-single operating point. No stability or start-up row applies.
+not apply. Every bias is a mirror of IREF except the input bias of two stages whose bases take
+the common mode of their own collectors: the LO drivers' gain stage (mixer_iq, mixer_ir) and
+if_amp (mixer_ir). Each loop closes through a pair whose common mode a current-source tail holds,
+so its gain is far below one and it has a single operating point. No stability or start-up row
+applies.

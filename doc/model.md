@@ -215,3 +215,8 @@ transistors of mixer_ir behave as if it were about 0.4 deg. At tt both mixers re
 transistor runs: their I/Q phase error at tt reads +0.25 deg under the reltol of 1e-4 of
 signoff/mixer_iq.toml (its iq_conversion bench at commit d46d674) and +0.09 deg under 1e-3. The
 failure note "Model image rejection against the transistors" keeps the attempts.
+
+In `signoff run signoff/mixer_ir.toml` at commit ffd3d9f (the image windows start after 1.1 ns
+there) the rows read, model less transistors, +0.8, -2.3, -4.2 and +2.7 dB of image rejection
+at tt, ss_cold, ff_hot and ss_hot, and at most 0.21 dB of gain. Only ff_hot misses, and it stays
+listed in signoff/pending.
