@@ -58,7 +58,7 @@ listed as open. Rows judged on the model use the model fitted at that corner fro
 the extracted core.
 
 <!-- rows mixer: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/mixer.toml` at commit 6652f95 (verdict: PASS). At a corner
+From `signoff run signoff/mixer.toml` at commit ffd3d9f (verdict: PASS). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
@@ -67,12 +67,12 @@ the row or its configuration is not run.
 | function_tt: Whole mixer downconverts at the typical corner: conversion gain (transistors, transient) | at least 1.5 | dB | 7.018 | - | - | - | met | transistors (extracted core) |
 | conv_gain: Conversion gain, terminated RF input to the 100 ohm IF load, extracted core, every corner (transistors) | at least 1.5 | dB | 7.018 | 7.395 | 6.144 | 3.334 | met | transistors (extracted core) |
 | ip1db: Input 1-dB compression point, every corner (transistors) | at least -18 | dBm | -7.748 | -8.331 | -6.569 | -5.208 | met | transistors (extracted core) |
-| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 4.702 | 4.391 | 5.878 | 6.952 | met | model (fitted from block runs on the extracted core) |
+| iip3: IIP3 by two-tone, tones 10 MHz apart, every corner (model) | at least -9 | dBm | 3.18 | 3.317 | 3.921 | 4.784 | met | model (fitted from block runs on the extracted core) |
 | if_bw: IF 3-dB bandwidth, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at least 6 | GHz | 8.29 (temp=85) | 6.757 (temp=85) | 9.768 (temp=85) | 8.909 (temp=85) | met | transistors (extracted core) |
 | if_peaking: IF response peaking, quad held steered, extracted core, both temperature ends at every corner (transistors, .ac) | at most 1.5 | dB | 0.01322 (temp=-20) | 0.01051 (temp=-20) | 0.1774 (temp=-20) | 0.0226 (temp=-20) | met | transistors (extracted core) |
 | dc_offset: Differential IF DC offset, mean plus three sigma, untrimmed, every corner (transistors, mismatch) | at least -40, at most 40 | mV | -22.11 to 18.04 (3sigma of 30 samples) | -25.36 to 20.2 (3sigma of 30 samples) | -21.36 to 17.75 (3sigma of 30 samples) | -29.09 to 23.48 (3sigma of 30 samples) | met | transistors (extracted core) |
 | power: Power from the supply, reference current included, at typical (transistors) | at most 52 | mW | 49.67 | - | - | - | met | transistors (extracted core) |
-| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.07931 | 0.06334 | 0.09226 | 0.089 | met | model against transistors (extracted core) |
+| model_gain: Model conversion gain minus the transistors', at each corner (model against transistors) | at least -1, at most 1 | dB | 0.07797 | 0.06304 | 0.09147 | 0.08847 | met | model against transistors (extracted core) |
 | quad_headroom: Quad collectors stay above their bases at 2.375 V and -20 C, rated input (transistors) | at least 0 | V | 0.09695 (temp=-20 vdd=2.375) | 0.1026 (temp=-20 vdd=2.375) | 0.08931 (temp=-20 vdd=2.375) | 0.08256 (temp=-20 vdd=2.375) | met | transistors (extracted core) |
 | mos_stress: Largest of \|VGS\|, \|VGD\|, \|VDS\|, \|VGB\| of any sg13_lv MOS, bias included, at 2.625 V and rated input (transistors) | at most 1.2 | V | 1.059 (temp=-20 vdd=2.625) | 1.125 (temp=-20 vdd=2.625) | 1.077 (temp=85 vdd=2.625) | 1.086 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
 | hbt_stress: Largest collector-emitter voltage of any npn13G2, bias included, at 2.625 V and rated input (transistors) | at most 1.5 | V | 1.382 (temp=-20 vdd=2.625) | 1.4 (temp=-20 vdd=2.625) | 1.353 (temp=-20 vdd=2.625) | 1.319 (temp=-20 vdd=2.625) | met | transistors (extracted core) |
@@ -96,7 +96,7 @@ The core is drawn by one script from the kit's device cells, and judged alone wi
 its extraction and a steered-gain row at three corners.
 
 <!-- rows core: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/core.toml` at commit 6652f95 (verdict: OPEN). At a corner
+From `signoff run signoff/core.toml` at commit ffd3d9f (verdict: OPEN). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
@@ -168,30 +168,30 @@ an RF below the LO it leads. The phase rows of the table below are written again
 a path or an LO phase swapped would read as 180 degrees of error.
 
 <!-- rows mixer_iq: begin (made by doc/datasheet_rows.tcl; do not edit) -->
-From `signoff run signoff/mixer_iq.toml` at commit 6652f95 (verdict: PASS). At a corner
+From `signoff run signoff/mixer_iq.toml` at commit ffd3d9f (verdict: PASS). At a corner
 with several conditions the worst is shown with its condition; a dash is a corner at which
 the row or its configuration is not run.
 
 | row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
 |---|---|---|---|---|---|---|---|---|
-| conv_gain_i: Conversion gain of the I path, RF -30 dBm at 24 GHz, LO -6 dBm at 22 GHz, IF into 100 ohm (transistors, extracted cores) | at least 1.5 | dB | 7.058 | 7.347 | 6.263 | 3.131 | met | transistors (extracted cores) |
-| conv_gain_q: Conversion gain of the Q path, as for the I path (transistors, extracted cores) | at least 1.5 | dB | 7.052 | 7.357 | 6.24 | 3.206 | met | transistors (extracted cores) |
-| iq_gain_imbalance: Magnitude of the I/Q gain difference at the IF outputs (transistors, extracted cores) | at most 0.3 | dB | 0.006486 | 0.01016 | 0.02276 | 0.0749 | met | transistors (extracted cores) |
-| iq_phase: Phase of the Q output less that of the I output, less the -90 deg of RF above LO (transistors, extracted cores) | at least -2, at most 2 | deg | 0.2458 | -0.2504 | 0.5918 | -0.5885 | met | transistors (extracted cores) |
-| iq_phase_mismatch: I/Q phase error at the IF outputs, mean plus and less three sigma of 30 mismatch samples (transistors, mismatch) | at least -3, at most 3 | deg | -1.174 to 1.571 (3sigma of 30 samples) | - | - | - | met | transistors (extracted cores) |
+| conv_gain_i: Conversion gain of the I path, RF -30 dBm at 24 GHz, LO -6 dBm at 22 GHz, IF into 100 ohm (transistors, extracted cores) | at least 1.5 | dB | 7.044 | 7.299 | 6.29 | 2.982 | met | transistors (extracted cores) |
+| conv_gain_q: Conversion gain of the Q path, as for the I path (transistors, extracted cores) | at least 1.5 | dB | 7.028 | 7.312 | 6.242 | 3.062 | met | transistors (extracted cores) |
+| iq_gain_imbalance: Magnitude of the I/Q gain difference at the IF outputs (transistors, extracted cores) | at most 0.3 | dB | 0.01583 | 0.01258 | 0.04772 | 0.07971 | met | transistors (extracted cores) |
+| iq_phase: Phase of the Q output less that of the I output, less the -90 deg of RF above LO (transistors, extracted cores) | at least -2, at most 2 | deg | 0.3246 | -0.4291 | 0.821 | -0.6447 | met | transistors (extracted cores) |
+| iq_phase_mismatch: I/Q phase error at the IF outputs, mean plus and less three sigma of 30 mismatch samples (transistors, mismatch) | at least -3, at most 3 | deg | -1.1 to 1.711 (3sigma of 30 samples) | - | - | - | met | transistors (extracted cores) |
 | power_iq: Power from the supply, reference current included, at typical (transistors) | at most 120 | mW | 117.4 | - | - | - | met | transistors (extracted cores) |
-| ip1db_i: Input 1-dB compression point of the I path, available power of the 100 ohm source (transistors, extracted cores) | at least -18 | dBm | -7.833 | -8.426 | -6.711 | -5.427 | met | transistors (extracted cores) |
-| ip1db_q: Input 1-dB compression point of the Q path (transistors, extracted cores) | at least -18 | dBm | -7.806 | -8.427 | -6.644 | -5.471 | met | transistors (extracted cores) |
+| ip1db_i: Input 1-dB compression point of the I path, available power of the 100 ohm source (transistors, extracted cores) | at least -18 | dBm | -7.74 | -8.247 | -6.608 | -5.244 | met | transistors (extracted cores) |
+| ip1db_q: Input 1-dB compression point of the Q path (transistors, extracted cores) | at least -18 | dBm | -7.734 | -8.253 | -6.545 | -5.299 | met | transistors (extracted cores) |
 | s11_iq: Differential RF input S11 against 100 ohm, the worse of 24.0 and 24.25 GHz, quads at rest (transistors, .ac) | at most -10 | dB | -22.58 | -25.85 | -19.4 | -19.26 | met | transistors (extracted cores) |
-| dc_offset_i: Differential DC offset of the I output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -22.01 to 16.9 (3sigma of 30 samples) | -26.59 to 20.02 (3sigma of 30 samples) | -20.35 to 15.86 (3sigma of 30 samples) | -32.07 to 24.11 (3sigma of 30 samples) | met | transistors (extracted cores) |
-| dc_offset_q: Differential DC offset of the Q output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -19.07 to 18.91 (3sigma of 30 samples) | -22.99 to 22.47 (3sigma of 30 samples) | -17.55 to 17.63 (3sigma of 30 samples) | -25.96 to 25.23 (3sigma of 30 samples) | met | transistors (extracted cores) |
-| quad_headroom_iq: Collectors of both quads above their bases at 2.375 V and -20 C, rated input (transistors, extracted cores) | at least 0 | V | 0.09746 (temp=-20 vdd=2.375) | 0.116 (temp=-20 vdd=2.375) | 0.08543 (temp=-20 vdd=2.375) | 0.08442 (temp=-20 vdd=2.375) | met | transistors (extracted cores) |
-| mos_stress_iq: Largest VGS, VGD, VDS or VGB of any lv MOS at 2.625 V, both temperature ends (transistors) | at most 1.2 | V | 1.053 (temp=-20 vdd=2.625) | 1.116 (temp=-20 vdd=2.625) | 1.081 (temp=85 vdd=2.625) | 1.079 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
-| hbt_stress_iq: Largest VCE of any npn13G2 at 2.625 V, both temperature ends (transistors) | at most 1.5 | V | 1.368 (temp=-20 vdd=2.625) | 1.4 (temp=-20 vdd=2.625) | 1.319 (temp=-20 vdd=2.625) | 1.307 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
-| lo_phase: Phase of the Q quad bases less that of the I quad bases, less 90 deg, LO -6 dBm at 22 GHz (transistors, extracted core) | at least -2, at most 2 | deg | 0.0302 | 0.7013 | -0.6644 | 0.6647 | met | transistors (LO path alone into extracted cores) |
+| dc_offset_i: Differential DC offset of the I output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -22.24 to 17.07 (3sigma of 30 samples) | -27.1 to 20.4 (3sigma of 30 samples) | -20.51 to 15.99 (3sigma of 30 samples) | -33.25 to 24.99 (3sigma of 30 samples) | met | transistors (extracted cores) |
+| dc_offset_q: Differential DC offset of the Q output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -19.16 to 19.01 (3sigma of 30 samples) | -23.24 to 22.71 (3sigma of 30 samples) | -17.63 to 17.71 (3sigma of 30 samples) | -26.9 to 26.12 (3sigma of 30 samples) | met | transistors (extracted cores) |
+| quad_headroom_iq: Collectors of both quads above their bases at 2.375 V and -20 C, rated input (transistors, extracted cores) | at least 0 | V | 0.09698 (temp=-20 vdd=2.375) | 0.1161 (temp=-20 vdd=2.375) | 0.08617 (temp=-20 vdd=2.375) | 0.08449 (temp=-20 vdd=2.375) | met | transistors (extracted cores) |
+| mos_stress_iq: Largest VGS, VGD, VDS or VGB of any lv MOS at 2.625 V, both temperature ends (transistors) | at most 1.2 | V | 1.052 (temp=-20 vdd=2.625) | 1.116 (temp=-20 vdd=2.625) | 1.081 (temp=85 vdd=2.625) | 1.079 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
+| hbt_stress_iq: Largest VCE of any npn13G2 at 2.625 V, both temperature ends (transistors) | at most 1.5 | V | 1.369 (temp=-20 vdd=2.625) | 1.4 (temp=-20 vdd=2.625) | 1.319 (temp=-20 vdd=2.625) | 1.307 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
+| lo_phase: Phase of the Q quad bases less that of the I quad bases, less 90 deg, LO -6 dBm at 22 GHz (transistors, extracted core) | at least -2, at most 2 | deg | 0.04987 | 0.7178 | -0.6583 | 0.6693 | met | transistors (LO path alone into extracted cores) |
 | lo_swing_ratio: Smaller of the I and Q quad base swings over the single mixer's at the same corner, LO -6 dBm (transistors, extracted core) | at least 0.95 | ratio | 1.131 | 1.077 | 1.186 | 0.9914 | met | transistors (LO path alone into extracted cores) |
-| lo_limiting: Change of the I quad base swing from LO -9 to -3 dBm (transistors, extracted core) | at least -1, at most 1 | dB | 0.2735 | 0.2422 | 0.3252 | 0.7192 | met | transistors (LO path alone into extracted cores) |
-| lo_phase_mismatch: LO phase error, mean plus and less three sigma of 30 mismatch samples (transistors, mismatch) | at least -3, at most 3 | deg | -1.385 to 1.703 (3sigma of 30 samples) | -0.5707 to 2.172 (3sigma of 30 samples) | -2.265 to 1.24 (3sigma of 30 samples) | -0.7941 to 2.363 (3sigma of 30 samples) | met | transistors (LO path alone into extracted cores) |
+| lo_limiting: Change of the I quad base swing from LO -9 to -3 dBm (transistors, extracted core) | at least -1, at most 1 | dB | 0.2726 | 0.2421 | 0.3246 | 0.7193 | met | transistors (LO path alone into extracted cores) |
+| lo_phase_mismatch: LO phase error, mean plus and less three sigma of 30 mismatch samples (transistors, mismatch) | at least -3, at most 3 | deg | -1.334 to 1.774 (3sigma of 30 samples) | -0.675 to 2.092 (3sigma of 30 samples) | -2.111 to 1.395 (3sigma of 30 samples) | -0.8581 to 2.312 (3sigma of 30 samples) | met | transistors (extracted core) |
 
 Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass.
 
@@ -229,6 +229,28 @@ gain at its image on the same IF (24.0 against 20.0 GHz, 24.25 against 19.75 GHz
 referred to that tone's voltage at the RF pins.
 
 <!-- rows mixer_ir: begin (made by doc/datasheet_rows.tcl; do not edit) -->
+From `signoff run signoff/mixer_ir.toml` at commit ffd3d9f (verdict: OPEN). At a corner
+with several conditions the worst is shown with its condition; a dash is a corner at which
+the row or its configuration is not run.
+
+| row | limit | unit | tt | ss_cold | ff_hot | ss_hot | status | source |
+|---|---|---|---|---|---|---|---|---|
+| conv_gain_ir: Conversion gain, the lower of RF 24.0 and 24.25 GHz, -25 dBm a tone, LO -6 dBm at 22 GHz, IF into 100 ohm (transistors, extracted cores) | at least 1.5 | dB | 8.803 | 9.364 | 7.525 | 3.303 | met | transistors (extracted cores) |
+| image_rejection: Gain at RF 24.0 and 24.25 GHz over the gain at their images 20.0 and 19.75 GHz, the lower, each referred to its voltage at the RF pins (transistors, extracted cores) | at least 30 | dB | 56.41 | 45.58 | 50.24 | 42.73 | met | transistors (extracted cores) |
+| image_rejection_mismatch: Image rejection, mean less three sigma of 30 mismatch samples (transistors, mismatch) | at least 25 | dB | 29.94 (3sigma of 30 samples) | - | - | - | met | transistors (extracted cores) |
+| power_ir: Power from the supply, reference current included, at typical (transistors) | at most 125 | mW | 119.1 | - | - | - | met | transistors (extracted cores) |
+| ip1db_ir: Input 1-dB compression point, available power of the 100 ohm source (transistors, extracted cores) | at least -18 | dBm | -11.75 | -12.37 | -10.63 | -8.875 | met | transistors (extracted cores) |
+| s11_ir: Differential RF input S11 against 100 ohm, the worse of 24.0 and 24.25 GHz, quads at rest (transistors, .ac) | at most -10 | dB | -22.58 | -25.85 | -19.4 | -19.26 | met | transistors (extracted cores) |
+| dc_offset_ir: Differential DC offset of the IF output, mean plus and less three sigma, untrimmed (transistors, mismatch) | at least -40, at most 40 | mV | -13.98 to 15.55 (3sigma of 30 samples) | -13.73 to 15.28 (3sigma of 30 samples) | -14.55 to 16.18 (3sigma of 30 samples) | -14.4 to 15.9 (3sigma of 30 samples) | met | transistors (extracted cores) |
+| quad_headroom_ir: Collectors of both quads above their bases at 2.375 V and -20 C, rated input (transistors, extracted cores) | at least 0 | V | 0.09482 (temp=-20 vdd=2.375) | 0.1139 (temp=-20 vdd=2.375) | 0.08385 (temp=-20 vdd=2.375) | 0.08334 (temp=-20 vdd=2.375) | met | transistors (extracted cores) |
+| if_chain_saturation: Largest base-collector voltage of any npn13G2 of the IF chain (ef_ppf, if_amp, ef_out) at both supply and temperature ends, rated input (transistors) | at most 0 | V | -0.03217 (temp=-20 vdd=2.375) | -0.008486 (temp=-20 vdd=2.375) | -0.0297 (temp=-20 vdd=2.375) | -0.04418 (temp=-20 vdd=2.375) | met | transistors (extracted cores) |
+| mos_stress_ir: Largest VGS, VGD, VDS or VGB of any lv MOS at 2.625 V, both temperature ends (transistors) | at most 1.2 | V | 1.052 (temp=-20 vdd=2.625) | 1.116 (temp=-20 vdd=2.625) | 1.081 (temp=85 vdd=2.625) | 1.079 (temp=-20 vdd=2.625) | met | transistors (extracted cores) |
+| hbt_stress_ir: Largest VCE of any npn13G2 at 2.625 V, both temperature ends (transistors) | at most 1.5 | V | 1.401 (temp=-20 vdd=2.625) | 1.419 (temp=-20 vdd=2.625) | 1.425 (temp=85 vdd=2.625) | 1.421 (temp=85 vdd=2.625) | met | transistors (extracted cores) |
+| model_gain_modes: Model less transistors, conversion gain of the I and Q paths of mixer_iq and of mixer_ir at 24.0 and 24.25 GHz, the largest difference (model, extracted cores) | at least -1, at most 1 | dB | 0.1368 | 0.1666 | 0.1118 | 0.2036 | met | model against transistors (extracted cores) |
+| model_image_rejection: Model less transistors, image rejection of mixer_ir at 24.0 and 24.25 GHz, the larger difference (model, extracted cores) | at least -3, at most 3 | dB | 0.7876 | -2.309 | -4.178 | 2.666 | missed | model against transistors (extracted cores) |
+
+Checks of the same run: lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec open, rebuilt n/a, goals n/a, faults pass.
+
 <!-- rows mixer_ir: end -->
 
 The image testbench runs two transients with a wanted tone and an image of -25 dBm each on the
@@ -240,8 +262,9 @@ the image gain reads -48.5 dB against -45.5 dB at 1e-5, 55 dB under the wanted t
 
 ![Conversion gain and image rejection of mixer_ir against RF, the model's sweep at each corner with the transistors' points](image.png)
 
-The curves are the model of both modes (model_modes, page "Image rejection records"), fitted at
-each corner from block runs, with the transistors' points of the same bench. At typical the
+The curves are the model of both modes (model_modes, page "Image rejection records", run at
+commit fdb4995), fitted at each corner from block runs, with the transistors' points of the same
+bench in that run; the table above is from the later run named there. At typical the
 rejection passes 55 dB and rests on about 0.1 deg of I/Q phase, so there the curve and the points
 move with numerical detail; at the other corners both follow the LO's phase error of about 0.5
 deg. The model stands within 3 dB of the transistors at every corner but ff_hot (-4.2 dB).
