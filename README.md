@@ -282,7 +282,9 @@ The offset row is an operating point: the coupling MIMs of if_amp keep the cores
 the output, so only if_amp and the output followers contribute, and a transient would still carry
 the coupling's settling. The configuration runs ngspice at its default reltol of 1e-3. At 1e-4 an
 image transient takes three times as long, and at typical the image gain moves from -48.5 to
--45.2 dB (1e-5 gives -45.5 dB), 55 dB under the wanted tone.
+-45.2 dB (1e-5 gives -45.5 dB), 55 dB under the wanted tone. These three figures come from plain
+ngspice runs of the first image transient at tt, outside signoff, on the netlist of the first
+mixer_ir run (IF cells of commit 4074c34, extracted cores, transistors).
 
 ## Open items
 

@@ -258,7 +258,9 @@ The image testbench runs two transients with a wanted tone and an image of -25 d
 different IFs; it reads 4 ns after 1.1 ns. The output offset is an operating point, since the
 coupling MIMs of if_amp keep the cores' offsets from the output. The configuration runs ngspice
 at its default reltol of 1e-3 (three times faster than 1e-4 on the image testbench; at typical
-the image gain reads -48.5 dB against -45.5 dB at 1e-5, 55 dB under the wanted tone).
+the image gain reads -48.5 dB against -45.5 dB at 1e-5, 55 dB under the wanted tone, in plain
+ngspice runs of the first image transient at tt outside signoff, on the netlist of the first
+mixer_ir run with the IF cells of commit 4074c34, extracted cores).
 
 ![Conversion gain and image rejection of mixer_ir against RF, the model's sweep at each corner with the transistors' points](image.png)
 
