@@ -30,7 +30,7 @@ paths of mixer_iq in an IF polyphase filter.
 | port | kind | level |
 |---|---|---|
 | VDD, VSS | supply | 2.375 to 2.625 V, -20 to 85 C |
-| RFP, RFN | RF input, 100 ohm differential, terminated on chip | 24 GHz, DC set inside |
+| RFP, RFN | RF input, 100 ohm differential, terminated on chip | 24 GHz, rated input -18 dBm available, DC set inside |
 | LOP, LON | LO input, 100 ohm differential, terminated on chip | 22 GHz, -6 dBm available, DC set inside |
 | IFP, IFN | IF output, emitter followers | 2 GHz into 100 ohm differential, DC coupled |
 | IREF | bias input | 100 uA sunk by the IP from a reference fed from VDD |

@@ -44,7 +44,12 @@ lumped models. The same blocks make two more top cells, described at the end: a 
 | RF source | 100 ohm differential, 24 GHz |
 | LO source | 100 ohm differential, 22 GHz, -6 dBm available |
 | IF load | 100 ohm differential, IF at 2 GHz |
+| rated RF input | -18 dBm available from the 100 ohm source, the specification's compression point |
 | corners | tt (2.5 V, 27 C); ss_cold (ss transistors, wcs poly and caps, 2.375 V, -20 C); ff_hot (ff, bcs, 2.625 V, 85 C); ss_hot (ss transistors with bcs poly, wcs caps and HBT, 2.375 V, 85 C) |
+
+The quad headroom and device voltage rows hold up to the rated input. Near the input compression
+point they are missed, since the quad collectors fall under their bases at 2.375 V and -20 C and
+the largest HBT collector-emitter voltage exceeds 1.5 V at 2.625 V and -20 C.
 
 Conversion gain is the voltage gain from the terminated RF pins to the 100 ohm IF load. Input
 powers are the available power of the 100 ohm source.
